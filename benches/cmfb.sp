@@ -1,0 +1,94 @@
+* cmfb.sp : common-mode loop gain of the filter core, broken at bp and lp
+
+.include $ROOT/spice/nelba_bpf.spice
+* ------------------------------------------------------------------------------
+* Supplies and reference
+* ------------------------------------------------------------------------------
+.param vsup = {vdd}
+Vdd    vdd    0      {vsup}
+* PTAT reference from vdd: 100 nA at 27 C, with 1 Gohm of source resistance
+Bib    vdd    ibias  I = 100n * (temper + 273.15) / 300.15
+Rib    vdd    ibias  1g
+
+* ------------------------------------------------------------------------------
+* Control levels, as the logic holds them while running
+* ------------------------------------------------------------------------------
+Vpd    pds    0      0
+Vhold  holds  0      0
+Vu2    u2s    0      {(units > 1) ? vsup : 0}
+Vu34   u34s   0      {(units > 2) ? vsup : 0}
+Rpd    pds    pd     1k
+Rhold  holds  hold   1k
+Ru2    u2s    u2     1k
+Ru34   u34s   u34    1k
+
+* ------------------------------------------------------------------------------
+* Driving stage, referred to the macro's vcm
+* ------------------------------------------------------------------------------
+Ecmi   vcmbuf 0      vcm    0      1
+Vsp    sp     vcmbuf 0
+Vsn    sn     vcmbuf 0
+Rsp    sp     inp    10k
+Rsn    sn     inn    10k
+
+* ------------------------------------------------------------------------------
+* Macro core and bias, next section's input as load
+* ------------------------------------------------------------------------------
+Xbias  ibias pd vbp vbn vgb vcm vdd 0                          nelba_bias
+Xcore  inp inn outp outn lpp lpn sbpp sbpn slpp slpn vcm vbp vbn vgb u2 u34
++      hold pd vdd 0                                            nelba_bpf
+
+* ------------------------------------------------------------------------------
+* Loop breaks at the DDA gates, common-mode injection
+* ------------------------------------------------------------------------------
+* Every DDA slice senses at a gate, so a series source there breaks the loop
+* with no loading error.
+Vibp   sbpp   outp   dc 0 ac 1
+Vibn   sbpn   outn   dc 0 ac 1
+Vilp   slpp   lpp    dc 0 ac 0
+Viln   slpn   lpn    dc 0 ac 0
+XCp    outp   0      cap_cmim w=25.8u l=25.8u
+XCn    outn   0      cap_cmim w=25.8u l=25.8u
+
+.control
+set num_threads=1
+op
+
+* break at bp
+ac dec 50 100 100meg
+let tbp  = -(v(outp) + v(outn)) / (v(sbpp) + v(sbpn))
+let tbpdb = db(tbp)
+let tbpph = 180 / pi * cph(tbp)
+meas ac t0_bp_db find tbpdb at=100
+meas ac fu_bp_hz when tbpdb=0
+meas ac phu_bp find tbpph when tbpdb=0
+let pm_bp_deg = 180 + phu_bp
+print pm_bp_deg
+set pmbp = "$&pm_bp_deg"
+
+* break at lp
+alter vibp acmag = 0
+alter vibn acmag = 0
+alter vilp acmag = 1
+alter viln acmag = 1
+ac dec 50 100 100meg
+let tlp  = -(v(lpp) + v(lpn)) / (v(slpp) + v(slpn))
+let tlpdb = db(tlp)
+let tlpph = 180 / pi * cph(tlp)
+meas ac t0_lp_db find tlpdb at=100
+meas ac fu_lp_hz when tlpdb=0
+meas ac phu_lp find tlpph when tlpdb=0
+let pm_lp_deg = 180 + phu_lp
+print pm_lp_deg
+
+* worse node
+if pm_lp_deg < $pmbp
+  let pm_deg = pm_lp_deg
+  echo "worse node: lp"
+else
+  let pm_deg = $pmbp
+  echo "worse node: bp"
+end
+print pm_deg
+.endc
+.end

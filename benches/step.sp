@@ -1,0 +1,113 @@
+* step.sp : unit-count steps while running
+
+.include $ROOT/spice/nelba_bpf.spice
+.include $ROOT/spice/nelba_top.spice
+* ------------------------------------------------------------------------------
+* Supplies and reference
+* ------------------------------------------------------------------------------
+.param vsup  = {vdd}
+.param tclk  = 30.5176u
+.param ten   = {2 * tclk + 1u}
+Vdd    vdd    0      {vsup}
+* PTAT reference from vdd: 100 nA at 27 C, with 1 Gohm of source resistance
+Bib    vdd    ibias  I = 100n * (temper + 273.15) / 300.15
+Rib    vdd    ibias  1g
+
+* ------------------------------------------------------------------------------
+* Clock, enable and unit count, with 10 ns edges through 1 kohm
+* ------------------------------------------------------------------------------
+Vclk   clks   0      pulse(0 {vsup} 0 10n 10n {tclk / 2 - 10n} {tclk})
+Ven    ens    0      pwl(0 0 {ten} 0 {ten + 10n} {vsup})
+* units 1, then 4 at 300 us, 1 at 500 us, 2 at 650 us and 4 at 800 us
+Vu0    u0s    0      pwl(0 0 650u 0 {650u + 10n} {vsup} 800u {vsup} {800u + 10n} 0)
+Vu1    u1s    0      pwl(0 0 300u 0 {300u + 10n} {vsup} 500u {vsup} {500u + 10n} 0
++                        800u 0 {800u + 10n} {vsup})
+Rclk   clks   clk    1k
+Ren    ens    en     1k
+Ru0    u0s    units0 1k
+Ru1    u1s    units1 1k
+
+* ------------------------------------------------------------------------------
+* Driving stage, referred to the macro's vcm
+* ------------------------------------------------------------------------------
+Ecmi   vcmbuf 0      vcm    0      1
+Rsp    vcmbuf inp    10k
+Rsn    vcmbuf inn    10k
+
+* ------------------------------------------------------------------------------
+* Macro, next section's input as load
+* ------------------------------------------------------------------------------
+Xdut   inp inn outp outn vcm ibias en clk units0 units1 rdy vdd 0   nelba_top
+XCp    outp   0      cap_cmim w=25.8u l=25.8u
+XCn    outn   0      cap_cmim w=25.8u l=25.8u
+
+* ------------------------------------------------------------------------------
+* Output common mode
+* ------------------------------------------------------------------------------
+Bocm   ocm    0      V = (v(outp) + v(outn)) / 2
+
+.control
+set num_threads=1
+save v(ocm) v(xdut.vbp) v(xdut.vbn) v(xdut.vgb) v(xdut.xcore.xdamp.cm)
+tran 0.2u 1000u 0 0.5u
+let vbp = v(xdut.vbp)
+let vbn = v(xdut.vbn)
+
+* levels before each step
+meas tran ocm_a  find v(ocm) at=299u
+meas tran ocm_b  find v(ocm) at=499u
+meas tran ocm_c  find v(ocm) at=799u
+meas tran vbp_0  find vbp at=299u
+meas tran vbn_0  find vbn at=299u
+
+* 1 to 4 units
+meas tran ocm_hi_a max v(ocm) from=300u to=500u
+meas tran ocm_lo_a min v(ocm) from=300u to=500u
+meas tran ocm_e_a  find v(ocm) at=499u
+let err_a = abs(v(ocm) - ocm_e_a)
+meas tran emax_a max err_a from=300u to=499u
+if emax_a > 0.01
+  meas tran t_a when err_a=0.01 cross=last from=300u to=499u
+else
+  let t_a = 300u
+end
+
+* 4 to 1 units
+meas tran ocm_hi_b max v(ocm) from=500u to=650u
+meas tran ocm_lo_b min v(ocm) from=500u to=650u
+meas tran ocm_e_b  find v(ocm) at=649u
+let err_b = abs(v(ocm) - ocm_e_b)
+meas tran emax_b max err_b from=500u to=649u
+if emax_b > 0.01
+  meas tran t_b when err_b=0.01 cross=last from=500u to=649u
+else
+  let t_b = 500u
+end
+
+* 2 to 4 units
+meas tran ocm_hi_c max v(ocm) from=800u to=1000u
+meas tran ocm_lo_c min v(ocm) from=800u to=1000u
+meas tran ocm_e_c  find v(ocm) at=999u
+let err_c = abs(v(ocm) - ocm_e_c)
+meas tran emax_c max err_c from=800u to=999u
+if emax_c > 0.01
+  meas tran t_c when err_c=0.01 cross=last from=800u to=999u
+else
+  let t_c = 800u
+end
+
+* bias lines over all steps
+meas tran vbp_hi max vbp from=300u to=1000u
+meas tran vbp_lo min vbp from=300u to=1000u
+meas tran vbn_hi max vbn from=300u to=1000u
+meas tran vbn_lo min vbn from=300u to=1000u
+
+let ocm_step_mv   = 1000 * max(max(ocm_hi_a - ocm_a, ocm_a - ocm_lo_a), max(max(ocm_hi_b - ocm_b, ocm_b - ocm_lo_b), max(ocm_hi_c - ocm_c, ocm_c - ocm_lo_c)))
+let settle_1to4_us = 1e6 * (t_a - 300u)
+let settle_4to1_us = 1e6 * (t_b - 500u)
+let settle_2to4_us = 1e6 * (t_c - 800u)
+let vbp_step_mv   = 1000 * max(vbp_hi - vbp_0, vbp_0 - vbp_lo)
+let vbn_step_mv   = 1000 * max(vbn_hi - vbn_0, vbn_0 - vbn_lo)
+print ocm_step_mv settle_1to4_us settle_4to1_us settle_2to4_us vbp_step_mv vbn_step_mv
+.endc
+.end

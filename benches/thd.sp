@@ -1,0 +1,95 @@
+* thd.sp : harmonic distortion and gain at 1 kHz, 200 mVpp, from power-down
+
+.include $ROOT/spice/nelba_bpf.spice
+.include $ROOT/spice/nelba_top.spice
+* ------------------------------------------------------------------------------
+* Supplies and reference
+* ------------------------------------------------------------------------------
+.param vsup  = {vdd}
+.param tclk  = 30.5176u
+.param ten   = {2 * tclk + 1u}
+Vdd    vdd    0      {vsup}
+* PTAT reference from vdd: 100 nA at 27 C, with 1 Gohm of source resistance
+Bib    vdd    ibias  I = 100n * (temper + 273.15) / 300.15
+Rib    vdd    ibias  1g
+
+* ------------------------------------------------------------------------------
+* Clock, enable and unit count, with 10 ns edges through 1 kohm
+* ------------------------------------------------------------------------------
+Vclk   clks   0      pulse(0 {vsup} 0 10n 10n {tclk / 2 - 10n} {tclk})
+Ven    ens    0      pwl(0 0 {ten} 0 {ten + 10n} {vsup})
+Vu0    u0s    0      {(units == 2) ? vsup : 0}
+Vu1    u1s    0      {(units == 4) ? vsup : 0}
+Rclk   clks   clk    1k
+Ren    ens    en     1k
+Ru0    u0s    units0 1k
+Ru1    u1s    units1 1k
+
+* ------------------------------------------------------------------------------
+* Driving stage, referred to the macro's vcm
+* ------------------------------------------------------------------------------
+* The tone starts once the macro is awake, so that no input well is driven
+* below the substrate while vcm is still at vss.
+Ecmi   vcmbuf 0      vcm    0      1
+Vsp    sp     vcmbuf sin(0  0.05 1k 150u)
+Vsn    sn     vcmbuf sin(0 -0.05 1k 150u)
+Rsp    sp     inp    10k
+Rsn    sn     inn    10k
+
+* ------------------------------------------------------------------------------
+* Macro, next section's input as load
+* ------------------------------------------------------------------------------
+Xdut   inp inn outp outn vcm ibias en clk units0 units1 rdy vdd 0   nelba_top
+XCp    outp   0      cap_cmim w=25.8u l=25.8u
+XCn    outn   0      cap_cmim w=25.8u l=25.8u
+
+* ------------------------------------------------------------------------------
+* Harmonic demodulators, measurement only
+* ------------------------------------------------------------------------------
+Bc1    c1  0  V = (v(outp) - v(outn)) * cos(2 * pi * 1k * time)
+Bs1    s1  0  V = (v(outp) - v(outn)) * sin(2 * pi * 1k * time)
+Bc2    c2  0  V = (v(outp) - v(outn)) * cos(2 * pi * 2k * time)
+Bs2    s2  0  V = (v(outp) - v(outn)) * sin(2 * pi * 2k * time)
+Bc3    c3  0  V = (v(outp) - v(outn)) * cos(2 * pi * 3k * time)
+Bs3    s3  0  V = (v(outp) - v(outn)) * sin(2 * pi * 3k * time)
+Bc4    c4  0  V = (v(outp) - v(outn)) * cos(2 * pi * 4k * time)
+Bs4    s4  0  V = (v(outp) - v(outn)) * sin(2 * pi * 4k * time)
+Bc5    c5  0  V = (v(outp) - v(outn)) * cos(2 * pi * 5k * time)
+Bs5    s5  0  V = (v(outp) - v(outn)) * sin(2 * pi * 5k * time)
+Bci    ci  0  V = (v(inp) - v(inn)) * cos(2 * pi * 1k * time)
+Bsi    si  0  V = (v(inp) - v(inn)) * sin(2 * pi * 1k * time)
+
+.control
+set num_threads=1
+save v(outp) v(outn) v(rdy) v(c1) v(s1) v(c2) v(s2) v(c3) v(s3) v(c4) v(s4) v(c5) v(s5) v(ci) v(si)
+tran 1u 4.5m 0 2u
+
+* two whole periods after the filter has settled
+meas tran ic1 integ v(c1) from=2.5m to=4.5m
+meas tran is1 integ v(s1) from=2.5m to=4.5m
+meas tran ic2 integ v(c2) from=2.5m to=4.5m
+meas tran is2 integ v(s2) from=2.5m to=4.5m
+meas tran ic3 integ v(c3) from=2.5m to=4.5m
+meas tran is3 integ v(s3) from=2.5m to=4.5m
+meas tran ic4 integ v(c4) from=2.5m to=4.5m
+meas tran is4 integ v(s4) from=2.5m to=4.5m
+meas tran ic5 integ v(c5) from=2.5m to=4.5m
+meas tran is5 integ v(s5) from=2.5m to=4.5m
+meas tran ici integ v(ci) from=2.5m to=4.5m
+meas tran isi integ v(si) from=2.5m to=4.5m
+meas tran t_rdy_us when v(rdy)=0.5 cross=1
+
+let a1 = sqrt(ic1^2 + is1^2) / 1m
+let a2 = sqrt(ic2^2 + is2^2) / 1m
+let a3 = sqrt(ic3^2 + is3^2) / 1m
+let a4 = sqrt(ic4^2 + is4^2) / 1m
+let a5 = sqrt(ic5^2 + is5^2) / 1m
+let ain = sqrt(ici^2 + isi^2) / 1m
+let out_peak_mv = 1000 * a1
+let hd2_db = 20 * log10(a2 / a1)
+let hd3_db = 20 * log10(a3 / a1)
+let thd_db = 10 * log10((a2^2 + a3^2 + a4^2 + a5^2) / a1^2)
+let gain_db = 20 * log10(a1 / ain)
+print out_peak_mv hd2_db hd3_db thd_db gain_db
+.endc
+.end

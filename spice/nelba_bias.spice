@@ -1,0 +1,95 @@
+* ==============================================================================
+* nelba_bias.spice : bias lines, replica gate bias and vcm reference
+* ==============================================================================
+
+* Power-down opens the ibias diode and ties the pin to vdd, pulls vbn, vgb,
+* vcm and vref to vss and vbp to vdd. Every path from vdd to vss then holds
+* an off PMOS, because an off lv NMOS leaks about 1 nA at ff, 70 C.
+
+.subckt nelba_bias ibias pd vbp vbn vgb vcm vdd vss
+
+* power-down inverter
+XMIP pdb pd vdd vdd sg13_lv_pmos w=0.3u l=1u         $ long: 44 pA off-leak in pd at ff 70 C
+XMIN pdb pd vss vss sg13_lv_nmos w=0.3u l=0.13u      $ minimum L has the highest lv NMOS Vt (halo), least leak in running
+
+* ibias diode, 4 n-fingers on vbn
+XMTI ibias pdb vdd vdd sg13_lv_pmos w=1u l=0.5u      $ ties the pin to vdd in pd, 114 nA at mV drop
+XMSW dn pd ibias ibias sg13_lv_pmos w=1u l=1u        $ series switch, gate at vss in running; well at the pin so Vsg = pin (0.28 to 0.42 V) is enough; l=1u: 0.1 nA off-leak
+XMD1A dn vbn d1 vss sg13_lv_nmos w=8u l=0.5u         $ n-finger 1 of 4 (top), exactly 4 so one finger carries ibias/4
+XMD1B d1 vbn vss vss sg13_lv_nmos w=0.3u l=16u       $ n-finger 1 of 4 (bottom)
+XMD2A dn vbn d2 vss sg13_lv_nmos w=8u l=0.5u         $ n-finger 2 of 4 (top)
+XMD2B d2 vbn vss vss sg13_lv_nmos w=0.3u l=16u       $ n-finger 2 of 4 (bottom)
+XMD3A dn vbn d3 vss sg13_lv_nmos w=8u l=0.5u         $ n-finger 3 of 4 (top)
+XMD3B d3 vbn vss vss sg13_lv_nmos w=0.3u l=16u       $ n-finger 3 of 4 (bottom)
+XMD4A dn vbn d4 vss sg13_lv_nmos w=8u l=0.5u         $ n-finger 4 of 4 (top)
+XMD4B d4 vbn vss vss sg13_lv_nmos w=0.3u l=16u       $ n-finger 4 of 4 (bottom)
+* The drain-to-gate string carries no DC current, so dn sits within 2 mV of
+* vbn. At wake-up the part of ibias that the fingers cannot yet sink lifts dn
+* and turns the follower on, which charges the 6 pF of load gates on vbn.
+XRHA dn rh1 vss rhigh w=0.5u l=154u b=1              $ 1 of 8 units, 8 Mohm total: R x ibias >= 0.6 V even at res_bcs, 70 C, to turn the helper on
+XRHB rh1 rh2 vss rhigh w=0.5u l=154u b=1             $ 2 of 8
+XRHC rh2 rh3 vss rhigh w=0.5u l=154u b=1             $ 3 of 8
+XRHD rh3 rh4 vss rhigh w=0.5u l=154u b=1             $ 4 of 8
+XRHE rh4 rh5 vss rhigh w=0.5u l=154u b=1             $ 5 of 8
+XRHF rh5 rh6 vss rhigh w=0.5u l=154u b=1             $ 6 of 8
+XRHG rh6 rh7 vss rhigh w=0.5u l=154u b=1             $ 7 of 8
+XRHH rh7 vbn vss rhigh w=0.5u l=154u b=1             $ 8 of 8
+XMHE hd pd vdd vdd sg13_lv_pmos w=0.5u l=0.5u        $ helper enable: off PMOS blocks the helper's NMOS leak in pd
+XMH hd dn vbn vss sg13_lv_nmos w=0.3u l=0.13u        $ wake helper, follower dn -> vbn: about 1 uA while dn-vbn > 0.3 V, off at DC; min L and narrow: 0.27 nA leak at ff (0.2 % of ibias)
+XMPN vbn pd vss vss sg13_lv_nmos w=0.3u l=0.13u      $ vbn to vss in pd; min L: 0.1 nA leak in running at ff
+
+* vbp diode, 2 p-fingers fed by 4 n-fingers
+XMN1A nb vbn n1 vss sg13_lv_nmos w=8u l=0.5u         $ n-finger 1 of 4 (top), 4 x ibias/4 = ibias into the p diode
+XMN1B n1 vbn vss vss sg13_lv_nmos w=0.3u l=16u       $ n-finger 1 of 4 (bottom)
+XMN2A nb vbn n2 vss sg13_lv_nmos w=8u l=0.5u         $ n-finger 2 of 4 (top)
+XMN2B n2 vbn vss vss sg13_lv_nmos w=0.3u l=16u       $ n-finger 2 of 4 (bottom)
+XMN3A nb vbn n3 vss sg13_lv_nmos w=8u l=0.5u         $ n-finger 3 of 4 (top)
+XMN3B n3 vbn vss vss sg13_lv_nmos w=0.3u l=16u       $ n-finger 3 of 4 (bottom)
+XMN4A nb vbn n4 vss sg13_lv_nmos w=8u l=0.5u         $ n-finger 4 of 4 (top)
+XMN4B n4 vbn vss vss sg13_lv_nmos w=0.3u l=16u       $ n-finger 4 of 4 (bottom)
+XMNS nb pd vbp vbp sg13_lv_pmos w=2u l=1u            $ opens in pd so the 4 n-fingers (1.2 nA each at ff) see no vdd; well at vbp, 8 mV drop keeps nb at 0.46 V (slow)
+XMP1 vbp vbp vdd vdd sg13_lv_pmos w=1u l=4u          $ p-finger 1 of 2 of the diode, so one p-finger carries ibias/2
+XMP2 vbp vbp vdd vdd sg13_lv_pmos w=1u l=4u          $ p-finger 2 of 2 of the diode
+XMPU vbp pdb vdd vdd sg13_lv_pmos w=0.5u l=0.5u      $ vbp to vdd in pd (turns every PMOS tail off)
+
+* divider, vref at 0.8 vdd and vcm at 0.5 vdd
+XMDS dtop pd vdd vdd sg13_lv_pmos w=2u l=1u          $ cuts the divider in pd; Ron 8 to 10 kohm (0.1 % of 10 Mohm), 0.17 nA off-leak at ff
+XR1 dtop r1 vss rhigh w=0.5u l=154u b=1              $ unit 1 of 10 (1 Mohm), equal units so the ratio is set by matching
+XR2 r1 vref vss rhigh w=0.5u l=154u b=1              $ unit 2 of 10, vref tap below it (0.8 vdd)
+XR3 vref r3 vss rhigh w=0.5u l=154u b=1              $ unit 3 of 10
+XR4 r3 r4 vss rhigh w=0.5u l=154u b=1                $ unit 4 of 10
+XR5 r4 vcm vss rhigh w=0.5u l=154u b=1               $ unit 5 of 10, vcm tap below it (0.5 vdd)
+XR6 vcm r6 vss rhigh w=0.5u l=154u b=1               $ unit 6 of 10
+XR7 r6 r7 vss rhigh w=0.5u l=154u b=1                $ unit 7 of 10
+XR8 r7 r8 vss rhigh w=0.5u l=154u b=1                $ unit 8 of 10
+XR9 r8 r9 vss rhigh w=0.5u l=154u b=1                $ unit 9 of 10
+XR10 r9 vss vss rhigh w=0.5u l=154u b=1              $ unit 10 of 10, also pulls vcm and vref to vss in pd
+
+* replica pair half, source held at vref
+XMR1 src vbp vdd vdd sg13_lv_pmos w=1u l=4u          $ p-finger 1 of 2: replica gets 2 x ibias/2 = 100 nA like a pair half
+XMR2 src vbp vdd vdd sg13_lv_pmos w=1u l=4u          $ p-finger 2 of 2
+XMRB rm vgb src vcm sg13_lv_pmos w=6u l=12u          $ replica pair half, bottom (source side), well at vcm as the input wells
+XMRT vss vgb rm vcm sg13_lv_pmos w=16u l=1u          $ replica pair half, top; drain straight to vss: 0 V or 0.4 V drain moves vgb by 20 uV
+
+* replica OTA, symmetric, 1:4 output
+XMOH vddo pd vdd vdd sg13_lv_pmos w=1u l=1u          $ OTA header, off in pd so the input and tail NMOS see no supply; 3 mV drop at 175 nA
+XMT1A tail vbn t1 vss sg13_lv_nmos w=8u l=0.5u       $ tail n-finger 1 of 4 (top), 100 nA tail: 9 pF of pair gates on vgb
+XMT1B t1 vbn vss vss sg13_lv_nmos w=0.3u l=16u       $ tail n-finger 1 of 4 (bottom)
+XMT2A tail vbn t2 vss sg13_lv_nmos w=8u l=0.5u       $ tail n-finger 2 of 4 (top)
+XMT2B t2 vbn vss vss sg13_lv_nmos w=0.3u l=16u       $ tail n-finger 2 of 4 (bottom)
+XMT3A tail vbn t3 vss sg13_lv_nmos w=8u l=0.5u       $ tail n-finger 3 of 4 (top)
+XMT3B t3 vbn vss vss sg13_lv_nmos w=0.3u l=16u       $ tail n-finger 3 of 4 (bottom)
+XMT4A tail vbn t4 vss sg13_lv_nmos w=8u l=0.5u       $ tail n-finger 4 of 4 (top)
+XMT4B t4 vbn vss vss sg13_lv_nmos w=0.3u l=16u       $ tail n-finger 4 of 4 (bottom)
+XMIA xa vref tail vss sg13_lv_nmos w=4u l=1u         $ input +, weak inversion (gm/I = 32/V), 4 um2 for offset; NMOS because the inputs sit at 0.8 vdd
+XMIB xb src tail vss sg13_lv_nmos w=4u l=1u          $ input -, matched to XMIA
+XMLA xa xa vddo vdd sg13_lv_pmos w=1u l=4u           $ load diode +, p-finger geometry to match the output fingers
+XMLB xb xb vddo vdd sg13_lv_pmos w=1u l=4u           $ load diode -, p-finger geometry
+XMOA vgb xa vddo vdd sg13_lv_pmos w=4u l=4u ng=4     $ output source, 4 fingers of 1u/4u: 200 nA quiescent, 400 nA slew
+XMCB y xb vddo vdd sg13_lv_pmos w=1u l=4u            $ copy of side - into the NMOS mirror, 1 finger
+XMYA y y ya vss sg13_lv_nmos w=8u l=0.5u             $ NMOS mirror diode, n-finger geometry (top)
+XMYB ya y vss vss sg13_lv_nmos w=0.3u l=16u          $ NMOS mirror diode, n-finger geometry (bottom)
+XMOBA vgb y ob vss sg13_lv_nmos w=32u l=0.5u ng=4    $ output sink, 4 n-fingers (top, 8u each)
+XMOBB ob y vss vss sg13_lv_nmos w=1.2u l=16u ng=4     $ output sink, 4 n-fingers (bottom, 0.3u each)
+XMPG vgb pd vss vss sg13_lv_nmos w=0.3u l=0.13u      $ vgb to vss in pd; min L for low leak, the loop absorbs it
+.ends nelba_bias
