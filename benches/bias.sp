@@ -20,9 +20,13 @@ Nelba bias block standalone check: levels, mirror currents, wake-up, power-down 
 
 * ---- supplies, reference current, power-down ----
 vdd vdd 0 {vsup}
-* PTAT reference from vdd, 100 nA at 27 C, through an ammeter
-Vam vdd ibsrc 0
-Biref ibsrc ibias I = 100n * (temper + 273.15) / 300.15
+* PTAT reference, 100 nA at 27 C, from a kit PMOS mirror on vdd, through an
+* ammeter; the mirror's diode sits on a supply of its own
+Vrs vrs 0 {vsup}
+Bref pgr 0 I = 100n * (temper + 273.15) / 300.15
+XPr1 pgr pgr vrs vrs sg13_lv_pmos w=2u l=8u
+XPr2 ibsrc pgr vdd vdd sg13_lv_pmos w=2u l=8u
+Vam ibsrc ibias 0
 vpd pd 0 PWL(0 {vsup} 10u {vsup} 10.01u 0)
 
 XDUT ibias pd vbp vbn vgb vcm vdd 0 nelba_bias

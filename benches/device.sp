@@ -5,9 +5,12 @@
 * ------------------------------------------------------------------------------
 .param vsup = {vdd}
 Vdd    vdd    0      {vsup}
-* PTAT reference from vdd: 100 nA at 27 C, with 1 Gohm of source resistance
-Bib    vdd    ibias  I = 100n * (temper + 273.15) / 300.15
-Rib    vdd    ibias  1g
+* PTAT reference, 100 nA at 27 C, delivered by a kit PMOS mirror from vdd as
+* the chip's reference would be; its diode sits on a supply of its own
+Vrs    vrs    0      {vsup}
+Bref   pgr    0      I = 100n * (temper + 273.15) / 300.15
+XPr1   pgr    pgr    vrs    vrs    sg13_lv_pmos w=2u l=8u
+XPr2   ibias  pgr    vdd    vdd    sg13_lv_pmos w=2u l=8u
 Vpd    pds    0      0
 Rpd    pds    pd     1k
 Xbias  ibias pd vbp vbn vgb vcm vdd 0                          nelba_bias

@@ -8,14 +8,17 @@
 .param vsup = {vdd}
 .param tclk = 30.5176u
 Vdd    vdd    0      {vsup}
-* PTAT reference from vdd: 100 nA at 27 C, with 1 Gohm of source resistance
-Bib    vdd    ibias  I = 100n * (temper + 273.15) / 300.15
-Rib    vdd    ibias  1g
+* PTAT reference, 100 nA at 27 C, delivered by a kit PMOS mirror from vdd as
+* the chip's reference would be; its diode sits on a supply of its own
+Vrs    vrs    0      {vsup}
+Bref   pgr    0      I = 100n * (temper + 273.15) / 300.15
+XPr1   pgr    pgr    vrs    vrs    sg13_lv_pmos w=2u l=8u
+XPr2   ibias  pgr    vdd    vdd    sg13_lv_pmos w=2u l=8u
 
 * ------------------------------------------------------------------------------
 * Clock running, enable low, four units selected
 * ------------------------------------------------------------------------------
-Vclk   clks   0      pulse(0 {vsup} 0 10n 10n {tclk / 2 - 10n} {tclk})
+Vclk   clks   0      pulse(0 {vsup} 5u 10n 10n {tclk / 2 - 10n} {tclk})
 Ven    ens    0      0
 Vu0    u0s    0      0
 Vu1    u1s    0      {vsup}
@@ -45,8 +48,10 @@ XCn    outn   0      cap_cmim w=25.8u l=25.8u
 * blocks, the reference pin and the inputs each carry their own ammeter.
 Vdda   vdda   0      {vsup}
 Vddl   vddl   0      {vsup}
-Bib2   vdda   ibsrc  I = 100n * (temper + 273.15) / 300.15
-Rib2   vdda   ibsrc  1g
+Vrs2   vrs2   0      {vsup}
+Bref2  pgr2   0      I = 100n * (temper + 273.15) / 300.15
+XPr3   pgr2   pgr2   vrs2   vrs2   sg13_lv_pmos w=2u l=8u
+XPr4   ibsrc  pgr2   vdda   vdda   sg13_lv_pmos w=2u l=8u
 Vaib   ibsrc  ibias2 0
 Vin2   vin2   0      0.45
 Vainp  vin2   vinp2  0

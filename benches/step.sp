@@ -7,16 +7,21 @@
 * ------------------------------------------------------------------------------
 .param vsup  = {vdd}
 .param tclk  = 30.5176u
-.param ten   = {2 * tclk + 1u}
+.param ten   = {5u + 2 * tclk + 1u}
 Vdd    vdd    0      {vsup}
-* PTAT reference from vdd: 100 nA at 27 C, with 1 Gohm of source resistance
-Bib    vdd    ibias  I = 100n * (temper + 273.15) / 300.15
-Rib    vdd    ibias  1g
+* PTAT reference, 100 nA at 27 C, delivered by a kit PMOS mirror from vdd as
+* the chip's reference would be; its diode sits on a supply of its own
+Vrs    vrs    0      {vsup}
+Bref   pgr    0      I = 100n * (temper + 273.15) / 300.15
+XPr1   pgr    pgr    vrs    vrs    sg13_lv_pmos w=2u l=8u
+XPr2   ibias  pgr    vdd    vdd    sg13_lv_pmos w=2u l=8u
 
 * ------------------------------------------------------------------------------
 * Clock, enable and unit count, with 10 ns edges through 1 kohm
+* The clock starts low for 5 us so that the clock gate latch settles open
+* to en before the first edge.
 * ------------------------------------------------------------------------------
-Vclk   clks   0      pulse(0 {vsup} 0 10n 10n {tclk / 2 - 10n} {tclk})
+Vclk   clks   0      pulse(0 {vsup} 5u 10n 10n {tclk / 2 - 10n} {tclk})
 Ven    ens    0      pwl(0 0 {ten} 0 {ten + 10n} {vsup})
 * units 1, then 4 at 300 us, 1 at 500 us, 2 at 650 us and 4 at 800 us
 Vu0    u0s    0      pwl(0 0 650u 0 {650u + 10n} {vsup} 800u {vsup} {800u + 10n} 0)

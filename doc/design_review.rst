@@ -1,0 +1,75 @@
+=======================
+Nelba design review
+=======================
+
+The plan was reviewed before design work, and the review's cases were worked through the design again once the first circuits ran. The table below keeps each failing case, its severity, the fix and the bench that covers it. Benches run at the typical, slow and fast corners unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - An off unit, cut at its tail alone, joins outp and outn through its two channels and costs about 2 dB of gain at one unit.
+     - high
+     - Units 2 to 4 are opened by series switches on tail, pair drains, loads and DDA slice. Gate lines stay connected.
+     - ac prints gain and Q at one and four units (gpk_1u_db, q_1u, gpk_4u_db, q_4u) and the channel current of an off unit against an on unit (i_off_pa, i_on_na).
+   * - 2
+     - The reference current flows from vdd in power-down, 114 nA against 20 nA.
+     - high
+     - In power-down the ibias diode opens and the pin is tied to vdd, so the reference returns to vdd.
+     - pd prints i_pd_na and the pin current i_ibias_pin_na apart, with the reference source on vdd.
+   * - 3
+     - The common-mode loop measured on one transconductor misses the three parallel DDA loops at bp.
+     - high
+     - The loop is broken at the DDA gates of the whole core, at bp and at lp, with every DDA active.
+     - cmfb prints pm_bp_deg, pm_lp_deg and the worse as pm_deg, at one, two and four units.
+   * - 4
+     - The forward body bias is also the pair's drain headroom; at 0.1 V the pair leaves saturation at peak swing.
+     - high
+     - The replica holds the pair source 0.3 vdd above vcm (0.27 to 0.33 V).
+     - device prints vsd_peak_v at peak swing; thd runs at fast.
+   * - 5
+     - The plan's slope factor was taken as 1.14.
+     - medium
+     - The device bench measured n = 1.22 to 1.26 and gmb/ID of 4.3 to 4.5 S/A in moderate inversion; the budgets were redone from it (see the budget note).
+     - device prints gmb_id, n_slope, hd3_pct and gm_unit_ns.
+   * - 6
+     - A unit change while running disturbs the shared bias lines.
+     - medium
+     - Series switches leave the gate lines untouched, and units[1:0] is decoded without a register.
+     - step steps 1 to 4, 4 to 1 and 2 to 4 units while running and prints ocm_step_mv, the settling times and vbp_step_mv, vbn_step_mv.
+   * - 7
+     - Power-down clamps could forward-bias the input wells.
+     - medium
+     - Every node goes to vss in power-down, except vbp and the ibias pin, which go to vdd and face no input well.
+     - pd prints the input pin currents and the highest source voltage in an input well against the 0.45 V well (well_margin_mv).
+   * - 8
+     - The logic's power-down share left out clock energy.
+     - medium
+     - The clock is gated by en ahead of two flip-flops. At fast the kit cells still leak 38 nA, six times the logic's share; this case stays open.
+     - pd prints i_logic_na and i_analog_na apart.
+   * - 9
+     - Wake-up at four units loaded the bias lines late.
+     - medium
+     - units[1:0] is decoded during power-down, so every selected unit starts with the bias.
+     - wake at four units with en 1 us after a clk rise prints t_vbp_us, t_vgb_us and t_wake_us.
+   * - 10
+     - The noise budget left out the low-pass flicker path.
+     - medium
+     - The pair and load devices were given the area that brings the dynamic range to 57.7 dB at typical.
+     - noise prints the spectrum at 10 Hz, 100 Hz, 1 kHz and 10 kHz. The contribution of each device is not covered, because ngspice gives no per-device noise summary for the kit's OSDI devices.
+   * - 11
+     - Hold that ties both integrators to vcm shorts every DDA input to its own reference, so the restart common mode is undefined.
+     - high
+     - Hold shorts outp to outn at each integrator, so the loops hold the common mode during hold. Wake is timed to the last exit from 10 mV around the final level.
+     - wake, and the project row wake_mismatch at four units over six mismatch samples.
+   * - 12
+     - No run uses the extracted transconductor, though the centre-frequency row requires it.
+     - high
+     - The transconductor's layout, its own configuration of kind analog with DRC, LVS and extraction, and an ac run on the extracted cell are not built yet.
+     - Not covered yet; listed in signoff/pending.
