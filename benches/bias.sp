@@ -23,9 +23,12 @@ vdd vdd 0 {vsup}
 * PTAT reference, 100 nA at 27 C, from a kit PMOS mirror on vdd, through an
 * ammeter; the mirror's diode sits on a supply of its own
 Vrs vrs 0 {vsup}
-Bref pgr 0 I = 100n * (temper + 273.15) / 300.15
+Btemp tptat 0 V = (temper + 273.15) / 300.15
+Rtemp tptat 0 1meg
+Gref pgr 0 tptat 0 100n
 XPr1 pgr pgr vrs vrs sg13_lv_pmos w=2u l=8u
 XPr2 ibsrc pgr vdd vdd sg13_lv_pmos w=2u l=8u
+Cgr pgr vrs 1p
 Vam ibsrc ibias 0
 vpd pd 0 PWL(0 {vsup} 10u {vsup} 10.01u 0)
 

@@ -12,9 +12,12 @@ Vdd    vdd    0      {vsup}
 * PTAT reference, 100 nA at 27 C, delivered by a kit PMOS mirror from vdd as
 * the chip's reference would be; its diode sits on a supply of its own
 Vrs    vrs    0      {vsup}
-Bref   pgr    0      I = 100n * (temper + 273.15) / 300.15
+Btemp  tptat  0      V = (temper + 273.15) / 300.15
+Rtemp  tptat  0      1meg
+Gref   pgr    0      tptat  0      100n
 XPr1   pgr    pgr    vrs    vrs    sg13_lv_pmos w=2u l=8u
 XPr2   ibias  pgr    vdd    vdd    sg13_lv_pmos w=2u l=8u
+Cgr    pgr    vrs    1p
 
 * ------------------------------------------------------------------------------
 * Clock, enable and unit count, with 10 ns edges through 1 kohm
@@ -69,7 +72,7 @@ Bsi    si  0  V = (v(inp) - v(inn)) * sin(2 * pi * 1k * time)
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(rdy) v(c1) v(s1) v(c2) v(s2) v(c3) v(s3) v(c4) v(s4) v(c5) v(s5) v(ci) v(si)
+save v(outp) v(outn) v(c1) v(s1) v(c2) v(s2) v(c3) v(s3) v(c4) v(s4) v(c5) v(s5) v(ci) v(si)
 tran 1u 4.5m 0 2u
 
 * two whole periods after the filter has settled
@@ -85,7 +88,6 @@ meas tran ic5 integ v(c5) from=2.5m to=4.5m
 meas tran is5 integ v(s5) from=2.5m to=4.5m
 meas tran ici integ v(ci) from=2.5m to=4.5m
 meas tran isi integ v(si) from=2.5m to=4.5m
-meas tran t_rdy_us when v(rdy)=0.5 cross=1
 
 let a1 = sqrt(ic1^2 + is1^2) / 1m
 let a2 = sqrt(ic2^2 + is2^2) / 1m

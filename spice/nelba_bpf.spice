@@ -8,7 +8,7 @@
 * bp (outp, outn) is the band-pass output and lp the low-pass state. The
 * common-mode sense inputs sbp and slp are tied to bp and lp by the level
 * above; the loop-gain bench breaks them there. Each integrator
-* capacitor is two anti-parallel halves of four 4.55 pF cap_cmim, so that the
+* capacitor is two anti-parallel halves of four 4.46 pF cap_cmim, so that the
 * bottom plates load both sides of a node alike.
 
 .subckt nelba_bpf inp inn outp outn lpp lpn sbpp sbpn slpp slpn vcm vbp vbn vgb u2 u34 hold pd vdd vss
@@ -19,31 +19,31 @@ Xdamp outn outp outp outn sbpp sbpn vcm vbp vbn vgb u2 u34 vdd vss nelba_gm    $
 Xfb   lpn  lpp  outp outn sbpp sbpn vcm vbp vbn vgb u2 u34 vdd vss nelba_gm    $ feedback from lp
 Xint  outp outn lpp  lpn  slpp slpn vcm vbp vbn vgb u2 u34 vdd vss nelba_gm    $ second integrator
 
-* bp capacitor, 36.4 pF
-XCb1  outp outn cap_cmim w=55u l=55u
-XCb2  outp outn cap_cmim w=55u l=55u
-XCb3  outn outp cap_cmim w=55u l=55u
-XCb4  outn outp cap_cmim w=55u l=55u
-XCb5  outp outn cap_cmim w=55u l=55u
-XCb6  outp outn cap_cmim w=55u l=55u
-XCb7  outn outp cap_cmim w=55u l=55u
-XCb8  outn outp cap_cmim w=55u l=55u
+* bp capacitor, 35.7 pF
+XCb1  outp outn cap_cmim w=54.5u l=54.5u
+XCb2  outp outn cap_cmim w=54.5u l=54.5u
+XCb3  outn outp cap_cmim w=54.5u l=54.5u
+XCb4  outn outp cap_cmim w=54.5u l=54.5u
+XCb5  outp outn cap_cmim w=54.5u l=54.5u
+XCb6  outp outn cap_cmim w=54.5u l=54.5u
+XCb7  outn outp cap_cmim w=54.5u l=54.5u
+XCb8  outn outp cap_cmim w=54.5u l=54.5u
 
-* lp capacitor, 36.4 pF
-XCl1  lpp  lpn  cap_cmim w=55u l=55u
-XCl2  lpp  lpn  cap_cmim w=55u l=55u
-XCl3  lpn  lpp  cap_cmim w=55u l=55u
-XCl4  lpn  lpp  cap_cmim w=55u l=55u
-XCl5  lpp  lpn  cap_cmim w=55u l=55u
-XCl6  lpp  lpn  cap_cmim w=55u l=55u
-XCl7  lpn  lpp  cap_cmim w=55u l=55u
-XCl8  lpn  lpp  cap_cmim w=55u l=55u
+* lp capacitor, 35.7 pF
+XCl1  lpp  lpn  cap_cmim w=54.5u l=54.5u
+XCl2  lpp  lpn  cap_cmim w=54.5u l=54.5u
+XCl3  lpn  lpp  cap_cmim w=54.5u l=54.5u
+XCl4  lpn  lpp  cap_cmim w=54.5u l=54.5u
+XCl5  lpp  lpn  cap_cmim w=54.5u l=54.5u
+XCl6  lpp  lpn  cap_cmim w=54.5u l=54.5u
+XCl7  lpn  lpp  cap_cmim w=54.5u l=54.5u
+XCl8  lpn  lpp  cap_cmim w=54.5u l=54.5u
 
 * hold, each integrator shorted across
 * Shorting outp to outn rather than to vcm leaves the common mode to the
 * loops, so that the release starts at the level that the loops hold.
-XMhin holdb hold vss  vss  sg13_lv_nmos w=0.3u l=0.13u
-XMhip holdb hold vdd  vdd  sg13_lv_pmos w=0.6u l=0.13u
+XMhin holdb hold vss  vss  sg13_lv_nmos w=0.3u l=1u     $ long for leakage in power-down
+XMhip holdb hold vdd  vdd  sg13_lv_pmos w=0.3u l=1u
 XMhbn outp hold  outn vss  sg13_lv_nmos w=1u   l=0.5u 
 XMhbp outp holdb outn vdd  sg13_lv_pmos w=1u   l=0.5u 
 XMhln lpp  hold  lpn  vss  sg13_lv_nmos w=1u   l=0.5u 

@@ -79,10 +79,10 @@ XMlsw  lsw  on   vss  vss  sg13_hv_nmos w=1u    l=0.45u            $ switch
 .subckt nelba_gm inp inn outp outn senp senn vcm vbp vbn vgb u2 u34 vdd vss
 
 * select inverters
-XMi2n  u2b  u2   vss  vss  sg13_lv_nmos w=0.3u  l=0.13u
-XMi2p  u2b  u2   vdd  vdd  sg13_lv_pmos w=0.6u  l=0.13u
-XMi3n  u34b u34  vss  vss  sg13_lv_nmos w=0.3u  l=0.13u
-XMi3p  u34b u34  vdd  vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMi2n  u2b  u2   vss  vss  sg13_lv_nmos w=0.3u  l=1u      $ long: a minimum inverter leaks 1.5 nA at ff, 70 C
+XMi2p  u2b  u2   vdd  vdd  sg13_lv_pmos w=0.3u  l=1u   
+XMi3n  u34b u34  vss  vss  sg13_lv_nmos w=0.3u  l=1u   
+XMi3p  u34b u34  vdd  vdd  sg13_lv_pmos w=0.3u  l=1u   
 
 * units
 X1 inp inn outp outn senp senn vcm vbp vbn vgb cm vdd vss  vdd vss nelba_gm_unit
