@@ -1,19 +1,11 @@
 Nelba bias block standalone check: levels, mirror currents, wake-up, power-down current, vgb step
 * ==============================================================================
-* bias_check.sp : standalone check of spice/nelba_bias.spice
+* bias.sp : bias block alone, levels, wake-up and power-down
 * ==============================================================================
-* The include below is relative to this deck's own folder, so the deck runs
-* from any working folder that holds the kit's .spiceinit:
-*   cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit <folder>
-*   cd <folder> && export PDK=ihp-sg13g2 && ngspice -b <repo>/benches/bias_check.sp
-* Corner: the four lines under "corner" below. As written: tt. The others:
-*   slow: mos_ss, res_wcs, vsup=0.9 iref=91n,  .temp 0
-*   fast: mos_ff, res_bcs, vsup=1.1 iref=114n, .temp 70
-* Figures are printed as "name = number". Timeline: pd = 1 from 0 to 10 us
-* (power-down current over 6 to 9.9 us), pd falls at 10 us with a 10 ns edge,
-* final levels are averaged over 60 to 65 us, wake times are counted from
-* 10 us, a 5 nA step into vgb from 70 to 85 us shows the loop's response.
-* ==============================================================================
+* pd is high until 10 us. Power-down current is taken over 6 to 9.9 us, final
+* levels over 60 to 65 us, wake times from 10 us, and a 5 nA step into vgb
+* from 70 to 85 us shows the replica loop's response. The lines carry
+* stand-ins for the transconductors' loads as fingered devices.
 
 * ---- supply and reference ----
 .param vsup = {vdd}
@@ -23,12 +15,9 @@ vdd vdd 0 {vsup}
 * PTAT reference, 100 nA at 27 C, from a kit PMOS mirror on vdd, through an
 * ammeter; the mirror's diode sits on a supply of its own
 Vrs vrs 0 {vsup}
-Btemp tptat 0 V = (temper + 273.15) / 300.15
-Rtemp tptat 0 1meg
-Gref pgr 0 tptat 0 100n
+Bref pgr 0 I = 100n * (temper + 273.15) / 300.15
 XPr1 pgr pgr vrs vrs sg13_lv_pmos w=2u l=8u
 XPr2 ibsrc pgr vdd vdd sg13_lv_pmos w=2u l=8u
-Cgr pgr vrs 1p
 Vam ibsrc ibias 0
 vpd pd 0 PWL(0 {vsup} 10u {vsup} 10.01u 0)
 

@@ -8,12 +8,9 @@ Vdd    vdd    0      {vsup}
 * PTAT reference, 100 nA at 27 C, delivered by a kit PMOS mirror from vdd as
 * the chip's reference would be; its diode sits on a supply of its own
 Vrs    vrs    0      {vsup}
-Btemp  tptat  0      V = (temper + 273.15) / 300.15
-Rtemp  tptat  0      1meg
-Gref   pgr    0      tptat  0      100n
+Bref   pgr    0      I = 100n * (temper + 273.15) / 300.15
 XPr1   pgr    pgr    vrs    vrs    sg13_lv_pmos w=2u l=8u
 XPr2   ibias  pgr    vdd    vdd    sg13_lv_pmos w=2u l=8u
-Cgr    pgr    vrs    1p
 Vpd    pds    0      0
 Rpd    pds    pd     1k
 Xbias  ibias pd vbp vbn vgb vcm vdd 0                          nelba_bias

@@ -11,12 +11,9 @@ Vdd    vdd    0      {vsup}
 * PTAT reference, 100 nA at 27 C, delivered by a kit PMOS mirror from vdd as
 * the chip's reference would be; its diode sits on a supply of its own
 Vrs    vrs    0      {vsup}
-Btemp  tptat  0      V = (temper + 273.15) / 300.15
-Rtemp  tptat  0      1meg
-Gref   pgr    0      tptat  0      100n
+Bref   pgr    0      I = 100n * (temper + 273.15) / 300.15
 XPr1   pgr    pgr    vrs    vrs    sg13_lv_pmos w=2u l=8u
 XPr2   ibias  pgr    vdd    vdd    sg13_lv_pmos w=2u l=8u
-Cgr    pgr    vrs    1p
 
 * ------------------------------------------------------------------------------
 * Clock running, enable low, four units selected
@@ -52,10 +49,9 @@ XCn    outn   0      cap_cmim w=25.8u l=25.8u
 Vdda   vdda   0      {vsup}
 Vddl   vddl   0      {vsup}
 Vrs2   vrs2   0      {vsup}
-Gref2  pgr2   0      tptat  0      100n
+Bref2  pgr2   0      I = 100n * (temper + 273.15) / 300.15
 XPr3   pgr2   pgr2   vrs2   vrs2   sg13_lv_pmos w=2u l=8u
 XPr4   ibsrc  pgr2   vdda   vdda   sg13_lv_pmos w=2u l=8u
-Cgr2   pgr2   vrs2   1p
 Vaib   ibsrc  ibias2 0
 Vin2   vin2   0      0.45
 Vainp  vin2   vinp2  0

@@ -12,12 +12,9 @@ Vdd    vdd    0      {vsup}
 * PTAT reference, 100 nA at 27 C, delivered by a kit PMOS mirror from vdd as
 * the chip's reference would be; its diode sits on a supply of its own
 Vrs    vrs    0      {vsup}
-Btemp  tptat  0      V = (temper + 273.15) / 300.15
-Rtemp  tptat  0      1meg
-Gref   pgr    0      tptat  0      100n
+Bref   pgr    0      I = 100n * (temper + 273.15) / 300.15
 XPr1   pgr    pgr    vrs    vrs    sg13_lv_pmos w=2u l=8u
 XPr2   ibias  pgr    vdd    vdd    sg13_lv_pmos w=2u l=8u
-Cgr    pgr    vrs    1p
 
 * ------------------------------------------------------------------------------
 * Clock, enable and unit count, with 10 ns edges through 1 kohm
@@ -25,9 +22,9 @@ Cgr    pgr    vrs    1p
 * to en before the first edge.
 * ------------------------------------------------------------------------------
 Vclk   clkr   0      pulse(0 {vsup} 5u 10n 10n {tclk / 2 - 10n} {tclk})
-* The clock stops low after its sixth rise, once rdy is high, which cuts the
+* The clock stops low after its tenth rise, well after rdy, which cuts the
 * run several times; with clk stopped the logic holds its state.
-Bclk   clks   0      V = v(clkr) * (time < {5u + 6.75 * tclk} ? 1 : 0)
+Bclk   clks   0      V = v(clkr) * (time < {5u + 10.75 * tclk} ? 1 : 0)
 Ven    ens    0      pwl(0 0 {ten} 0 {ten + 10n} {vsup})
 Vu0    u0s    0      {(units == 2) ? vsup : 0}
 Vu1    u1s    0      {(units == 4) ? vsup : 0}

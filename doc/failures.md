@@ -25,3 +25,11 @@ With a 2 um by 4 um pair bottom and 0.15 um by 8 um load bottoms, .noise gave 18
 ## 6. The replica loop was too slow for the larger pair
 
 With the larger pair, 32 pair halves put about 9 pF on vgb. The replica OTA, with a 50 nA tail, had not brought the replica source within 35 mV of vref 50 us after power-up. The tail was doubled to 100 nA, so vgb settles within 1 % in 38 to 40 us and the replica source sits within 1 mV of vref.
+
+## 7. Transient runs stop at the reference pin
+
+Whole-circuit transients can stop with "timestep too small" at the reference pin, or at the nearest high-impedance node of the bench's reference, most often at en rising or at the release of hold. An ideal current source straight into the pin failed most often, so the bench's reference is a kit PMOS mirror from vdd. Three further remedies were tried and dropped: a buffered mirror gate with 10 kohm and 1 pF of wire, which failed more often under abstol 1e-15; trapezoidal integration; and a 100 pS shunt on every node (rshunt), which made every run converge but cut the pair current at slow by 7 % and f0 by 5 %. Some corners and samples still stop, and the rows that they serve stand in signoff/pending until the cause is found.
+
+## 8. A flip-flop missed a clock edge in simulation
+
+With a 0.5 us maximum step and the default abstol, the second synchroniser flip-flop sometimes missed the second gated clock edge, and rdy came one clock period late. The first stage's output flipped for a few nanoseconds at the ungated clock edge with en steady, a Newton jump between the two stable states of its latch rather than a circuit effect: a 0.1 us maximum step, trapezoidal integration or abstol 1e-13 each removed it. The clock now starts 5 us after time zero, so that the clock gate's latch settles open to en before the first edge. The runs use abstol 1e-15, and rdy is printed by the wake bench, so a late edge shows there.
