@@ -51,7 +51,7 @@ The plan was reviewed before design work, and the review's cases were worked thr
    * - 8
      - The logic's power-down share left out clock energy.
      - medium
-     - The clock is gated by en ahead of two flip-flops. At fast the kit cells still leak 38 nA, six times the logic's share; this case stays open.
+     - The clock is gated by en ahead of two flip-flops. At fast the kit cells still leak about 60 nA, ten times the logic's share; this case stays open.
      - pd prints i_logic_na and i_analog_na apart.
    * - 9
      - Wake-up at four units loaded the bias lines late.
@@ -61,7 +61,7 @@ The plan was reviewed before design work, and the review's cases were worked thr
    * - 10
      - The noise budget left out the low-pass flicker path.
      - medium
-     - The pair and load devices were given the area that brings the dynamic range to 57.7 dB at typical.
+     - The pair and load devices were given the area that brings the dynamic range to 57.7 dB at typical and at slow, 58.0 dB at fast.
      - noise prints the spectrum at 10 Hz, 100 Hz, 1 kHz and 10 kHz. The contribution of each device is not covered, because ngspice gives no per-device noise summary for the kit's OSDI devices.
    * - 11
      - Hold that ties both integrators to vcm shorts every DDA input to its own reference, so the restart common mode is undefined.

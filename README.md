@@ -1,6 +1,6 @@
 # Nelba
 
-Nelba is a tunable band-pass channel filter, a hard macro for one channel of a wearable biopotential chip on IHP SG13G2. It is a fully differential gm-C biquad in KHN form with a Q of 1, whose centre frequency steps over 1, 2 and 4 kHz nominal by switching one, two or four parallel units inside every transconductor. Each transconductor is a bulk-driven sg13_lv PMOS pair with a differential-difference common-mode loop. The macro runs from one 0.9 to 1.1 V rail at under 5 uW, with a distortion of -67 dB at 200 mVpp.
+Nelba is a tunable band-pass channel filter, a hard macro for one channel of a wearable biopotential chip on IHP SG13G2. It is a fully differential gm-C biquad in KHN form with a Q of 1, whose centre frequency steps over 1, 2 and 4 kHz nominal by switching one, two or four parallel units inside every transconductor. Each transconductor is a bulk-driven sg13_lv PMOS pair with a differential-difference common-mode loop. The macro runs from one 0.9 to 1.1 V rail at under 5 uW, with a distortion of -67 dB at 200 mVpp and 1 kHz at the typical corner.
 
 ## 1. Block diagram
 
@@ -30,9 +30,26 @@ The blocks are one file each.
 
 ## 2. Results
 
-The table gives the figures of one `signoff run signoff/nelba.toml`, all from the schematic with kit models, junction areas and estimated wire loads. Corners are typical (tt, 1.0 V, 27 C), slow (ss, 0.9 V, 0 C, wcs passives) and fast (ff, 1.1 V, 70 C, bcs passives).
+The table gives the figures of one `signoff run signoff/nelba.toml`, made by `.ci/run` in a clean clone (16 minutes on eight cores), all from the schematic with kit models, junction areas and estimated wire loads. Corners are typical (tt, 1.0 V, 27 C), slow (ss, 0.9 V, 0 C, wcs passives) and fast (ff, 1.1 V, 70 C, bcs passives). The run ends SIGNOFF OPEN.
 
-RESULTS_TABLE
+| Row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| f0 at one unit (Hz) | 750 to 1250 | 942.5 | 785.4 | 1193.6 | met, schematic (the row asks for the extracted cell) |
+| f0 ratio, four to one unit | 3.4 to 4.6 | 3.982 | 3.987 | 3.965 | met |
+| f0 at one unit, 20 mismatch samples (Hz) | 750 to 1250 | 904 to 961 | | | met |
+| f0 ratio, 20 mismatch samples | 3.4 to 4.6 | 3.953 to 4.029 | | | met |
+| gain at 1 kHz, one unit (dB) | -1 to 1 (tt), -2 to 1 | -0.24 | -1.13 | -1.22 | met |
+| THD, 1 kHz, 200 mVpp (dB) | at most -40 | -67.4 | -61.1 | -54.1 | met |
+| THD, six mismatch samples (dB) | at most -40 | -64.0 to -50.7 | | | met |
+| dynamic range (dB) | at least 55 (62 stretch) | 57.7 | 57.7 | 58.1 | met, stretch missed |
+| CMFB phase margin, worst of 1, 2, 4 units (deg) | at least 55 | 64.5 | 62.6 | 66.5 | met |
+| wake-up, worst of 1 and 4 units (us) | at most 200 | 22.9 | 35.5 | 16.3 | met |
+| active power, four units (uW) | at most 6 | 4.58 | | | met |
+| power-down current (nA) | at most 20 | 6.1 (separate tt run) | | 90.0 | missed, pending |
+| Q at one unit | 0.9 to 1.1 (review) | 1.000 | 0.996 | 0.945 | met |
+| pair source-drain voltage at peak swing (V) | at least 0.18 (review) | 0.245 | 0.209 | 0.275 | met |
+
+The model, logic bench, flow and layout rows are not built yet, and the unit-step rows and one wake mismatch sample stopped before a value; signoff/pending lists each with its reason.
 
 ## 3. Use
 
