@@ -26,8 +26,8 @@ The budgets below follow from the device figures. Each names the run that gave i
 | tail current a unit | 212 nA | 200 nA (4 p-fingers of ibias/2) | design |
 | Gm a unit at 27 C | 251 nS | 215 nS | device bench, tt |
 | CF a integrator | 40 pF | 35.7 pF (2 x 4 x 4.46 pF cap_cmim) | centred so that slow and fast both fit 750 to 1250 Hz |
-| f0 at one unit | 1000 Hz | 926 Hz before the 2 % trim, 772 to 1173 Hz over corners | ac bench, all corners |
-| third harmonic in the loop | -45 dB | -67 dB at tt, -59.6 dB worst of six mismatch samples | thd bench |
+| f0 at one unit | 1000 Hz | 942 Hz at tt, 785 to 1194 Hz over corners | ac bench, all corners, clean-clone sign-off run |
+| third harmonic in the loop | -45 dB | -67.4 dB at tt, -54.1 dB at fast, -50.7 dB worst of six mismatch samples | thd bench, clean-clone sign-off run |
 | dynamic range | 63 dB | 57.7 dB at tt, 57.7 at slow, 58.1 at fast | noise bench |
 | active power at four units | 4.0 uW | 4.58 uW | power bench, tt |
 | power-down current | 14 nA | 90 nA at fast | pd bench, fast |
