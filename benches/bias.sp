@@ -1,175 +1,267 @@
-Nelba bias block standalone check: levels, mirror currents, wake-up, power-down current, vgb step
+Nelba bias block on the transconductors' gates
 * ==============================================================================
-* bias.sp : bias block alone, levels, wake-up and power-down
+* bias.sp : bias lines, replica loop, wake-up and power-down
 * ==============================================================================
-* pd is high until 10 us. Power-down current is taken over 6 to 9.9 us, final
-* levels over 60 to 65 us, wake times from 10 us, and a 5 nA step into vgb
-* from 70 to 85 us shows the replica loop's response. The lines carry
-* stand-ins for the transconductors' loads as fingered devices.
 
-* ---- supply and reference ----
-.param vsup = {vdd}
+.include $ROOT/benches/bench.inc
 
-* ---- supplies, reference current, power-down ----
-vdd vdd 0 {vsup}
-* PTAT reference, 100 nA at 27 C, from a kit PMOS mirror on vdd, through an
-* ammeter; the mirror's diode sits on a supply of its own
-Vrs vrs 0 {vsup}
-Bref pgr 0 I = 100n * (temper + 273.15) / 300.15
-XPr1 pgr pgr vrs vrs sg13_lv_pmos w=2u l=8u
-XPr2 ibsrc pgr vdd vdd sg13_lv_pmos w=2u l=8u
-Vam ibsrc ibias 0
-vpd pd 0 PWL(0 {vsup} 10u {vsup} 10.01u 0)
+* ------------------------------------------------------------------------------
+* Power-down and unit selects
+* ------------------------------------------------------------------------------
+* pd is driven here on a node of its own, and the include's pd node is left
+* unused. It is high until 10 us. Every unit closes its switches as pd falls,
+* as in the macro. The dc values give the running levels to the AC runs.
 
-XDUT ibias pd vbp vbn vgb vcm vdd 0 nelba_bias
+Vpwr   pwrs   0      dc 0 pwl(0 {vsup} 10u {vsup} 10.01u 0)
+Rpwr   pwrs   pwr    1k
+Von    ons    0      dc {vsup} pwl(0 0 10u 0 10.01u {vsup})
+Ron    ons    on     1k
 
-* ---- loads on the lines ----
-* Separate bench sources for the loads, so that i(vdd) is the block's own
-* current plus the ibias source. Identical devices in parallel are written
-* as one device with ng fingers (a load stand-in).
-vddl vddl 0 {vsup}
-vdn dn 0 0.45
-vdp dp 0 0.7
-vsp sp 0 {0.8*vsup}
-vdpd dpd 0 0.4
-vwl wl 0 {vsup/2}
-vdc dc 0 0.45
-* 320 n-fingers on vbn, drains at 0.45 V
-XLNA dn vbn lnm 0 sg13_lv_nmos w=2560u l=0.5u ng=320
-XLNB lnm vbn 0 0 sg13_lv_nmos w=96u l=16u ng=320
-* 64 p-fingers on vbp, drains at 0.7 V
-XLP dp vbp vddl vddl sg13_lv_pmos w=64u l=4u ng=64
-* 32 pair halves on vgb: sources at 0.8 vdd, drains at 0.4 V, wells at vdd/2
-XLGB lgm vgb sp wl sg13_lv_pmos w=192u l=12u ng=32
-XLGT dpd vgb lgm wl sg13_lv_pmos w=512u l=1u ng=32
-* vcm: 32 NMOS gates (assumed w=2u l=2u each) and 0.3 pF for a few wells
-XLC dc vcm 0 0 sg13_lv_nmos w=64u l=2u ng=32
-cwl vcm 0 0.3p
-* copies of the three loads on bench sources, for the line capacitance
-* (ac after the transient, with the sources set to the running levels)
-vcn cn 0 dc 0 ac 1
-vcp cp 0 dc 0 ac 1
-vcg cg 0 dc 0 ac 1
-vdn2 dn2 0 0.45
-vdp2 dp2 0 0.7
-vsp2 sp2 0 {0.8*vsup}
-XCNA dn2 cn cnm 0 sg13_lv_nmos w=2560u l=0.5u ng=320
-XCNB cnm cn 0 0 sg13_lv_nmos w=96u l=16u ng=320
-XCP dp2 cp vddl vddl sg13_lv_pmos w=64u l=4u ng=64
-XCGB cgm cg sp2 wl sg13_lv_pmos w=192u l=12u ng=32
-XCGT dpd cg cgm wl sg13_lv_pmos w=512u l=1u ng=32
-* step test on the vgb loop
-istep 0 vgb PULSE(0 5n 70u 10n 10n 15u 1)
+* ------------------------------------------------------------------------------
+* Bias block, replica loop broken at the sense gate
+* ------------------------------------------------------------------------------
+
+XDUT   ibias  pwr    vbp    vbn    vgb    vcm    rsrc   rsen   vdd    0    nelba_bias
+Vinj   rsen   rsrc   dc 0 ac 1
+
+* ------------------------------------------------------------------------------
+* Line loads, the core's four transconductors
+* ------------------------------------------------------------------------------
+* The inputs sit on the include's drive stage, which follows vcm, and the
+* outputs and sense inputs on followers of vcm, which also hold the include's
+* load capacitors. The loads have a supply of their own, so that i(Vdd) is
+* the block's current plus the reference.
+
+Vddl   vddl   0      {vsup}
+Eop    outp   0      vcm    0      1
+Eon    outn   0      vcm    0      1
+Xg1    inp  inn  outp outn outp outn vcm vbp vbn vgb on on on vddl 0 nelba_gm
+Xg2    inp  inn  outp outn outp outn vcm vbp vbn vgb on on on vddl 0 nelba_gm
+Xg3    inp  inn  outp outn outp outn vcm vbp vbn vgb on on on vddl 0 nelba_gm
+Xg4    inp  inn  outp outn outp outn vcm vbp vbn vgb on on on vddl 0 nelba_gm
+
+* ------------------------------------------------------------------------------
+* Probe fingers
+* ------------------------------------------------------------------------------
+* One finger of each line's kind on a follower of the line, so that it adds
+* no load: an n-finger with its drain at vcm, a tail p-finger with its drain
+* at 0.8 vdd, and a pair half with its source at 0.8 vdd.
+
+Eprn   prn    0      vbn    0      1
+Eprp   prp    0      vbp    0      1
+Eprg   prg    0      vgb    0      1
+Vpdn   pdn    0      {vsup / 2}
+Vpdp   pdp    0      {0.8 * vsup}
+Vpsg   psg    0      {0.8 * vsup}
+Vpdg   pdg    0      {0.4}
+Vpwl   pwl    0      {vsup / 2}
+XPNT   pdn    prn    pnm    0      sg13_lv_nmos w=8u  l=0.5u
+XPNB   pnm    prn    0      0      sg13_lv_nmos w=0.3u l=16u
+XPP    pdp    prp    vddl   vddl   sg13_lv_pmos w=1u  l=4u
+XPGB   pgm    prg    psg    pwl    sg13_lv_pmos w=6u  l=12u
+XPGT   pdg    prg    pgm    pwl    sg13_lv_pmos w=16u l=1u
+
+* ------------------------------------------------------------------------------
+* Line capacitance copy
+* ------------------------------------------------------------------------------
+* One more transconductor on bench sources, unpowered through the transient.
+* The AC runs set its sources to the running levels and drive one line at a
+* time, and the four loads carry four times its capacitance.
+
+Vddc   vddc   0      dc 0
+Vco    co     0      dc 0
+Vcc    cc     0      dc 0 ac 0
+Vcp    cp     0      dc 0 ac 0
+Vcn    cn     0      dc 0 ac 0
+Vcg    cg     0      dc 0 ac 0
+Xcap   co   co   co   co   co   co   cc  cp  cn  cg  vddc vddc vddc vddc 0 nelba_gm
+
+* ------------------------------------------------------------------------------
+* Step into vgb, 5 nA from 70 to 85 us
+* ------------------------------------------------------------------------------
+
+Istep  0      vgb    pulse(0 5n 70u 10n 10n 15u 1)
 
 .control
 set num_threads=1
+save v(vdd) v(vbn) v(vbp) v(vgb) v(vcm) v(rsrc) v(ibias) v(xdut.vref) v(xdut.dn) v(xdut.nb)
++    v(xdut.tail) v(rsen) i(vdd) i(viref) i(vpdn) i(vpdp) i(vpsg)
++    i(vcn) i(vcp) i(vcg) i(vcc)
 tran 0.05u 100u 0 0.5u
-let vsup_v = @vdd[dc]
-meas tran iref_a avg i(vam) from=60u to=65u
+let vsup_v = v(vdd)[0]
 
-* -- power-down (pd = 1) --
-meas tran ipd_a avg i(vdd) from=6u to=9.9u
-meas tran vbn_pd avg v(vbn) from=6u to=9.9u
-meas tran vbp_pd avg v(vbp) from=6u to=9.9u
-meas tran vgb_pd avg v(vgb) from=6u to=9.9u
-meas tran vcm_pd avg v(vcm) from=6u to=9.9u
-meas tran vref_pd avg v(xdut.vref) from=6u to=9.9u
-meas tran vpin_pd avg v(ibias) from=6u to=9.9u
-let i_pd_na = -ipd_a*1e9
-let vbn_pd_mv = vbn_pd*1e3
-let vgb_pd_mv = vgb_pd*1e3
-let vcm_pd_mv = vcm_pd*1e3
-let vref_pd_mv = vref_pd*1e3
-let vbp_pd_v = vbp_pd
-let vpin_pd_v = vpin_pd
+* ------------------------------------------------------------------------------
+* Power-down levels and current, 6 to 9.9 us
+* ------------------------------------------------------------------------------
+
+meas tran ipd_a    avg i(vdd)       from=6u to=9.9u
+meas tran vbn_pd   avg v(vbn)       from=6u to=9.9u
+meas tran vbp_pd   avg v(vbp)       from=6u to=9.9u
+meas tran vgb_pd   avg v(vgb)       from=6u to=9.9u
+meas tran vcm_pd   avg v(vcm)       from=6u to=9.9u
+meas tran vref_pd  avg v(xdut.vref) from=6u to=9.9u
+meas tran vpin_pd  avg v(ibias)     from=6u to=9.9u
+let i_pd_na    = -ipd_a * 1e9
+let vbn_pd_mv  = vbn_pd * 1e3
+let vgb_pd_mv  = vgb_pd * 1e3
+let vcm_pd_mv  = vcm_pd * 1e3
+let vref_pd_mv = vref_pd * 1e3
+let vbp_pd_v   = vbp_pd
+let vpin_pd_v  = vpin_pd
 print i_pd_na vbn_pd_mv vgb_pd_mv vcm_pd_mv vref_pd_mv vbp_pd_v vpin_pd_v
 
-* -- running levels --
-meas tran irun_a avg i(vdd) from=60u to=65u
-meas tran vbn_v avg v(vbn) from=60u to=65u
-meas tran vbp_v avg v(vbp) from=60u to=65u
-meas tran vgb_v avg v(vgb) from=60u to=65u
-meas tran vcm_v avg v(vcm) from=60u to=65u
-meas tran vref_v avg v(xdut.vref) from=60u to=65u
-meas tran vsrc_replica_v avg v(xdut.src) from=60u to=65u
-meas tran vpin_v avg v(ibias) from=60u to=65u
-meas tran vdn_v avg v(xdut.dn) from=60u to=65u
-meas tran vnb_v avg v(xdut.nb) from=60u to=65u
-meas tran vtail_v avg v(xdut.tail) from=60u to=65u
-meas tran ildn_a avg i(vdn) from=60u to=65u
-meas tran ildp_a avg i(vdp) from=60u to=65u
-meas tran ilsp_a avg i(vsp) from=60u to=65u
-let i_block_na = (-irun_a - iref_a)*1e9
-let p_block_uw = (-irun_a - iref_a)*vsup_v*1e6
-let vcm_err_mv = (vcm_v - vsup_v/2)*1e3
-let vref_err_mv = (vref_v - 0.8*vsup_v)*1e3
-let vsrc_err_mv = (vsrc_replica_v - vref_v)*1e3
-let i_nfinger_na = -ildn_a/320*1e9
-let i_pfinger_na = ildp_a/64*1e9
-* i_pair_half_na: one load half at the bench's fixed 0.8 vdd source; it
-* shows how far the replica's source is from 0.8 vdd (about 2.5 %/mV)
-let i_pair_half_na = -ilsp_a/32*1e9
-let nfinger_ratio = i_nfinger_na/(iref_a*1e9/4)
-let pfinger_ratio = i_pfinger_na/(iref_a*1e9/2)
-print vbn_v vbp_v vgb_v vcm_v vref_v vsrc_replica_v vpin_v
+* ------------------------------------------------------------------------------
+* Running levels and currents, 60 to 65 us
+* ------------------------------------------------------------------------------
+
+meas tran iref_a   avg i(viref)     from=60u to=65u
+meas tran irun_a   avg i(vdd)       from=60u to=65u
+meas tran vbn_v    avg v(vbn)       from=60u to=65u
+meas tran vbp_v    avg v(vbp)       from=60u to=65u
+meas tran vgb_v    avg v(vgb)       from=60u to=65u
+meas tran vcm_v    avg v(vcm)       from=60u to=65u
+meas tran vref_v   avg v(xdut.vref) from=60u to=65u
+meas tran vrsrc_v  avg v(rsrc)      from=60u to=65u
+meas tran vpin_v   avg v(ibias)     from=60u to=65u
+meas tran vdn_v    avg v(xdut.dn)   from=60u to=65u
+meas tran vnb_v    avg v(xdut.nb)   from=60u to=65u
+meas tran vtail_v  avg v(xdut.tail) from=60u to=65u
+meas tran ipdn_a   avg i(vpdn)      from=60u to=65u
+meas tran ipdp_a   avg i(vpdp)      from=60u to=65u
+meas tran ipsg_a   avg i(vpsg)      from=60u to=65u
+let i_block_na   = (-irun_a - iref_a) * 1e9
+let p_block_uw   = (-irun_a - iref_a) * vsup_v * 1e6
+let vcm_err_mv   = (vcm_v - vsup_v / 2) * 1e3
+let vref_err_mv  = (vref_v - 0.8 * vsup_v) * 1e3
+let vsrc_err_mv  = (vrsrc_v - vref_v) * 1e3
+let i_nfinger_na = -ipdn_a * 1e9
+let i_pfinger_na = ipdp_a * 1e9
+let nfinger_ratio = i_nfinger_na / (iref_a * 1e9 / 4)
+let pfinger_ratio = i_pfinger_na / (iref_a * 1e9 / 2)
+print vbn_v vbp_v vgb_v vcm_v vref_v vrsrc_v vpin_v
 print i_block_na p_block_uw vcm_err_mv vref_err_mv vsrc_err_mv vdn_v vnb_v vtail_v
-print i_nfinger_na i_pfinger_na i_pair_half_na nfinger_ratio pfinger_ratio
+print i_nfinger_na i_pfinger_na nfinger_ratio pfinger_ratio
 
-* -- wake-up: last entry into the band, counted from the pd edge at 10 us --
-let e_vbn = abs(v(vbn)-vbn_v)
-let e_vbp = abs(v(vbp)-vbp_v)
-let e_vgb = abs(v(vgb)-vgb_v)
-let e_vcm = abs(v(vcm)-vcm_v)
-let e_vref = abs(v(xdut.vref)-vref_v)
-let tol_vbn = 0.01*vbn_v
-let tol_vbp = 0.01*vbp_v
-let tol_vgb = 0.01*vgb_v
-let tol_vcm = 0.01*vcm_v
-let tol_vref = 0.01*vref_v
-meas tran tw_vbn when e_vbn=tol_vbn cross=last from=10u to=65u
-meas tran tw_vbp when e_vbp=tol_vbp cross=last from=10u to=65u
-meas tran tw_vgb when e_vgb=tol_vgb cross=last from=10u to=65u
-meas tran tw_vcm when e_vcm=tol_vcm cross=last from=10u to=65u
-meas tran tw_vcm1 when e_vcm=1m cross=last from=10u to=65u
+* A pair half with its source held at 0.8 vdd carries 100 nA only if the
+* replica's source sits there too, about 2.5 % a millivolt.
+let i_pair_half_na = -ipsg_a * 1e9
+print i_pair_half_na
+
+* ------------------------------------------------------------------------------
+* Wake-up, last entry into a 1 % band, from the pd edge at 10 us
+* ------------------------------------------------------------------------------
+
+let e_vbn    = abs(v(vbn) - vbn_v)
+let e_vbp    = abs(v(vbp) - vbp_v)
+let e_vgb    = abs(v(vgb) - vgb_v)
+let e_vcm    = abs(v(vcm) - vcm_v)
+let e_vref   = abs(v(xdut.vref) - vref_v)
+let tol_vbn  = 0.01 * vbn_v
+let tol_vbp  = 0.01 * vbp_v
+let tol_vgb  = 0.01 * vgb_v
+let tol_vcm  = 0.01 * vcm_v
+let tol_vref = 0.01 * vref_v
+meas tran tw_vbn  when e_vbn=tol_vbn   cross=last from=10u to=65u
+meas tran tw_vbp  when e_vbp=tol_vbp   cross=last from=10u to=65u
+meas tran tw_vgb  when e_vgb=tol_vgb   cross=last from=10u to=65u
+meas tran tw_vcm  when e_vcm=tol_vcm   cross=last from=10u to=65u
+meas tran tw_vcm1 when e_vcm=1m        cross=last from=10u to=65u
 meas tran tw_vref when e_vref=tol_vref cross=last from=10u to=65u
-let t_settle_vbn_us = (tw_vbn-10u)*1e6
-let t_settle_vbp_us = (tw_vbp-10u)*1e6
-let t_settle_vgb_us = (tw_vgb-10u)*1e6
-let t_settle_vcm_us = (tw_vcm-10u)*1e6
-let t_settle_vcm_1mv_us = (tw_vcm1-10u)*1e6
-let t_settle_vref_us = (tw_vref-10u)*1e6
+let t_settle_vbn_us     = (tw_vbn - 10u) * 1e6
+let t_settle_vbp_us     = (tw_vbp - 10u) * 1e6
+let t_settle_vgb_us     = (tw_vgb - 10u) * 1e6
+let t_settle_vcm_us     = (tw_vcm - 10u) * 1e6
+let t_settle_vcm_1mv_us = (tw_vcm1 - 10u) * 1e6
+let t_settle_vref_us    = (tw_vref - 10u) * 1e6
 print t_settle_vbn_us t_settle_vbp_us t_settle_vgb_us t_settle_vcm_us t_settle_vcm_1mv_us t_settle_vref_us
-meas tran vbn_peak max v(vbn) from=10u to=40u
-meas tran vbp_low min v(vbp) from=10u to=40u
-meas tran vgb_peak max v(vgb) from=10u to=40u
-meas tran vpin_wake max v(ibias) from=10.1u to=40u
-let vbn_overshoot_pct = (vbn_peak/vbn_v - 1)*100
-let vbp_undershoot_pct = (1 - vbp_low/vbp_v)*100
-let vgb_overshoot_pct = (vgb_peak/vgb_v - 1)*100
-let vpin_wake_max_v = vpin_wake
-print vbn_overshoot_pct vbp_undershoot_pct vgb_overshoot_pct vpin_wake_max_v
 
-* -- vgb loop step: 5 nA into vgb from 70 to 85 us --
-meas tran vgb_pre avg v(vgb) from=66u to=70u
+meas tran vbn_peak  max v(vbn)   from=10u   to=60u
+meas tran vbp_low   min v(vbp)   from=10u   to=60u
+meas tran vgb_peak  max v(vgb)   from=10u   to=60u
+meas tran vpin_wake max v(ibias) from=10.1u to=60u
+let vbn_overshoot_pct  = (vbn_peak / vbn_v - 1) * 100
+let vbp_undershoot_pct = (1 - vbp_low / vbp_v) * 100
+let vgb_overshoot_pct  = (vgb_peak / vgb_v - 1) * 100
+let vgb_overshoot_mv   = (vgb_peak - vgb_v) * 1e3
+let vpin_wake_max_v    = vpin_wake
+print vbn_overshoot_pct vbp_undershoot_pct vgb_overshoot_pct vgb_overshoot_mv vpin_wake_max_v
+
+* ------------------------------------------------------------------------------
+* Step response of the replica loop
+* ------------------------------------------------------------------------------
+
+meas tran vgb_pre  avg v(vgb) from=66u to=70u
 meas tran vgb_smax max v(vgb) from=70u to=85u
 meas tran vgb_send find v(vgb) at=85u
 meas tran vgb_rmin min v(vgb) from=85u to=100u
-let vgb_step_mv = (vgb_send - vgb_pre)*1e3
-let vgb_step_overshoot_pct = (vgb_smax - vgb_send)/(vgb_send - vgb_pre)*100
-let vgb_release_undershoot_pct = (vgb_pre - vgb_rmin)/(vgb_send - vgb_pre)*100
+let vgb_step_mv = (vgb_send - vgb_pre) * 1e3
+let vgb_step_overshoot_pct     = (vgb_smax - vgb_send) / (vgb_send - vgb_pre) * 100
+let vgb_release_undershoot_pct = (vgb_pre - vgb_rmin) / (vgb_send - vgb_pre) * 100
 print vgb_step_mv vgb_step_overshoot_pct vgb_release_undershoot_pct
 
-* -- line capacitance of the loads at the running levels --
-let vcn_dc = vbn_v
-let vcp_dc = vbp_v
-let vcg_dc = vgb_v
-alter vcn dc = vcn_dc
-alter vcp dc = vcp_dc
-alter vcg dc = vcg_dc
+* ------------------------------------------------------------------------------
+* Replica loop gain, broken at the OTA's sense gate
+* ------------------------------------------------------------------------------
+* Vinj sits between the replica's source and the sense gate, which draws no
+* current, so the break loads nothing. The OTA inverts from the sense gate to
+* vgb and the replica's source follows vgb, so the loop gain is
+* -v(rsrc)/v(rsen). Its phase starts at 0, or at -180 where the replica's
+* well current, which moves vref through the divider, outweighs the OTA's
+* output conductance (an open-loop pole near 70 Hz in the right half-plane,
+* seen at ff, 70 C). The closed loop is stable in both cases, and the margin
+* is read at the crossover, far above that pole.
+
+set vsup_s = "$&vsup_v"
+set vcm_s  = "$&vcm_v"
+set vbp_s  = "$&vbp_v"
+set vbn_s  = "$&vbn_v"
+set vgb_s  = "$&vgb_v"
+
+op
+let vgb_op_err_mv = (v(vgb) - $vgb_s) * 1e3
+print vgb_op_err_mv
+ac dec 50 0.1 100meg
+let tloop    = -v(rsrc) / v(rsen)
+let tloop_db = db(tloop)
+let tloop_ph = 180 / pi * cph(tloop)
+meas ac replica_dc_gain_db  find tloop_db at=0.1
+meas ac replica_dc_phase_deg find tloop_ph at=0.1
+meas ac replica_ugf_hz      when tloop_db=0
+meas ac replica_ph_ugf      find tloop_ph when tloop_db=0
+let replica_pm_deg = 180 + replica_ph_ugf
+let replica_ugf_khz = replica_ugf_hz / 1e3
+print replica_dc_gain_db replica_dc_phase_deg replica_ugf_khz replica_pm_deg
+
+* ------------------------------------------------------------------------------
+* Line capacitance of the four transconductors at the running levels
+* ------------------------------------------------------------------------------
+
+alter vinj acmag = 0
+alter vddc dc = $vsup_s
+alter vco  dc = $vcm_s
+alter vcc  dc = $vcm_s
+alter vcp  dc = $vbp_s
+alter vcn  dc = $vbn_s
+alter vcg  dc = $vgb_s
+
+alter vcn acmag = 1
 ac lin 1 1k 1k
-let c_vbn_pf = -imag(i(vcn))/(2*pi*1e3)*1e12
-let c_vbp_pf = -imag(i(vcp))/(2*pi*1e3)*1e12
-let c_vgb_pf = -imag(i(vcg))/(2*pi*1e3)*1e12
-print c_vbn_pf c_vbp_pf c_vgb_pf
+let c_vbn_pf = -4 * imag(i(vcn)) / (2 * pi * 1e3) * 1e12
+print c_vbn_pf
+alter vcn acmag = 0
+alter vcp acmag = 1
+ac lin 1 1k 1k
+let c_vbp_pf = -4 * imag(i(vcp)) / (2 * pi * 1e3) * 1e12
+print c_vbp_pf
+alter vcp acmag = 0
+alter vcg acmag = 1
+ac lin 1 1k 1k
+let c_vgb_pf = -4 * imag(i(vcg)) / (2 * pi * 1e3) * 1e12
+print c_vgb_pf
+alter vcg acmag = 0
+alter vcc acmag = 1
+ac lin 1 1k 1k
+let c_vcm_pf = -4 * imag(i(vcc)) / (2 * pi * 1e3) * 1e12
+print c_vcm_pf
 .endc
 .end

@@ -2,49 +2,22 @@
 
 .include $ROOT/spice/nelba_bpf.spice
 .include $ROOT/spice/nelba_top.spice
-* ------------------------------------------------------------------------------
-* Supplies and reference
-* ------------------------------------------------------------------------------
-.param vsup  = {vdd}
-.param tclk  = 30.5176u
-.param ten   = {5u + 2 * tclk + 1u}
-Vdd    vdd    0      {vsup}
-* PTAT reference, 100 nA at 27 C, delivered by a kit PMOS mirror from vdd as
-* the chip's reference would be; its diode sits on a supply of its own
-Vrs    vrs    0      {vsup}
-Bref   pgr    0      I = 100n * (temper + 273.15) / 300.15
-XPr1   pgr    pgr    vrs    vrs    sg13_lv_pmos w=2u l=8u
-XPr2   ibias  pgr    vdd    vdd    sg13_lv_pmos w=2u l=8u
+.include $ROOT/benches/bench.inc
+.param units_t1 = 300u
+.param units_1  = 4
+.param units_t2 = 500u
+.param units_2  = 1
+.param units_t3 = 650u
+.param units_3  = 2
+.param units_t4 = 800u
+.param units_4  = 4
+
+* Units 1, then 4 at 300 us, 1 at 500 us, 2 at 650 us and 4 at 800 us.
 
 * ------------------------------------------------------------------------------
-* Clock, enable and unit count, with 10 ns edges through 1 kohm
-* The clock starts low for 5 us so that the clock gate latch settles open
-* to en before the first edge.
-* ------------------------------------------------------------------------------
-Vclk   clks   0      pulse(0 {vsup} 5u 10n 10n {tclk / 2 - 10n} {tclk})
-Ven    ens    0      pwl(0 0 {ten} 0 {ten + 10n} {vsup})
-* units 1, then 4 at 300 us, 1 at 500 us, 2 at 650 us and 4 at 800 us
-Vu0    u0s    0      pwl(0 0 650u 0 {650u + 10n} {vsup} 800u {vsup} {800u + 10n} 0)
-Vu1    u1s    0      pwl(0 0 300u 0 {300u + 10n} {vsup} 500u {vsup} {500u + 10n} 0
-+                        800u 0 {800u + 10n} {vsup})
-Rclk   clks   clk    1k
-Ren    ens    en     1k
-Ru0    u0s    units0 1k
-Ru1    u1s    units1 1k
-
-* ------------------------------------------------------------------------------
-* Driving stage, referred to the macro's vcm
-* ------------------------------------------------------------------------------
-Ecmi   vcmbuf 0      vcm    0      1
-Rsp    vcmbuf inp    10k
-Rsn    vcmbuf inn    10k
-
-* ------------------------------------------------------------------------------
-* Macro, next section's input as load
+* Macro
 * ------------------------------------------------------------------------------
 Xdut   inp inn outp outn vcm ibias en clk units0 units1 rdy vdd 0   nelba_top
-XCp    outp   0      cap_cmim w=25.8u l=25.8u
-XCn    outn   0      cap_cmim w=25.8u l=25.8u
 
 * ------------------------------------------------------------------------------
 * Output common mode

@@ -4,7 +4,46 @@
 
 set benches $argv
 set jobs    [expr {[info exists ::env(JOBS)] ? $::env(JOBS) : 4}]
-set failed  0
+set started [clock seconds]
+
+# ------------------------------------------------------------------------------
+# Figures of one bench
+# ------------------------------------------------------------------------------
+# signoff sim prints a line "BENCH tt: a=1, b=2" for a plain run, or
+# "BENCH tt units=4: ..." for each point of a sweep. Mismatch lines
+# ("BENCH tt mismatch: ...") are summaries and are left out here.
+
+proc figures {bench text} {
+    set found [list]
+    foreach line [split $text \n] {
+        if {[regexp "^[string map {. \\.} $bench] tt( \[^:\]*)?: (.*)$" $line -> point list]} {
+            set point [string trim $point]
+            if {$point eq "mismatch"} {
+                continue
+            }
+            lappend found $point $list
+        }
+    }
+    return $found
+}
+
+proc report {bench} {
+    set seconds [expr {[clock seconds] - $::begin($bench)}]
+    set found [figures $bench $::output($bench)]
+    if {[llength $found] == 0} {
+        puts [format "%-8s %5d s  no figures: the bench did not run" $bench $seconds]
+        foreach line [lrange [split [string trim $::output($bench)] \n] end-5 end] {
+            puts "         $line"
+        }
+        incr ::failed
+    } else {
+        foreach {point list} $found {
+            set label [expr {$point eq "" ? "" : " ($point)"}]
+            puts [format "%-8s %5d s  %s%s" $bench $seconds $list $label]
+        }
+    }
+    flush stdout
+}
 
 # ------------------------------------------------------------------------------
 # Run the benches, a few at a time
@@ -15,26 +54,29 @@ proc start {bench} {
     fconfigure $pipe -blocking 0
     fileevent $pipe readable [list collect $pipe $bench]
     set ::output($bench) ""
+    set ::begin($bench) [clock seconds]
     incr ::running
 }
 
+# signoff sim exits non-zero when a row is missed, which the rows below show;
+# only a bench that printed no figures counts as a failure of this job.
 proc collect {pipe bench} {
     append ::output($bench) [read $pipe]
     if {[eof $pipe]} {
         fconfigure $pipe -blocking 1
-        # signoff sim exits non-zero when a row is missed; the rows say which
-        if {[catch {close $pipe} message]} {
-            set ::status($bench) missed
-        } else {
-            set ::status($bench) met
-        }
+        catch {close $pipe}
+        report $bench
         incr ::running -1
         set ::done 1
     }
 }
 
+set failed  0
 set running 0
 set queue   $benches
+puts "benches at tt, $jobs at a time: $benches"
+puts [format "%-8s %7s  %s" bench time figures]
+flush stdout
 while {[llength $queue] > 0 || $running > 0} {
     while {$running < $jobs && [llength $queue] > 0} {
         start [lindex $queue 0]
@@ -44,23 +86,9 @@ while {[llength $queue] > 0 || $running > 0} {
 }
 
 # ------------------------------------------------------------------------------
-# Results table
+# Rows
 # ------------------------------------------------------------------------------
 
-puts [format "%-8s %-10s %s" bench rows figures]
-foreach bench $benches {
-    set figures ""
-    foreach line [split $output($bench) \n] {
-        if {[regexp "^$bench tt: (.*)$" $line -> list]} {
-            set figures $list
-        }
-    }
-    if {$figures eq ""} {
-        set status($bench) "no figures"
-        incr failed
-    }
-    puts [format "%-8s %-10s %s" $bench $status($bench) $figures]
-}
 puts ""
 foreach bench $benches {
     foreach line [split $output($bench) \n] {
@@ -69,4 +97,6 @@ foreach bench $benches {
         }
     }
 }
+puts ""
+puts "[llength $benches] benches in [expr {[clock seconds] - $started}] s, $failed without figures"
 exit [expr {$failed > 0}]

@@ -6,7 +6,11 @@
 * vcm and vref to vss and vbp to vdd. Every path from vdd to vss then holds
 * an off PMOS, because an off lv NMOS leaks about 1 nA at ff, 70 C.
 
-.subckt nelba_bias ibias pd vbp vbn vgb vcm vdd vss
+* The replica's source comes out as rsrc and the OTA's sense gate as rsen,
+* tied together by the level above, so that the replica loop can be broken
+* at a gate for its loop-gain bench.
+
+.subckt nelba_bias ibias pd vbp vbn vgb vcm rsrc rsen vdd vss
 
 * power-down inverter
 XMIP pdb pd vdd vdd sg13_lv_pmos w=0.3u l=1u         $ long: 44 pA off-leak in pd at ff 70 C
@@ -24,18 +28,17 @@ XMD3B d3 vbn vss vss sg13_lv_nmos w=0.3u l=16u       $ n-finger 3 of 4 (bottom)
 XMD4A dn vbn d4 vss sg13_lv_nmos w=8u l=0.5u         $ n-finger 4 of 4 (top)
 XMD4B d4 vbn vss vss sg13_lv_nmos w=0.3u l=16u       $ n-finger 4 of 4 (bottom)
 * The drain-to-gate string carries no DC current, so dn sits within 2 mV of
-* vbn. At wake-up the part of ibias that the fingers cannot yet sink lifts dn
-* and turns the follower on, which charges the 6 pF of load gates on vbn.
-XRHA dn rh1 vss rhigh w=0.5u l=154u b=1              $ 1 of 8 units, 8 Mohm total: R x ibias >= 0.6 V even at res_bcs, 70 C, to turn the helper on
-XRHB rh1 rh2 vss rhigh w=0.5u l=154u b=1             $ 2 of 8
-XRHC rh2 rh3 vss rhigh w=0.5u l=154u b=1             $ 3 of 8
-XRHD rh3 rh4 vss rhigh w=0.5u l=154u b=1             $ 4 of 8
-XRHE rh4 rh5 vss rhigh w=0.5u l=154u b=1             $ 5 of 8
-XRHF rh5 rh6 vss rhigh w=0.5u l=154u b=1             $ 6 of 8
-XRHG rh6 rh7 vss rhigh w=0.5u l=154u b=1             $ 7 of 8
-XRHH rh7 vbn vss rhigh w=0.5u l=154u b=1             $ 8 of 8
-XMHE hd pd vdd vdd sg13_lv_pmos w=0.5u l=0.5u        $ helper enable: off PMOS blocks the helper's NMOS leak in pd
-XMH hd dn vbn vss sg13_lv_nmos w=0.3u l=0.13u        $ wake helper, follower dn -> vbn: about 1 uA while dn-vbn > 0.3 V, off at DC; min L and narrow: 0.27 nA leak at ff (0.2 % of ibias)
+* vbn. At wake-up the pin's charge from power-down lifts dn, which turns on
+* two followers: XMH charges the load gates on vbn from a current-limited
+* branch, and XMHP pulls vbp down into vbn. Both turn off as dn falls to vbn.
+* The string is kept short because an overshoot of vbn can only drain
+* through it: at 8 Mohm one took 40 us at ff, 70 C.
+XRHA dn rh1 vss rhigh w=0.5u l=154u b=1              $ 1 of 2 units, 2 Mohm total
+XRHB rh1 vbn vss rhigh w=0.5u l=154u b=1             $ 2 of 2
+XMHE hd pd vdd vdd sg13_lv_pmos w=0.3u l=4u          $ helper enable and current limit, 1 uA at ss to 2.2 uA at ff; off in pd, blocks the helper's leak
+XMH hd dn vbn vss sg13_lv_nmos w=0.3u l=0.13u        $ wake helper, follower dn -> vbn, off at DC; min L and narrow: 0.27 nA leak at ff (0.2 % of ibias)
+XMHS hp pd vbp vbp sg13_lv_pmos w=0.3u l=1u          $ off in pd: an off NMOS alone from vbp to vbn leaked 3 nA at ff 70 C
+XMHP hp dn vbn vss sg13_lv_nmos w=0.3u l=1u          $ vbp wake helper: the replica loop winds up vgb while vbp is still near vdd
 XMPN vbn pd vss vss sg13_lv_nmos w=0.3u l=0.13u      $ vbn to vss in pd; min L: 0.1 nA leak in running at ff
 
 * vbp diode, 2 p-fingers fed by 4 n-fingers
@@ -66,9 +69,9 @@ XR9 r8 r9 vss rhigh w=0.5u l=154u b=1                $ unit 9 of 10
 XR10 r9 vss vss rhigh w=0.5u l=154u b=1              $ unit 10 of 10, also pulls vcm and vref to vss in pd
 
 * replica pair half, source held at vref
-XMR1 src vbp vdd vdd sg13_lv_pmos w=1u l=4u          $ p-finger 1 of 2: replica gets 2 x ibias/2 = 100 nA like a pair half
-XMR2 src vbp vdd vdd sg13_lv_pmos w=1u l=4u          $ p-finger 2 of 2
-XMRB rm vgb src vcm sg13_lv_pmos w=6u l=12u          $ replica pair half, bottom (source side), well at vcm as the input wells
+XMR1 rsrc vbp vdd vdd sg13_lv_pmos w=1u l=4u          $ p-finger 1 of 2: replica gets 2 x ibias/2 = 100 nA like a pair half
+XMR2 rsrc vbp vdd vdd sg13_lv_pmos w=1u l=4u          $ p-finger 2 of 2
+XMRB rm vgb rsrc vcm sg13_lv_pmos w=6u l=12u          $ replica pair half, bottom (source side), well at vcm as the input wells
 XMRT vss vgb rm vcm sg13_lv_pmos w=16u l=1u          $ replica pair half, top; drain straight to vss: 0 V or 0.4 V drain moves vgb by 20 uV
 
 * replica OTA, symmetric, 1:4 output
@@ -81,8 +84,8 @@ XMT3A tail vbn t3 vss sg13_lv_nmos w=8u l=0.5u       $ tail n-finger 3 of 4 (top
 XMT3B t3 vbn vss vss sg13_lv_nmos w=0.3u l=16u       $ tail n-finger 3 of 4 (bottom)
 XMT4A tail vbn t4 vss sg13_lv_nmos w=8u l=0.5u       $ tail n-finger 4 of 4 (top)
 XMT4B t4 vbn vss vss sg13_lv_nmos w=0.3u l=16u       $ tail n-finger 4 of 4 (bottom)
-XMIA xa vref tail vss sg13_lv_nmos w=4u l=1u         $ input +, weak inversion (gm/I = 32/V), 4 um2 for offset; NMOS because the inputs sit at 0.8 vdd
-XMIB xb src tail vss sg13_lv_nmos w=4u l=1u          $ input -, matched to XMIA
+XMIA xa vref tail vss sg13_lv_nmos w=1u l=4u         $ input +, moderate inversion, 4 um2 for offset; NMOS because the inputs sit at 0.8 vdd; W/L 0.25 lowers the tail so the pair stays out of triode at 0.9 V
+XMIB xb rsen tail vss sg13_lv_nmos w=1u l=4u         $ input -, matched to XMIA
 XMLA xa xa vddo vdd sg13_lv_pmos w=1u l=4u           $ load diode +, p-finger geometry to match the output fingers
 XMLB xb xb vddo vdd sg13_lv_pmos w=1u l=4u           $ load diode -, p-finger geometry
 XMOA vgb xa vddo vdd sg13_lv_pmos w=4u l=4u ng=4     $ output source, 4 fingers of 1u/4u: 200 nA quiescent, 400 nA slew

@@ -11,13 +11,13 @@
 * capacitor is two anti-parallel halves of four 4.46 pF cap_cmim, so that the
 * bottom plates load both sides of a node alike.
 
-.subckt nelba_bpf inp inn outp outn lpp lpn sbpp sbpn slpp slpn vcm vbp vbn vgb u2 u34 hold pd vdd vss
+.subckt nelba_bpf inp inn outp outn lpp lpn sbpp sbpn slpp slpn vcm vbp vbn vgb u1 u2 u34 hold pd vdd vss
 
 * transconductors
-Xin   inp  inn  outp outn sbpp sbpn vcm vbp vbn vgb u2 u34 vdd vss nelba_gm    $ input
-Xdamp outn outp outp outn sbpp sbpn vcm vbp vbn vgb u2 u34 vdd vss nelba_gm    $ damping, Q = 1
-Xfb   lpn  lpp  outp outn sbpp sbpn vcm vbp vbn vgb u2 u34 vdd vss nelba_gm    $ feedback from lp
-Xint  outp outn lpp  lpn  slpp slpn vcm vbp vbn vgb u2 u34 vdd vss nelba_gm    $ second integrator
+Xin   inp  inn  outp outn sbpp sbpn vcm vbp vbn vgb u1 u2 u34 vdd vss nelba_gm    $ input
+Xdamp outn outp outp outn sbpp sbpn vcm vbp vbn vgb u1 u2 u34 vdd vss nelba_gm    $ damping, Q = 1
+Xfb   lpn  lpp  outp outn sbpp sbpn vcm vbp vbn vgb u1 u2 u34 vdd vss nelba_gm    $ feedback from lp
+Xint  outp outn lpp  lpn  slpp slpn vcm vbp vbn vgb u1 u2 u34 vdd vss nelba_gm    $ second integrator
 
 * bp capacitor, 35.7 pF
 XCb1  outp outn cap_cmim w=54.5u l=54.5u
@@ -42,7 +42,7 @@ XCl8  lpn  lpp  cap_cmim w=54.5u l=54.5u
 * hold, each integrator shorted across
 * Shorting outp to outn rather than to vcm leaves the common mode to the
 * loops, so that the release starts at the level that the loops hold.
-XMhin holdb hold vss  vss  sg13_lv_nmos w=0.3u l=1u     $ long for leakage in power-down
+XMhin holdb hold vss  vss  sg13_hv_nmos w=0.3u l=0.45u  $ thick oxide: a thin gate at 1.1 V in power-down draws 0.6 nA at ff, 70 C
 XMhip holdb hold vdd  vdd  sg13_lv_pmos w=0.3u l=1u
 XMhbn outp hold  outn vss  sg13_lv_nmos w=1u   l=0.5u 
 XMhbp outp holdb outn vdd  sg13_lv_pmos w=1u   l=0.5u 

@@ -71,21 +71,24 @@ XMlsw  lsw  on   vss  vss  sg13_hv_nmos w=1u    l=0.45u            $ switch
 * ------------------------------------------------------------------------------
 * Transconductor
 * ------------------------------------------------------------------------------
-* Unit 1 keeps its switches, tied on, so that every unit sees the same series
-* devices and the unit steps stay exact ratios. senp and senn are the DDA
-* inputs, tied to outp and outn by the level above; they are separate so that
-* the common-mode loop can be broken at a gate for its loop-gain bench.
+* Every unit has the same series switches, so the unit steps stay exact
+* ratios. u1 is low only in power-down, so unit 1 opens then as the others do.
+* senp and senn are the DDA inputs, tied to outp and outn by the level above;
+* they are separate so that the common-mode loop can be broken at a gate for
+* its loop-gain bench.
 
-.subckt nelba_gm inp inn outp outn senp senn vcm vbp vbn vgb u2 u34 vdd vss
+.subckt nelba_gm inp inn outp outn senp senn vcm vbp vbn vgb u1 u2 u34 vdd vss
 
 * select inverters
-XMi2n  u2b  u2   vss  vss  sg13_lv_nmos w=0.3u  l=1u      $ long: a minimum inverter leaks 1.5 nA at ff, 70 C
+XMi1n  u1b  u1   vss  vss  sg13_lv_nmos w=0.3u  l=1u      $ long: a minimum inverter leaks 1.5 nA at ff, 70 C
+XMi1p  u1b  u1   vdd  vdd  sg13_lv_pmos w=0.3u  l=1u
+XMi2n  u2b  u2   vss  vss  sg13_lv_nmos w=0.3u  l=1u
 XMi2p  u2b  u2   vdd  vdd  sg13_lv_pmos w=0.3u  l=1u   
 XMi3n  u34b u34  vss  vss  sg13_lv_nmos w=0.3u  l=1u   
 XMi3p  u34b u34  vdd  vdd  sg13_lv_pmos w=0.3u  l=1u   
 
 * units
-X1 inp inn outp outn senp senn vcm vbp vbn vgb cm vdd vss  vdd vss nelba_gm_unit
+X1 inp inn outp outn senp senn vcm vbp vbn vgb cm u1  u1b  vdd vss nelba_gm_unit
 X2 inp inn outp outn senp senn vcm vbp vbn vgb cm u2  u2b  vdd vss nelba_gm_unit
 X3 inp inn outp outn senp senn vcm vbp vbn vgb cm u34 u34b vdd vss nelba_gm_unit
 X4 inp inn outp outn senp senn vcm vbp vbn vgb cm u34 u34b vdd vss nelba_gm_unit

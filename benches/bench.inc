@@ -1,0 +1,106 @@
+* ==============================================================================
+* bench.inc : supply, reference, drive stage, load and control levels
+* ==============================================================================
+* Every deck includes this file after setting the parameters below that it
+* changes. Defaults give a running macro with its inputs at vcm.
+
+.param units     = 1
+.param vsup      = {vdd}
+.param tclk      = 30.5176u
+.param ten       = {5u + 2 * tclk + 1u}
+.param tclk_stop = 1
+.param vin_hold  = 0
+.param vin_ac    = 0
+.param vin_pk    = 0
+.param fin       = 1k
+.param tin       = 0
+.param pd_level  = 0
+.param hold_level = 0
+.param units_t1  = 1
+.param units_t2  = 2
+.param units_t3  = 3
+.param units_t4  = 4
+.param units_1   = {units}
+.param units_2   = {units}
+.param units_3   = {units}
+.param units_4   = {units}
+
+* ------------------------------------------------------------------------------
+* Supply and PTAT reference
+* ------------------------------------------------------------------------------
+* 100 nA at 27 C from a kit PMOS mirror on vdd, as the chip's reference
+* delivers it. The mirror gate and the pin carry the capacitance of the lines
+* that reach them on the chip, so that no node of the bench is a bare gate.
+
+Vdd    vdd    0      {vsup}
+Vrs    vrs    0      {vsup}
+Bref   pgr    0      I = 100n * (temper + 273.15) / 300.15
+XPr1   pgr    pgr    vrs    vrs    sg13_lv_pmos w=2u l=8u
+XPr2   iref   pgr    vdd    vdd    sg13_lv_pmos w=2u l=8u
+Cpgr   pgr    vrs    1p
+Viref  iref   ibias  0
+Cibias ibias  0      0.5p
+
+* ------------------------------------------------------------------------------
+* Driving stage
+* ------------------------------------------------------------------------------
+* The previous stage follows the macro's vcm, or holds vin_hold when that is
+* set (power-down, where vcm is at vss). Each side drives through 10 kohm.
+* vin_ac and vin_pk are differential, the AC magnitude and the sine's peak.
+
+Vdrv   vhold  0      {vin_hold}
+Ecmi   vcmbuf vhold  vcm    0      {vin_hold > 0 ? 0 : 1}
+Vsp    sp     vcmbuf dc 0 ac {vin_ac / 2}  sin(0 {vin_pk / 2}  {fin} {tin})
+Vsn    sn     vcmbuf dc 0 ac {-vin_ac / 2} sin(0 {-vin_pk / 2} {fin} {tin})
+Rsp    sp     inp    10k
+Rsn    sn     inn    10k
+
+* ------------------------------------------------------------------------------
+* Load, the next section's input
+* ------------------------------------------------------------------------------
+
+XCp    outp   0      cap_cmim w=25.8u l=25.8u
+XCn    outn   0      cap_cmim w=25.8u l=25.8u
+
+* ------------------------------------------------------------------------------
+* Macro pins, 1 ns edges through 1 kohm
+* ------------------------------------------------------------------------------
+* The clock starts low for 5 us and stops low at tclk_stop. The unit count
+* starts at units and steps to units_1 to units_4 at units_t1 to units_t4.
+* Edges stay inside the kit cells' 2.5 ns characterised transition. With
+* 10 ns clock edges the flip-flops' two latches were open together, so a
+* constant 1 flowed through at ff, 70 C, and Newton failed at clk edges.
+
+Vclk   clkr   0      pulse(0 {vsup} 5u 1n 1n {tclk / 2 - 1n} {tclk})
+Bclk   clks   0      V = v(clkr) * (time < {tclk_stop} ? 1 : 0)
+Ven    ens    0      pwl(0 0 {ten} 0 {ten + 1n} {vsup})
+Vu0    u0s    0      pwl(0 {(units == 2) ? vsup : 0}
++                        {units_t1} {(units == 2) ? vsup : 0}   {units_t1 + 1n} {(units_1 == 2) ? vsup : 0}
++                        {units_t2} {(units_1 == 2) ? vsup : 0} {units_t2 + 1n} {(units_2 == 2) ? vsup : 0}
++                        {units_t3} {(units_2 == 2) ? vsup : 0} {units_t3 + 1n} {(units_3 == 2) ? vsup : 0}
++                        {units_t4} {(units_3 == 2) ? vsup : 0} {units_t4 + 1n} {(units_4 == 2) ? vsup : 0})
+Vu1    u1s    0      pwl(0 {(units == 4) ? vsup : 0}
++                        {units_t1} {(units == 4) ? vsup : 0}   {units_t1 + 1n} {(units_1 == 4) ? vsup : 0}
++                        {units_t2} {(units_1 == 4) ? vsup : 0} {units_t2 + 1n} {(units_2 == 4) ? vsup : 0}
++                        {units_t3} {(units_2 == 4) ? vsup : 0} {units_t3 + 1n} {(units_3 == 4) ? vsup : 0}
++                        {units_t4} {(units_3 == 4) ? vsup : 0} {units_t4 + 1n} {(units_4 == 4) ? vsup : 0})
+Rclk   clks   clk    1k
+Ren    ens    en     1k
+Ru0    u0s    units0 1k
+Ru1    u1s    units1 1k
+
+* ------------------------------------------------------------------------------
+* Core control levels, as the logic and power switch hold them
+* ------------------------------------------------------------------------------
+* For decks that run the filter core without the macro's logic.
+
+Vpd    pds    0      {pd_level * vsup}
+Vhold  holds  0      {hold_level * vsup}
+Vcu1   cu1s   0      {(1 - pd_level) * vsup}
+Vcu2   cu2s   0      {(units > 1) ? vsup : 0}
+Vcu34  cu34s  0      {(units > 2) ? vsup : 0}
+Rpd    pds    pd     1k
+Rhold  holds  hold   1k
+Rcu1   cu1s   u1     1k
+Rcu2   cu2s   u2     1k
+Rcu34  cu34s  u34    1k

@@ -4,28 +4,75 @@
 
 The bias block (spice/nelba_bias.spice) turns the 100 nA PTAT reference into the three gate lines of the transconductors and the vcm reference. It uses kit lv MOSFETs and rhigh resistors only.
 
-- vbn: the ibias pin feeds, through a PMOS series switch, the drains of exactly four n-fingers whose gates form vbn, so one n-finger elsewhere carries ibias/4. An 8 Mohm rhigh string joins the drains to vbn and carries no DC current. At wake-up the part of ibias that the fingers cannot yet sink lifts the drains, and a small NMOS follower charges the 6 pF of load gates on vbn with about 1 uA, then turns itself off.
+- vbn: the ibias pin feeds, through a PMOS series switch, the drains of exactly four n-fingers whose gates form vbn, so one n-finger elsewhere carries ibias/4. A 2 Mohm rhigh string joins the drains (dn) to vbn and carries no DC current.
 - vbp: four n-fingers feed a diode of two p-fingers, so one p-finger carries ibias/2.
 - vcm and vref: a divider of ten equal 1 Mohm rhigh units gives vcm at 0.5 vdd and vref at 0.8 vdd. Equal units set the ratio by matching.
-- vgb: two p-fingers feed 100 nA into a replica pair half whose well sits at vcm. A symmetric OTA with an NMOS input pair, a 100 nA tail and a 1:4 output holds the replica's source at vref, so the pair sources sit 0.3 vdd above vcm.
+- vgb: two p-fingers feed 100 nA into a replica pair half whose well sits at vcm. An OTA holds the replica's source at vref, so the pair sources sit 0.3 vdd above vcm (section 2).
 
 The replica's drain goes straight to vss. With the composite's output resistance, moving that drain from 0 V to 0.4 V moves vgb by 20 uV.
 
-## 2. Power-down
+The block has the following ports.
 
-With pd high the series switch opens the ibias diode and a PMOS ties the pin to vdd, so the reference returns to vdd. vbn, vgb, vcm and vref go to vss and vbp goes to vdd, which turns every PMOS tail off. Every path from vdd to vss then holds an off PMOS, because an off lv NMOS leaks about 1 nA at ff and 70 C.
+| Port | Direction | Function |
+|---|---|---|
+| ibias | in | PTAT reference current, sunk while running, tied to vdd in power-down |
+| pd | in | 1 powers the block down |
+| vbp, vbn | out | tail and load gate lines of every transconductor |
+| vgb | out | gate line of every pair half |
+| vcm | out | common-mode reference, 0.5 vdd |
+| rsrc | out | replica source |
+| rsen | in | OTA sense gate, tied to rsrc by the level above |
+| vdd, vss | supply | 0.9 to 1.1 V |
 
-## 3. Figures
+rsrc and rsen are separate ports so that the replica loop can be broken at a gate for its loop-gain measurement.
 
-The bias bench (benches/bias.sp) loads the lines with stand-ins for the transconductors: 320 n-fingers on vbn, 64 p-fingers on vbp and 32 pair halves on vgb. The figures below come from the schematic in signoff runs of the bias bench at each corner.
+## 2. Replica loop
+
+The OTA has an NMOS input pair (1 um by 4 um, moderate inversion) on a 100 nA tail of four n-fingers, PMOS diode loads and a 1:4 symmetric output. NMOS inputs are used because they sit at 0.8 vdd. The replica is a source follower of vgb. A rise of the sense gate pulls vgb down, and the replica's source follows vgb with a gain of about 0.8, so the loop is negative and its gain is -v(rsrc)/v(rsen). The dominant pole is at vgb, which carries the 32 pair halves of the core (7 pF) and the OTA's output resistance of about 100 Mohm. With an OTA transconductance of about 5 uS, this gives a DC loop gain near 50 dB and a crossover near 100 kHz. The non-dominant poles of the two current mirrors lie near 1 MHz and above, about ten times the crossover, so no compensation capacitor is needed.
+
+At ff and 70 C the loop gain starts at -180 degrees. The replica's well current enters the vcm divider and moves vref with vgb, which feeds the OTA's positive input, and this outweighs the OTA's small output conductance. The open loop then has a right-half-plane pole near 70 Hz. The closed loop stays stable, because the loop gain is far above unity there and the Nyquist plot encircles -1 once counter-clockwise, as one unstable open-loop pole requires. The phase margin is read at the crossover.
+
+The input pair was first 4 um by 1 um in weak inversion. Its low gate-source voltage put the tail within 20 mV of the load diodes' gates at slow, so the pair worked in triode, and while the replica's source sat above vref after a wake-up the OTA sank only a fraction of its 400 nA. The 1 um by 4 um pair keeps the same area for offset and holds its drain-source voltage at 60 mV at slow and 130 mV at fast.
+
+## 3. Wake-up
+
+In power-down the ibias pin sits at vdd, so when pd falls its charge lifts dn well above vbn. Two followers from dn then act until dn has fallen back to within a threshold of vbn:
+
+- XMH charges the load gates on vbn from a branch that XMHE limits to 1 uA at slow and 2.2 uA at fast.
+- XMHP pulls vbp down into vbn, through a PMOS switch that is off in power-down.
+
+vbp must reach its level early, because the replica's source cannot follow vgb up while the replica's current source is off, and the OTA then winds vgb up. Without XMHP the OTA drove vgb up to 0.3 V above its final level at slow, and vgb took 25 us to settle. An overshoot of vbn drains only through the string, so the string is kept at 2 Mohm. At 8 Mohm an overshoot at fast took 40 us to clear.
+
+## 4. Power-down
+
+With pd high the series switch opens the ibias diode and a PMOS ties the pin to vdd, so the reference returns to vdd. vbn, vgb, vcm and vref go to vss and vbp goes to vdd, which turns every PMOS tail off. Every path from vdd to vss then holds an off PMOS, because an off lv NMOS leaks about 1 nA at ff and 70 C. The vbp helper has its own PMOS switch for this reason.
+
+## 5. Figures
+
+The bias bench (benches/bias.sp) loads the lines with the core's four transconductors, every unit on, inputs, outputs and sense inputs at vcm. The units close their switches as pd falls, as in the macro. Line currents are read on probe fingers that copy each line through a follower, and the line capacitance on a fifth transconductor held at the running levels. pd is released at 10 us, and a settling time is the last entry into a 1 % band about the level at 60 to 65 us.
+
+The figures below come from `signoff sim signoff/nelba.toml bias --corner tt`, `--corner slow` and `--corner fast` (samples 0). The bias block is its schematic, and the transconductors are the drawn cell's netlist extracted by Magic, as signoff/nelba.toml names it.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| vgb within 1 % after power-up (us) | 38.2 | 39.3 | 39.7 |
-| replica source less vref (mV) | -0.41 | -0.27 | -0.77 |
-| block current less ibias (nA) | 654 | 568 | 796 |
-| power-down current (nA) | 0.07 | 0.01 | 0.97 |
+| replica loop phase margin (deg) | 89.2 | 88.6 | 91.0 |
+| replica loop gain at 0.1 Hz (dB) | 52.5 | 50.7 | 62.5 (phase -180) |
+| replica loop crossover (kHz) | 110 | 104 | 95 |
+| vgb within 1 % after power-down (us) | 17.0 | 20.1 | 20.7 |
+| vbn within 1 % (us) | 16.0 | 14.2 | 22.9 |
+| vbp within 1 % (us) | 11.5 | 12.6 | 15.3 |
+| vcm within 1 % (us) | 6.7 | 14.4 | 4.3 |
+| vgb overshoot at wake-up (mV) | 54 | 117 | 48 |
+| vbn overshoot at wake-up (%) | 14 | 0 | 59 |
+| replica source less vref (mV) | -0.23 | 0.11 | -0.57 |
+| block current less ibias (nA) | 655 | 568 | 814 |
+| power-down current (nA) | 0.08 | 0.02 | 1.04 |
+| n-finger current over ibias/4 | 1.002 | 1.001 | 1.017 |
+| p-finger current over ibias/2 | 0.992 | 0.985 | 1.023 |
+| line capacitance vbn, vbp, vgb (pF) | 7.98, 1.72, 7.21 | 7.76, 1.68, 6.84 | 8.24, 1.76, 7.82 |
 
-## 4. Known limits
+A 5 nA step into vgb moves it by 1.2 to 1.5 mV with no overshoot at any corner.
 
-At fast the ibias diode's drain sits at vbn, 0.19 V, while the loads sit at 0.35 to 0.45 V, so one n-finger carries ibias/4 plus about 2 %. The common-mode loop absorbs this. The vcm source resistance is 2.5 Mohm, so gate leakage on vcm at fast shifts it by a few millivolts.
+## 6. Known limits
+
+At fast the ibias diode's drain sits at vbn, 0.19 V, while the loads sit at 0.35 to 0.45 V, so one n-finger carries ibias/4 plus about 2 %. The common-mode loop absorbs this. The vcm source resistance is 2.5 Mohm, so gate leakage on vcm at fast shifts it by a few millivolts. At fast vbn overshoots its level by 0.11 V for a few microseconds after power-down is released, so the loads and tails carry several times their current for that time.
