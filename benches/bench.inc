@@ -8,7 +8,7 @@
 .param vsup      = {vdd}
 .param tclk      = 30.5176u
 .param ten       = {5u + 2 * tclk + 1u}
-.param tclk_stop = 1
+.param tclk_stop = {5u + 5.75 * tclk}
 .param vin_hold  = 0
 .param vin_ac    = 0
 .param vin_pk    = 0
@@ -65,11 +65,16 @@ XCn    outn   0      cap_cmim w=25.8u l=25.8u
 * ------------------------------------------------------------------------------
 * Macro pins, 1 ns edges through 1 kohm
 * ------------------------------------------------------------------------------
-* The clock starts low for 5 us and stops low at tclk_stop. The unit count
-* starts at units and steps to units_1 to units_4 at units_t1 to units_t4.
-* Edges stay inside the kit cells' 2.5 ns characterised transition. With
-* 10 ns clock edges the flip-flops' two latches were open together, so a
-* constant 1 flowed through at ff, 70 C, and Newton failed at clk edges.
+* The clock starts low for 5 us and stops low at tclk_stop, by default after
+* its sixth rise, two rises after the latest release of rdy. The logic holds
+* its state without clk. With the clock running on, runs at ss, 0.9 V, 0 C
+* stopped the solver at the first step of the seventh rise (218.6 us), and
+* shifting every edge by 0.5 us or giving 2 ns edges moved the stop away, so
+* it was where an edge fell among the solver's time points and not the
+* circuit. The unit count starts at units and steps to units_1 to units_4
+* at units_t1 to units_t4.
+* Edges stay inside the kit cells' 2.5 ns characterised transition, as a
+* clock buffer on the chip would drive them.
 
 Vclk   clkr   0      pulse(0 {vsup} 5u 1n 1n {tclk / 2 - 1n} {tclk})
 Bclk   clks   0      V = v(clkr) * (time < {tclk_stop} ? 1 : 0)

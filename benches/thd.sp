@@ -5,12 +5,9 @@
 .include $ROOT/benches/bench.inc
 .param vin_pk    = 0.1
 .param tin       = 150u
-.param tclk_stop = {5u + 10.75 * 30.5176u}
 
 * The tone starts once the macro is awake, so that no input well is driven
-* below the substrate while vcm is still at vss. The clock stops low after
-* its tenth rise, well after rdy, which saves steps; with clk stopped the
-* logic holds its state.
+* below the substrate while vcm is still at vss.
 
 * ------------------------------------------------------------------------------
 * Macro

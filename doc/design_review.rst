@@ -51,8 +51,8 @@ The plan was reviewed before design work, and the review's cases were worked thr
    * - 8
      - The logic's power-down share left out clock energy.
      - medium
-     - The clock is gated by en ahead of two flip-flops. At fast the kit cells still leak about 60 nA, ten times the logic's share; this case stays open.
-     - pd prints i_logic_na and i_analog_na apart.
+     - The logic sits on a supply vddl that a thick-oxide header removes in power-down, so neither clock nor leakage reaches it, and the clock gate was dropped (see 15).
+     - pd prints i_logic_na, and the project row logic_pd holds it at 6 nA at fast.
    * - 9
      - Wake-up at four units loaded the bias lines late.
      - medium
@@ -62,7 +62,7 @@ The plan was reviewed before design work, and the review's cases were worked thr
      - The noise budget left out the low-pass flicker path.
      - medium
      - The pair and load devices were given the area that brings the dynamic range to 57.7 dB at typical and at slow, 58.0 dB at fast.
-     - noise prints the spectrum at 10 Hz, 100 Hz, 1 kHz and 10 kHz. The contribution of each device is not covered, because ngspice gives no per-device noise summary for the kit's OSDI devices.
+     - noise prints the spectrum at 10 Hz, 100 Hz, 1 kHz and 10 kHz and the three largest contributors at every corner (see 16).
    * - 11
      - Hold that ties both integrators to vcm shorts every DDA input to its own reference, so the restart common mode is undefined.
      - high
@@ -71,5 +71,41 @@ The plan was reviewed before design work, and the review's cases were worked thr
    * - 12
      - No run uses the extracted transconductor, though the centre-frequency row requires it.
      - high
-     - The transconductor's layout, its own configuration of kind analog with DRC, LVS and extraction, and an ac run on the extracted cell are not built yet.
-     - Not covered yet; listed in signoff/pending.
+     - The transconductor is drawn by layout/nelba_gm.py, and every bench of the macro simulates its extracted netlist.
+     - signoff/nelba_gm.toml (DRC, LVS, extraction and the Gm of one unit), and ac at every corner on the extracted cell for f0_1u.
+   * - 13
+     - Transient runs stop at the benches' reference node pgr, at clk edges and at en rising.
+     - high
+     - pgr was only the first node of ngspice's list. The cause was a charge tolerance above the kit cells' charges, so the step was never limited across clk edges, then a threshold chain with no wire load in the power block. chgtol is 1e-16 C, trtol 1, pin edges 1 ns, the power block carries wire estimates, and the reference with its line capacitance sits in one bench include.
+     - thd, wake, power, pd and step at every corner, the six wake and thd mismatch samples, and step_1to4, step_4to1, step_2to4 and wake_mismatch.
+   * - 14
+     - The operating point fails at ss, 0.9 V, 70 C.
+     - high
+     - abstol back at the default 1 pA. A 1 pS shunt on every node lets the extracted transconductor's operating point converge at ss, 0.9 V, 0 C.
+     - cmfb and ac at every corner and at the crossing hot_slow, which converge by gmin stepping with no transient operating point.
+   * - 15
+     - Power-down draws 90 nA at the fast corner.
+     - high
+     - Power domain of thick-oxide devices with a switched logic supply, every unit opened by pd, thick-oxide select inverters.
+     - pd at every corner prints the logic, power-block, bias and core shares; pd_current at fast and logic_pd.
+   * - 16
+     - The noise contributions were listed as unavailable.
+     - medium
+     - .noise with its summary argument; a script ranks the devices by their sources and fails when they do not add up to the total.
+     - noise prints noise_top1_uv to noise_top3_uv with their names; tests/measure checks the ranking. Four sizing attempts toward the stretch row are in the failure notes.
+   * - 17
+     - bias_settle holds by 0.6 %.
+     - medium
+     - Shorter vbn string, current-limited vbn helper, a vbp helper and a larger OTA input pair, with the four real transconductors on the lines in the bench.
+     - bias at every corner on the extracted transconductor, row bias_settle.
+   * - 18
+     - The wake-up budget left out the power domain's reset delay.
+     - medium
+     - The reset delay draws its current from long thin-oxide devices on vddl, 8.4 to 17.4 us over the corners.
+     - wake at four units prints t_rst_us, t_vddl_us and t_wake_us at every corner.
+   * - 19
+     - The replica loop's stability is shown by no bounded figure.
+     - medium
+     - The OTA's sense gate is the port rsen, and the loop is broken there.
+     - bias prints replica_pm_deg at every corner, locked row replica_pm.
+

@@ -15,3 +15,14 @@ logic: $(LOGIC_BUILD)/nelba_ctrl.v $(LOGIC_BUILD)/nelba_ctrl.spice
 $(LOGIC_BUILD)/nelba_ctrl.v $(LOGIC_BUILD)/nelba_ctrl.spice &: $(LOGIC_SOURCES)
 	@mkdir -p $(LOGIC_BUILD)
 	PDK_ROOT=$(PDK_ROOT) TMPDIR=/tmp yosys -q -l $(LOGIC_BUILD)/synth.log -c logic/synth.tcl
+
+# ------------------------------------------------------------------------------
+# Wake-up cases, outside the sign-off run
+# ------------------------------------------------------------------------------
+
+.PHONY: wake-cases
+wake-cases: logic
+	signoff sim logic/wake_cases.toml wake_cases -j 2 --corner tt,slow,fast --samples 0 \
+	    --at state=0,1,2,3 --out build/signoff/wake_cases
+	signoff sim logic/wake_cases.toml wake_cases_pulse wake_cases_stop -j 2 \
+	    --corner tt,slow,fast --samples 0 --out build/signoff/wake_cases_other

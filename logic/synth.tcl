@@ -41,7 +41,7 @@ yosys check -assert -noinit
 yosys tee -o $build/nelba_ctrl.stat stat -liberty $liberty
 
 yosys select -assert-count 2 t:sg13g2_dfrbpq_1 t:sg13g2_dfrbp_1
-yosys select -assert-count 1 t:sg13g2_lgcp_1
+yosys select -assert-none t:sg13g2_lgcp_1 t:sg13g2_slgcp_1
 yosys select -assert-none t:\$*
 
 # -----------------------------------------------------------------------------

@@ -80,11 +80,11 @@ XMlsw  lsw  on   vss  vss  sg13_hv_nmos w=1u    l=0.45u            $ switch
 .subckt nelba_gm inp inn outp outn senp senn vcm vbp vbn vgb u1 u2 u34 vdd vss
 
 * select inverters
-XMi1n  u1b  u1   vss  vss  sg13_lv_nmos w=0.3u  l=1u      $ long: a minimum inverter leaks 1.5 nA at ff, 70 C
+XMi1n  u1b  u1   vss  vss  sg13_hv_nmos w=0.3u  l=0.45u   $ thick oxide: held off in power-down, a thin-oxide one leaks 3.2 nA at ff, 70 C
 XMi1p  u1b  u1   vdd  vdd  sg13_lv_pmos w=0.3u  l=1u
-XMi2n  u2b  u2   vss  vss  sg13_lv_nmos w=0.3u  l=1u
+XMi2n  u2b  u2   vss  vss  sg13_hv_nmos w=0.3u  l=0.45u
 XMi2p  u2b  u2   vdd  vdd  sg13_lv_pmos w=0.3u  l=1u   
-XMi3n  u34b u34  vss  vss  sg13_lv_nmos w=0.3u  l=1u   
+XMi3n  u34b u34  vss  vss  sg13_hv_nmos w=0.3u  l=0.45u
 XMi3p  u34b u34  vdd  vdd  sg13_lv_pmos w=0.3u  l=1u   
 
 * units

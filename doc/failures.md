@@ -24,7 +24,7 @@ With a 2 um by 4 um pair bottom and 0.15 um by 8 um load bottoms, .noise gave 18
 
 ## 6. The replica loop was too slow for the larger pair
 
-With the larger pair, 32 pair halves put about 9 pF on vgb. The replica OTA, with a 50 nA tail, had not brought the replica source within 35 mV of vref 50 us after power-up. The tail was doubled to 100 nA, so vgb settles within 1 % in 38 to 40 us and the replica source sits within 1 mV of vref.
+With the larger pair, 32 pair halves put about 9 pF on vgb. The replica OTA, with a 50 nA tail, had not brought the replica source within 35 mV of vref 50 us after power-up. The tail was doubled to 100 nA, so vgb settled within 1 % in 38 to 40 us and the replica source sat within 1 mV of vref. Entry 15 gives the faster loop that replaced it.
 
 ## 7. Transient runs stop at the reference pin
 
@@ -34,9 +34,11 @@ Whole-circuit transients stopped with "timestep too small" at the reference pin,
 
 With a 0.5 us maximum step and the default abstol, the second synchroniser flip-flop sometimes missed the second gated clock edge, and rdy came one clock period late. The first stage's output flipped for a few nanoseconds at the ungated clock edge with en steady, a Newton jump between the two stable states of its latch rather than a circuit effect: a 0.1 us maximum step, trapezoidal integration or abstol 1e-13 each removed it. The clock now starts 5 us after time zero, so that the clock gate's latch settles open to en before the first edge. The runs use abstol 1e-15, and rdy is printed by the wake bench, so a late edge shows there.
 
-## 9. Slow clock edges opened both latches of the flip-flops
+## 9. Transient stops and early releases at clk edges
 
-The stops of entry 7 named pgr only because ngspice names the first node of its list that fails the convergence test, and every node failed at once. With the bench's reference moved to the end of the deck, the same run stopped at the same instant at the first node of the new list (vcmbuf). Every stop fell exactly on a clk edge. The logic alone reproduced it in 3 s at ss, 0.9 V, 0 C: the clock gate alone ran through, each flip-flop alone ran through, and the flip-flops clocked straight from clk ran through, but the kit's clock gate driving the flip-flops stopped at the sixth clk rise. Larger iteration limits, trapezoidal integration, a smaller step, 2 fF on every logic net and any abstol from 1e-12 to 1e-15 did not remove it. Without the clock gate the runs went through, but at ff, 1.1 V, 70 C the first flip-flop's output rose at a clk fall and rdy came one clk period early, the same under every solver option, so it was a circuit effect and not a numerical one. The benches drove clk with 10 ns edges through 1 kohm, four times the 2.5 ns maximum transition of the kit's cell library, so the master and slave latches were open together during each edge and the constant 1 of the first stage flowed through. With 1 ns edges the logic without its clock gate released rdy at exactly the second clk rise after en at tt, at both corners and at the three crossings, with abstol at the default 1 pA. Every bench now takes its pins from one include with 1 ns edges, the clock gate is gone with the power domain, and abstol is back at the default, which also cured the operating point of the cmfb bench at ss, 0.9 V, 70 C (entry 10). A clk source on the chip must keep its edges inside the same 2.5 ns.
+The stops of entry 7 named pgr only because ngspice names the first node of its list that fails the convergence test, and every node failed at once. With the bench's reference moved to the end of the deck, the same run stopped at the same instant at the first node of the new list (vcmbuf). Every stop fell exactly on a clk edge. The logic alone reproduced it in 3 s at ss, 0.9 V, 0 C: the clock gate alone and each flip-flop alone ran through, but the kit's clock gate driving the flip-flops stopped at the sixth clk rise. Without the clock gate the runs went through, but at ff, 1.1 V, 70 C the first flip-flop's output rose at a clk fall and rdy came one clk period early, under every abstol from 1e-12 to 1e-15, reltol 1e-5 and trapezoidal integration.
+
+The cause is the charge tolerance. The kit cells' internal charges are a few fC, below ngspice's default chgtol of 1e-14 C, so the truncation error never limited the time step across a 10 ns clock edge, and both stages of the synchroniser changed within one step. A run with 10 ns edges, a 0.1 ns maximum step and reltol 1e-5 released rdy at the right edge, which shows that the error was the solver's and not the cells'. chgtol of 5e-15 C or less cured it at fast, and 1e-15 C at all three corners. The configuration now sets chgtol to 1e-16 C, the benches drive their pins with 1 ns edges, inside the 2.5 ns transition that the kit's library is characterised for, and the clock gate is gone with the power domain. abstol is back at the default 1 pA, which also cured the operating point of entry 10.
 
 ## 10. abstol of 1e-15 broke operating points
 
@@ -57,3 +59,27 @@ The noise bench ranks each device by its integrated output noise. At tt, on the 
 Attempt 3 cut the common-mode loop's phase margin at four units from 64.5 to 36.7 degrees at tt (34.9 at slow, 39.9 at fast), because the controlled loads' larger gates sit on the loop's control line. Those loads mirror the line diode and not vbn, so attempt 4 kept them small. The margin at four units was then 54.0, 53.2 and 55.9 degrees at tt, slow and fast, still under the 55 degrees of the cmfb row, from the larger internal nodes of the fixed loads and pairs. Neither change was adopted, so the dynamic range stays at 57.7 dB at tt, with 2.7 dB of margin on the dr row. Attempt 4 with a compensated common-mode loop is the path to about 59.3 dB.
 
 After attempt 3 the flicker is 43 uV and the channel noise, about 59 uV and mostly the pairs', sets the figure. 62 dB is 56.1 uV in all. With the flicker of attempt 3 that leaves 35 uV for the channel noise, which falls only as kT/CF, so CF and every tail and load would have to grow 2.8 times to keep f0, and the active power at four units would reach about 10 uW against the 6 uW of the power row. A further fourfold flicker area (n-finger bottoms 64 um long) would bring the flicker to about 22 uV and leave 62 dB at about 1.3 times the capacitance and current, near 5.6 uW, at several times the transconductor's area. That was estimated and not simulated. The stretch row stays printed as unmet.
+
+## 12. The power block's threshold chain stopped the solver
+
+With the power domain in place, thd, power and step stopped with "timestep too small" at 77 us at tt, as the reset delay's ramp crossed the first inverter's threshold, and at slow at 84 us, the same event 17 us after en. No solver option moved the stop: without rshunt, with trapezoidal integration and with four times the iteration limit it stopped within 0.2 us of the same time. abstol of 1e-14 let tt and fast run through but not slow. The block had no wire load, so the thick-oxide inverters' nodes carried only a few fF of gate. With an estimate of 5 fF of routing on every net of the block, as the core carries its own, the same run went through the release at the default abstol.
+
+## 13. Thin-oxide select inverters leaked 38 nA in power-down
+
+With the power domain in place, the power-down current at fast (ff, 1.1 V, 70 C) was 46.1 nA against 20 nA: 43.0 nA in the core, 1.9 nA in the power block, 1.1 nA in the bias block and 0.12 nA in the logic. 38 nA came from the twelve select inverters of the four transconductors, whose thin-oxide NMOS (0.3 um by 1 um) each leak 3.2 nA with 1.1 V across them while the selects are low. They are now sg13_hv_nmos. The core's hold inverter had also drawn 0.6 nA as thin oxide and became a thick-oxide NMOS for the same reason. About 1.6 nA of the power block's share is gate current into the thin-oxide hold switches, which stay thin oxide because a thick-oxide switch does not conduct at vcm.
+
+## 14. The bias bench found no operating point
+
+The bias bench's outputs outp and outn carried only the load capacitors of the shared bench include, so the DC matrix was singular. ngspice fell back to a transient operating point that ended unsettled with pd still high, and the replica loop gain read -41 dB. The bench now holds every transconductor output on a follower of vcm and prints vgb_op_err_mv, the difference between the AC operating point and the transient's end state (3 to 16 uV at the three corners).
+
+## 15. The bias settled too slowly with the real loads
+
+With the four real transconductors on its lines in place of stand-ins, the bias block missed bias_settle at fast (44.5 us against 40 us). The unlimited vbn helper, driven by the pin's charge from power-down, pushed vbn 0.19 V past its level, and the overshoot could drain only through the 8 Mohm string at about 5 mV/us. vgb also wound up at wake-up (313 mV at slow, 38 us), because the replica's current source stays off until vbp has fallen, and the OTA's weak-inversion input pair, then in triode, pulled vgb down only slowly. The string is now 2 Mohm, the helper is current-limited to 1 to 2.2 uA, a second helper pulls vbp down at wake-up, and the OTA's input pair is 1 um by 4 um. vgb settles within 1 % in 17 to 21 us.
+
+## 16. The vbp helper leaked in power-down
+
+The first vbp helper, a bare NMOS from vbp to vbn, raised the bias block's power-down current at fast from about 1 nA to 4.2 nA. A series PMOS that is off in power-down brought it back to 1.04 nA.
+
+## 17. The extracted transconductor found no operating point at slow
+
+With the extracted transconductor, the filter's operating point failed gmin stepping, source stepping and the transient operating point at ss, 0.9 V, 0 C, with singular-matrix warnings at the inner nodes of the bias block's rhigh strings, while the schematic converged. The extracted devices carry pre_layout=0, the kit's post-layout setting, which removes the fringe capacitance and shortens the overlap that extraction supplies. Without it the same netlists converged, but it is the kit's setting for an extracted netlist and stays. A shunt of 1 pS from every node to ground (rshunt) makes every operating point converge by gmin stepping, and the operating point it gives differs by less than 0.1 mV from the schematic's at the same corner.

@@ -1,0 +1,73 @@
+# Nelba power domain
+
+## 1. Design
+
+The power block (spice/nelba_pwr.spice) turns en into the power-down signal pd, switches the logic's supply, releases the logic's reset once that supply has settled and isolates the logic's outputs until then. Every device that stays powered on vdd is a thick-oxide sg13_hv device, whose off current at ff and 70 C is a few pA a micrometre. The kit's thin-oxide cells leak 1 to 11 nA each there, so the logic sits on its own supply vddl, which a sg13_hv_pmos header removes in power-down.
+
+An inverter makes pd from en, so power-down is asserted within nanoseconds of en falling and does not depend on the logic. A second inverter makes u1 = !pd, which drives unit 1's switches in every transconductor, so that unit 1 opens in power-down as the others do. The header's gate is pd, and vddl is decoupled by 1 pF of cap_cmim.
+
+The reset delay D is a 0.6 pF cap_cmim charged from vddl through four sg13_lv_pmos of 0.3 by 40 um in series, whose gates are pd. Its current comes from a long thin-oxide channel, because a thick-oxide device has under 0.1 V of overdrive at ss and 0.9 V and would spread D tenfold over the corners. Because the ramp is fed from vddl, D cannot start before vddl is up. A thick-oxide nMOS empties the ramp in power-down. Three thick-oxide inverters square the ramp's crossing, and a NOR with pd gives rst_n, so rst_n falls at once with pd and rises D after en.
+
+The isolation gates are thick-oxide NAND and NOR gates on vdd. While rst_n is low they hold hold at 1 and u2, u34 and rdy at 0, whatever level the unpowered logic leaves on its outputs.
+
+## 2. Ports
+
+The subcircuit has the following ports.
+
+| Port | Direction | Function |
+|---|---|---|
+| en | in | macro pin, 1 runs the filter |
+| pd | out | power-down, !en, to the bias block and the core's clamps |
+| u1 | out | unit 1 select, !pd |
+| vddl | out | switched logic supply |
+| rst_n | out | logic reset, low in power-down and for D after en rises |
+| iso | out | isolation, !rst_n |
+| logic_hold, logic_u2, logic_u34, logic_rdy | in | the logic's outputs, on vddl |
+| hold, u2, u34, rdy | out | isolated outputs on vdd |
+| vdd, vss | supply | 0.9 to 1.1 V |
+
+## 3. Sequence
+
+The following table gives the state of each signal. The synchroniser is described in the logic's datasheet.
+
+| Event | pd | vddl | rst_n | hold | u2, u34 | rdy |
+|---|---|---|---|---|---|---|
+| en low | 1 at once | off | 0 at once | 1 | 0 | 0 |
+| en rises | 0 at once | settles in under 0.1 us | rises after D | 1 | decoded after D | 0 |
+| second clk rise after rst_n | 0 | on | 1 | 0 | decoded | 1 |
+| units change while running | 0 | on | 1 | 0 | at once | 1 |
+| en pulse shorter than D | 1 again | off again | stays 0 | 1 | 0 | 0 |
+| clk stopped during wake-up | 0 | on | 1 | stays 1 | decoded | stays 0 |
+
+## 4. Reset delay and wake-up
+
+The following table gives D (en to rst_n), the settling of vddl within 1 % of vdd, en to rdy and the wake-up time (en to the output common mode within 10 mV, last exit from the band), with en rising 1 us after a clk rise. The figures are from the schematic of the bias block, the power block and the logic and the extracted transconductor. They come from `signoff sim signoff/nelba.toml wake --corner tt,fast --samples 0` and `signoff sim signoff/nelba.toml wake --corner slow --samples 0`.
+
+| Quantity | tt, 1.0 V, 27 C | ss, 0.9 V, 0 C | ff, 1.1 V, 70 C |
+|---|---|---|---|
+| D | 10.37 us | 17.38 us | 8.38 us |
+| vddl within 1 % | 0.030 us | 0.077 us | 0.019 us |
+| en to rdy | 60.04 us | 60.04 us | 60.04 us |
+| wake-up, one unit | 12.27 us | 31.39 us | 10.31 us |
+| wake-up, four units | 20.52 us | 29.85 us | 13.04 us |
+
+D spreads 2.1:1 over the corners. It is under the 20 us that the wake-up budget allows at ss and about 450 times the settling of vddl at ff. The output common mode settles before rdy, because the hold switches short each integrator across and leave the common mode to its loops. Six fixed-seed mismatch samples at tt and four units (`signoff sim signoff/nelba.toml wake`, the row wake_mismatch) gave a wake-up of 19.68 to 20.45 us and D of 10.13 to 10.38 us. That run was made before the deck stopped the clock at 180 us, and its tt and ff figures equal those above.
+
+The wake-up cases of the logic's datasheet run the power block and the logic alone and give D of 10.36 us at tt, 17.34 us at ss and 8.39 us at ff.
+
+## 5. Power-down current
+
+The following table gives the average supply current over three clk periods with en low, clk running, four units selected and the inputs held at 0.45 V. The figures come from `signoff sim signoff/nelba.toml pd --corner tt,slow,fast --samples 0`, on the schematic of the bias block, the power block and the logic and the extracted transconductor. The bench wires a second copy of the macro from its blocks, each on its own ammeter. The power block's share includes the gate current that its hold output drives into the core's thin-oxide hold switches. At ss the logic's average is slightly negative, because the clk edges couple charge into the unpowered vddl.
+
+| Share | tt, 1.0 V, 27 C | ss, 0.9 V, 0 C | ff, 1.1 V, 70 C |
+|---|---|---|---|
+| macro from vdd (i_pd_na) | 1.95 nA | 0.43 nA | 46.07 nA |
+| filter core | 1.46 nA | 0.21 nA | 42.95 nA |
+| bias | 0.15 nA | 0.08 nA | 1.11 nA |
+| power block | 0.32 nA | 0.14 nA | 1.89 nA |
+| logic on vddl (i_logic_na) | 0.011 nA | -0.0004 nA | 0.123 nA |
+| ibias pin | -0.007 nA | -0.003 nA | -0.014 nA |
+| each input pin | 0.003 nA | 0.002 nA | 0.132 nA |
+| input well margin | 372.6 mV | 368.8 mV | 371.2 mV |
+
+The macro does not meet the specification's 20 nA at ff and 70 C. Of the core's 42.95 nA, 38 nA is the twelve select inverters in the transconductors (sg13_lv_nmos of 0.3 by 1 um, 3.2 nA each with 1.1 V across them), found from a stand-alone operating point of the core's schematic in its power-down state at ff and 70 C. A stand-alone operating point of the power block and the logic gave 0.18 nA from vdd there, so the rest of the block's share is gate current into the thin-oxide hold switches. The figures include the 1 pS that the sign-off configuration puts from every node to ground.
