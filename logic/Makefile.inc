@@ -22,7 +22,9 @@ $(LOGIC_BUILD)/nelba_ctrl.v $(LOGIC_BUILD)/nelba_ctrl.spice &: $(LOGIC_SOURCES)
 
 .PHONY: wake-cases
 wake-cases: logic
+	@status=0; \
 	signoff sim logic/wake_cases.toml wake_cases -j 2 --corner tt,slow,fast --samples 0 \
-	    --at state=0,1,2,3 --out build/signoff/wake_cases
+	    --at state=0,1,2,3 --out build/signoff/wake_cases || status=1; \
 	signoff sim logic/wake_cases.toml wake_cases_pulse wake_cases_stop -j 2 \
-	    --corner tt,slow,fast --samples 0 --out build/signoff/wake_cases_other
+	    --corner tt,slow,fast --samples 0 --out build/signoff/wake_cases_other || status=1; \
+	exit $$status

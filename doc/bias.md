@@ -51,22 +51,22 @@ With pd high the series switch opens the ibias diode and a PMOS ties the pin to 
 
 The bias bench (benches/bias.sp) loads the lines with the core's four transconductors, every unit on, inputs, outputs and sense inputs at vcm. The units close their switches as pd falls, as in the macro. Line currents are read on probe fingers that copy each line through a follower, and the line capacitance on a fifth transconductor held at the running levels. pd is released at 10 us, and a settling time is the last entry into a 1 % band about the level at 60 to 65 us.
 
-The figures below come from `signoff sim signoff/nelba.toml bias --corner tt`, `--corner slow` and `--corner fast` (samples 0). The bias block is its schematic, and the transconductors are the drawn cell's netlist extracted by Magic, as signoff/nelba.toml names it.
+The settling, overshoot, phase-margin, block-current and power-down figures below come from the bias bench in the clean-clone sign-off run (`signoff run signoff/nelba.toml`). The loop gain, crossover, offsets, finger ratios and line capacitances come from `signoff sim signoff/nelba.toml bias` at each corner, made before the configuration's final simulator options (rshunt, chgtol, trtol), which moved the run's other figures by under 2 us and 5 mV. The bias block is its schematic, and the transconductors are the drawn cell's netlist extracted by Magic, as signoff/nelba.toml names it.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | replica loop phase margin (deg) | 89.2 | 88.6 | 91.0 |
 | replica loop gain at 0.1 Hz (dB) | 52.5 | 50.7 | 62.5 (phase -180) |
 | replica loop crossover (kHz) | 110 | 104 | 95 |
-| vgb within 1 % after power-down (us) | 17.0 | 20.1 | 20.7 |
-| vbn within 1 % (us) | 16.0 | 14.2 | 22.9 |
-| vbp within 1 % (us) | 11.5 | 12.6 | 15.3 |
-| vcm within 1 % (us) | 6.7 | 14.4 | 4.3 |
-| vgb overshoot at wake-up (mV) | 54 | 117 | 48 |
-| vbn overshoot at wake-up (%) | 14 | 0 | 59 |
+| vgb within 1 % after power-down (us) | 17.3 | 18.9 | 20.7 |
+| vbn within 1 % (us) | 16.2 | 12.7 | 22.8 |
+| vbp within 1 % (us) | 11.7 | 11.0 | 15.2 |
+| vcm within 1 % (us) | 6.7 | 14.0 | 4.3 |
+| vgb overshoot at wake-up (mV) | 53 | 122 | 48 |
+| vbn overshoot at wake-up (%) | 15 | 0 | 59 |
 | replica source less vref (mV) | -0.23 | 0.11 | -0.57 |
 | block current less ibias (nA) | 655 | 568 | 814 |
-| power-down current (nA) | 0.08 | 0.02 | 1.04 |
+| power-down current (nA) | 0.16 | 0.08 | 1.12 |
 | n-finger current over ibias/4 | 1.002 | 1.001 | 1.017 |
 | p-finger current over ibias/2 | 0.992 | 0.985 | 1.023 |
 | line capacitance vbn, vbp, vgb (pF) | 7.98, 1.72, 7.21 | 7.76, 1.68, 6.84 | 8.24, 1.76, 7.82 |

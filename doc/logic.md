@@ -52,32 +52,32 @@ u34 is units[1] itself, and the buffer is placed because a subcircuit cannot joi
 
 The reset test (tests/logic/ctrl_reset_tb.sv, run by scripts/ctrl_reset.tcl) runs on the RTL and on the gate-level netlist with the kit's sg13g2_udp.v and sg13g2_stdcell.v in Icarus. rst_n starts unknown and falls, as the power block drives it while vddl settles, because the RTL flip-flops reset on that edge and the kit's models on its level. The test holds rst_n low through every unit code with clk running and stopped at either level, releases it, changes the units while running, resets again and releases once more just after a clk rise with clk then stopped. It prints `unknown_outputs = N`, the number of outputs seen unknown after reset, and exits with an error unless N is 0. It also fails when rdy rises at any clk edge but the second after rst_n, or when u2 or u34 differs from the decode. Both views give 0 unknown outputs and 0 sequence errors. Icarus prints "sorry: ifnone with an edge-sensitive path is not supported" for several kit cells and ignores those timing paths, which does not affect this zero-delay simulation.
 
-The wake-up cases run the power block and the logic at transistor level, with lumped capacitors for the gate loads of the bias block and the core, clk and en through 1 kohm with 10 ns edges and four units selected. `make wake-cases` runs them by `signoff sim logic/wake_cases.toml` (benches/wake_cases*.sp) at tt, ss and ff. In the first deck vddl starts charged, as a previous power-down leaves it, and each flip-flop's storage nodes (net4 and net6 of the master latch, net5 and net2 of the slave) are set by .ic to the state under test. en rises 1 us after a clk rise. The following table gives the clk rise at which rdy rose, counted from rst_n, in each start state.
+The wake-up cases run the power block and the logic at transistor level, with lumped capacitors for the gate loads of the bias block and the core, clk and en through 1 kohm with 10 ns edges and four units selected, under the simulator options of the sign-off configuration. `make wake-cases` runs them by `signoff sim logic/wake_cases.toml` (benches/wake_cases*.sp) at tt, ss and ff. In the first deck vddl starts charged, as a previous power-down leaves it, and each flip-flop's storage nodes (net4 and net6 of the master latch, net5 and net2 of the slave) are set by .ic to the state under test. en rises 1 us after a clk rise. The following table gives the clk rise at which rdy rose, counted from rst_n, in each start state.
 
 | Start state (second, first stage) | tt, 1.0 V, 27 C | ss, 0.9 V, 0 C | ff, 1.1 V, 70 C |
 |---|---|---|---|
 | 0, 0 | 2 | 2 | 2 |
-| 0, 1 | 2 | 2 | 2 |
+| 0, 1 | no value, see below | 2 | 2 |
 | 1, 0 | 2 | 2 | 2 |
 | 1, 1 | 2 | 2 | 2 |
 
-Both stages read below 0.2 mV at 60 us, before en rises, in every state and corner, and en to rst_n was 10.36 us at tt, 17.34 us at ss and 8.39 us at ff.
+en to rst_n was 11.04 us at tt, 19.17 us at ss and 8.70 us at ff. The tt run that starts with the first stage at 1 and the second at 0 stopped with "timestep too small" at its initial time point, before en rose, so that case has no value at tt. It stays in the set as a miss.
 
 The two other decks give the following results. In the first, en is high for 3 us, shorter than D at every corner, and rises again at 150 us. In the second, clk stops low at 115 us, between the first and the second clk rise after rst_n.
 
 | Case | tt, 1.0 V, 27 C | ss, 0.9 V, 0 C | ff, 1.1 V, 70 C |
 |---|---|---|---|
-| 3 us en pulse, peak of rst_n | 5.4 mV | no value, see below | 7.0 mV |
-| 3 us en pulse, peak of rdy | 0.2 mV | no value | 0.2 mV |
+| 3 us en pulse, peak of rst_n | 5.8 mV | no value, see below | 6.8 mV |
+| 3 us en pulse, peak of rdy | 0.11 mV | no value | 0.11 mV |
 | 3 us en pulse, then wake-up, rdy at clk rise | 2 | no value | 2 |
-| clk stopped, peak of rdy | 0.01 mV | 0.005 mV | 0.02 mV |
-| clk stopped, lowest hold | 0.9999 V | 0.8999 V | 1.0998 V |
+| clk stopped, peak of rdy | 0.008 mV | 0.005 mV | 0.015 mV |
+| clk stopped, lowest hold | 0.9998 V | 0.8999 V | 1.0998 V |
 | clk stopped, first stage | 1 | 1 | 1 |
 
-The short-pulse deck at ss stopped with "timestep too small" at a clk fall of the second wake-up (203.4 us), as section 7 describes, so `make wake-cases` ends with an error.
+The short-pulse deck at ss stopped with "timestep too small" at the first step of the seventh clk rise (218.6 us), the stop that section 7 describes, because these decks keep their clock running. That case has no value at ss and stays in the set as a miss, and `make wake-cases` ends with an error. The runs are in build/signoff/wake_cases and build/signoff/wake_cases_other.
 
 ## 7. Numerics
 
-The kit cells' internal charges are a few fC, below ngspice's default charge tolerance chgtol of 1e-14 C, so the local truncation error never limits the time step at a clk edge. With 10 ns clk edges through 1 kohm the step then spans the edge, and the second flip-flop took the first one's new state in the same step. rdy rose at the first clk rise after the reset, or at a falling edge. This was found in stand-alone ngspice decks of the two flip-flops at ff, 1.1 V and 70 C with the netlist of section 5, outside the project's benches. A run with a kit buffer on clk, a 0.1 ns maximum step and reltol of 1e-5 put rdy at the second clk rise, where the default step put it at the first, so the error is the solver's and not the cells'. abstol of 1e-13, 1e-14 and 1e-15 left the error. A maximum step of 1 or 2 ns, 1 ns clk edges, trtol = 1, or chgtol of 5e-15 or below each put rdy at the second clk rise at ff. chgtol of 1e-15 did so at tt, ss and ff.
+The kit cells' internal charges are a few fC, below ngspice's default charge tolerance chgtol of 1e-14 C, so the local truncation error never limits the time step at a clk edge. With 10 ns clk edges through 1 kohm the step then spanned the edge, and the second flip-flop took the first one's new state in the same step, so rdy rose at the first clk rise after the reset, or at a falling edge. This was found in stand-alone ngspice decks of the two flip-flops at ff, 1.1 V and 70 C with the netlist of section 5. A run with a 0.1 ns maximum step and reltol of 1e-5 put rdy at the second clk rise where the default step put it at the first, so the error was the solver's and not the cells'. abstol of 1e-13 to 1e-15 left the error. A maximum step of 1 or 2 ns, 1 ns clk edges, trtol of 1, or chgtol of 5e-15 C or below each put rdy at the second clk rise at ff, and chgtol of 1e-15 C did so at all three corners.
 
-The whole macro also stopped with "timestep too small" where the reset delay crosses its threshold and at some clk edges. The message names an unrelated node (pgr or clk), which depends on the order of the netlist and is not where the solver failed. With chgtol = 1e-16, the default abstol and abstol = 1e-13 stopped the wake deck at the reset delay's threshold at ff, and abstol = 1e-14 ran it through at tt and ff and in six mismatch samples. At ss it still stopped at the fifth clk rise after the release (218.6 us) at both unit counts, and ran through once the deck stopped the clock at 180 us. The wake deck and the wake-up cases therefore set chgtol = 1e-16 and abstol = 1e-14 in their own .option line, and a run of the wake deck takes 3 to 8 minutes. The short-pulse case at ss still stops at a clk edge.
+The sign-off configuration therefore sets chgtol to 1e-16 C and trtol to 1 for every bench, and the benches drive clk, en and units with 1 ns edges, inside the 2.5 ns transition for which the kit's library is characterised. The whole macro also stopped with "timestep too small" where the reset delay's ramp crosses the power block's first inverter, whatever the solver options, until the power block's nets carried their 5 fF wire estimates. The message names an unrelated node (pgr, vcmbuf or clk), the first of the netlist's order, and not where the solver failed. At ss, runs with the clock running on stopped at the first step of the seventh clk rise (218.6 us), and ran through when every edge was moved by 0.5 us or given 2 ns, so that stop depended on where an edge fell among the solver's time points. The benches of the macro stop clk low after its sixth rise, two rises after the latest release, and the logic holds its state without it. The power-down bench keeps clk running.

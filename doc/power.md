@@ -41,33 +41,31 @@ The following table gives the state of each signal. The synchroniser is describe
 
 ## 4. Reset delay and wake-up
 
-The following table gives D (en to rst_n), the settling of vddl within 1 % of vdd, en to rdy and the wake-up time (en to the output common mode within 10 mV, last exit from the band), with en rising 1 us after a clk rise. The figures are from the schematic of the bias block, the power block and the logic and the extracted transconductor. They come from `signoff sim signoff/nelba.toml wake --corner tt,fast --samples 0` and `signoff sim signoff/nelba.toml wake --corner slow --samples 0`.
+The following table gives D (en to rst_n), the settling of vddl within 1 % of vdd, en to rdy and the wake-up time (en to the output common mode within 10 mV, last exit from the band), with en rising 1 us after a clk rise. The figures come from the wake bench in the clean-clone sign-off run (`signoff run signoff/nelba.toml`), on the schematic of the bias block, the power block and the logic and the extracted transconductor.
 
 | Quantity | tt, 1.0 V, 27 C | ss, 0.9 V, 0 C | ff, 1.1 V, 70 C |
 |---|---|---|---|
-| D | 10.37 us | 17.38 us | 8.38 us |
-| vddl within 1 % | 0.030 us | 0.077 us | 0.019 us |
+| D | 11.05 us | 19.19 us | 8.76 us |
+| vddl within 1 % | 0.030 us | 0.077 us | 0.018 us |
 | en to rdy | 60.04 us | 60.04 us | 60.04 us |
-| wake-up, one unit | 12.27 us | 31.39 us | 10.31 us |
-| wake-up, four units | 20.52 us | 29.85 us | 13.04 us |
+| wake-up, one unit | 12.20 us | 31.41 us | 10.30 us |
+| wake-up, four units | 21.48 us | 31.40 us | 13.49 us |
 
-D spreads 2.1:1 over the corners. It is under the 20 us that the wake-up budget allows at ss and about 450 times the settling of vddl at ff. The output common mode settles before rdy, because the hold switches short each integrator across and leave the common mode to its loops. Six fixed-seed mismatch samples at tt and four units (`signoff sim signoff/nelba.toml wake`, the row wake_mismatch) gave a wake-up of 19.68 to 20.45 us and D of 10.13 to 10.38 us. That run was made before the deck stopped the clock at 180 us, and its tt and ff figures equal those above.
-
-The wake-up cases of the logic's datasheet run the power block and the logic alone and give D of 10.36 us at tt, 17.34 us at ss and 8.39 us at ff.
+D spreads 2.2:1 over the corners. It is under the 20 us that the wake-up budget allows at ss and about 490 times the settling of vddl at ff. The 5 fF wire estimates on the block's nets added about 1.8 us to D at ss. The output common mode settles before rdy, because the hold switches short each integrator across and leave the common mode to its loops. The six fixed-seed mismatch samples of the same run, at tt and four units (the row wake_mismatch), gave a wake-up of 20.68 to 21.59 us and D of 10.80 to 11.07 us.
 
 ## 5. Power-down current
 
-The following table gives the average supply current over three clk periods with en low, clk running, four units selected and the inputs held at 0.45 V. The figures come from `signoff sim signoff/nelba.toml pd --corner tt,slow,fast --samples 0`, on the schematic of the bias block, the power block and the logic and the extracted transconductor. The bench wires a second copy of the macro from its blocks, each on its own ammeter. The power block's share includes the gate current that its hold output drives into the core's thin-oxide hold switches. At ss the logic's average is slightly negative, because the clk edges couple charge into the unpowered vddl.
+The following table gives the average supply current over three clk periods with en low, clk running, four units selected and the inputs held at 0.45 V, on the schematic of the bias block, the power block and the logic and the extracted transconductor. The fast column comes from the pd bench in the clean-clone sign-off run, and the tt and ss columns from `signoff sim signoff/nelba.toml pd --corner tt,slow --samples 0` on the same design. The bench wires a second copy of the macro from its blocks, each on its own ammeter. The power block's share includes the gate current that its hold output drives into the core's thin-oxide hold switches.
 
 | Share | tt, 1.0 V, 27 C | ss, 0.9 V, 0 C | ff, 1.1 V, 70 C |
 |---|---|---|---|
-| macro from vdd (i_pd_na) | 1.95 nA | 0.43 nA | 46.07 nA |
-| filter core | 1.46 nA | 0.21 nA | 42.95 nA |
+| macro from vdd (i_pd_na) | 1.04 nA | 0.41 nA | 8.11 nA |
+| filter core | 0.55 nA | 0.19 nA | 4.99 nA |
 | bias | 0.15 nA | 0.08 nA | 1.11 nA |
 | power block | 0.32 nA | 0.14 nA | 1.89 nA |
-| logic on vddl (i_logic_na) | 0.011 nA | -0.0004 nA | 0.123 nA |
+| logic on vddl (i_logic_na) | 0.012 nA | 0.001 nA | 0.122 nA |
 | ibias pin | -0.007 nA | -0.003 nA | -0.014 nA |
 | each input pin | 0.003 nA | 0.002 nA | 0.132 nA |
-| input well margin | 372.6 mV | 368.8 mV | 371.2 mV |
+| input well margin | 372.6 mV | 368.7 mV | 371.3 mV |
 
-The macro does not meet the specification's 20 nA at ff and 70 C. Of the core's 42.95 nA, 38 nA is the twelve select inverters in the transconductors (sg13_lv_nmos of 0.3 by 1 um, 3.2 nA each with 1.1 V across them), found from a stand-alone operating point of the core's schematic in its power-down state at ff and 70 C. A stand-alone operating point of the power block and the logic gave 0.18 nA from vdd there, so the rest of the block's share is gate current into the thin-oxide hold switches. The figures include the 1 pS that the sign-off configuration puts from every node to ground.
+The macro meets the specification's 20 nA at ff and 70 C and the design target of 10 nA. A first version with thin-oxide NMOS in the transconductors' select inverters drew 46.07 nA there, 38 nA of it in those twelve devices (3.2 nA each with 1.1 V across them), and they are now thick oxide. A stand-alone operating point of the power block and the logic gave 0.18 nA from vdd at ff and 70 C, so the rest of the block's share is gate current into the thin-oxide hold switches. The figures include the 1 pS that the sign-off configuration puts from every node to ground.
