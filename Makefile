@@ -49,7 +49,7 @@ test: measure check
 # ------------------------------------------------------------------------------
 
 CROSSINGS         := hot_slow,cold_fast,hot_fast_low
-CROSSING_BENCHES  := ac cmfb device thd wake pd
+CROSSING_BENCHES  := ac cmfb device thd wake step pd
 
 crossings: build
 	@for bench in $(CROSSING_BENCHES); do \

@@ -10,7 +10,7 @@ The sign-off corners pair the slow process with low supply, cold and the high pa
 | cold_fast | ff | 1.1 V | 0 C | wcs |
 | hot_fast_low | ff | 0.9 V | 70 C | bcs |
 
-The corners are defined in signoff/crossings/nelba_crossings.toml, which includes the sign-off configuration, and `make crossings` runs the benches ac, cmfb, device, thd, wake and pd there (14 minutes on eight cores). Every figure below comes from that run, with the transconductor simulated from its extracted layout and the bias block, power switch and logic from their schematics. The bias bench is not in the set, because the wake bench covers the bias block's settling in the macro.
+The corners are defined in signoff/crossings/nelba_crossings.toml, which includes the sign-off configuration, and `make crossings` runs the benches ac, cmfb, device, thd, wake, step and pd there. The first six took 14 minutes on eight cores, and step, run separately with the same command's options (`signoff sim signoff/crossings/nelba_crossings.toml step --samples 0 --corner hot_slow,cold_fast,hot_fast_low`), 5 minutes. Every figure below comes from that run, with the transconductor simulated from its extracted layout and the bias block, power switch and logic from their schematics. The bias bench is not in the set, because the wake bench covers the bias block's settling in the macro.
 
 ## 2. Figures
 
@@ -31,6 +31,8 @@ The table gives each row's figure at the crossings with the limit that the row a
 | gain at 1 kHz (dB) | -2 to 1 | -0.41 | -0.52 | -0.75 |
 | wake-up at one and four units (us) | at most 200 | 25.0, 29.3 | 17.1, 12.5 | 10.0, 16.3 |
 | reset delay D (us) | | 16.4 | 8.3 | 11.6 |
+| unit steps 1 to 4, 4 to 1, 2 to 4, settling (us) | at most 200 | 12.2, 3.4, 8.5 | 11.5, 2.9, 4.7 | 6.5, 4.1, 4.5 |
+| largest output common-mode excursion in the steps (mV) | | 43 | 55 | 106 |
 | power-down current (nA) | at most 20 | 0.90 | 2.87 | 5.82 |
 | logic share of the power-down current (nA) | at most 6 | 0.016 | 0.017 | 0.110 |
 | input well margin in power-down (mV) | | 343 | 359 | 373 |

@@ -83,3 +83,7 @@ The first vbp helper, a bare NMOS from vbp to vbn, raised the bias block's power
 ## 17. The extracted transconductor found no operating point at slow
 
 With the extracted transconductor, the filter's operating point failed gmin stepping, source stepping and the transient operating point at ss, 0.9 V, 0 C, with singular-matrix warnings at the inner nodes of the bias block's rhigh strings, while the schematic converged. The extracted devices carry pre_layout=0, the kit's post-layout setting, which removes the fringe capacitance and shortens the overlap that extraction supplies. Without it the same netlists converged, but it is the kit's setting for an extracted netlist and stays. A shunt of 1 pS from every node to ground (rshunt) makes every operating point converge by gmin stepping, and the operating point it gives differs by less than 0.1 mV from the schematic's at the same corner.
+
+## 18. Runs at ss stopped at the seventh clk rise
+
+With chgtol and trtol set and the power block's wire estimates in place, thd and step at ss, 0.9 V, 0 C still stopped with "timestep too small" at the first step of the seventh clk rise (218.6 us), long after rdy, and so did the short-pulse wake-up case. Neither a larger vddl capacitor, abstol of 1e-14, chgtol of 1e-15, reltol of 1e-3, gmin of 1e-15 nor running without rshunt moved it. Shifting every clk edge by 0.5 us, or giving the edges 2 ns or 0.5 ns instead of 1 ns, let the same run go through, so the stop depended on where an edge fell among the solver's time points and not on the circuit. The benches of the macro now stop clk low after its sixth rise, two rises after the latest release of rdy, and the logic holds its state without it (the wake-up cases show rdy and hold unchanged with clk stopped). The power-down bench keeps clk running, and the short-pulse case at ss stays in the wake-up cases as a miss.
