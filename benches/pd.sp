@@ -47,6 +47,9 @@ Xcore2 inp2 inn2 outp2 outn2 lpp2 lpn2 outp2 outn2 lpp2 lpn2 vcm2 vbp2 vbn2
 XCp2   outp2  0      cap_cmim w=25.8u l=25.8u
 XCn2   outn2  0      cap_cmim w=25.8u l=25.8u
 
+* x1_src and x1_d1 are the extracted transconductor's net names. signoff maps
+* a schematic probe such as xdut.x1.src only one level down, not through the
+* core, so this deck runs on the drawn cell and not with --schematic.
 .control
 set num_threads=1
 save i(vdd) i(vdda) i(vddb) i(vddp) i(vml) i(vaib) i(vainp) i(vainn) v(xdut.xcore.xin.x1_src) v(xdut.xcore.xin.x1_d1) v(outp) v(xdut.vddl)

@@ -51,7 +51,7 @@ The plan was reviewed before design work, and the review's cases were worked thr
    * - 8
      - The logic's power-down share left out clock energy.
      - medium
-     - The logic sits on a supply vddl that a thick-oxide header removes in power-down, so neither clock nor leakage reaches it, and the clock gate was dropped (see 15).
+     - The logic sits on a supply vddl that a thick-oxide header removes in power-down, and the clock gate was dropped (see 15). With clk running, the logic's share at fast is 0.12 nA.
      - pd prints i_logic_na, and the project row logic_pd holds it at 6 nA at fast.
    * - 9
      - Wake-up at four units loaded the bias lines late.

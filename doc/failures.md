@@ -32,7 +32,7 @@ Whole-circuit transients stopped with "timestep too small" at the reference pin,
 
 ## 8. A flip-flop missed a clock edge in simulation
 
-With a 0.5 us maximum step and the default abstol, the second synchroniser flip-flop sometimes missed the second gated clock edge, and rdy came one clock period late. The first stage's output flipped for a few nanoseconds at the ungated clock edge with en steady, a Newton jump between the two stable states of its latch rather than a circuit effect: a 0.1 us maximum step, trapezoidal integration or abstol 1e-13 each removed it. The clock now starts 5 us after time zero, so that the clock gate's latch settles open to en before the first edge. The runs use abstol 1e-15, and rdy is printed by the wake bench, so a late edge shows there.
+With a 0.5 us maximum step and the default abstol, the second synchroniser flip-flop sometimes missed the second gated clock edge, and rdy came one clock period late. The first stage's output flipped for a few nanoseconds at the ungated clock edge with en steady, a Newton jump between the two stable states of its latch rather than a circuit effect: a 0.1 us maximum step, trapezoidal integration or abstol 1e-13 each removed it. The clock now starts 5 us after time zero, so that the clock gate's latch settles open to en before the first edge. The runs use abstol 1e-15, and rdy is printed by the wake bench, so a late edge shows there. Entry 9 gives the cause that was found later, and abstol is back at the default.
 
 ## 9. Transient stops and early releases at clk edges
 
