@@ -8,6 +8,8 @@
 .param vsup      = {vdd}
 .param tclk      = 30.5176u
 .param ten       = {5u + 2 * tclk + 1u}
+.param ten_fall  = 1
+.param ten_again = 2
 .param tclk_stop = {5u + 5.75 * tclk}
 .param vin_hold  = 0
 .param vin_ac    = 0
@@ -34,12 +36,18 @@
 
 Vdd    vdd    0      {vsup}
 Vrs    vrs    0      {vsup}
-Bref   pgr    0      I = 100n * (temper + 273.15) / 300.15
-XPr1   pgr    pgr    vrs    vrs    sg13_lv_pmos w=2u l=8u
-XPr2   iref   pgr    vdd    vdd    sg13_lv_pmos w=2u l=8u
-Cpgr   pgr    vrs    1p
+Xref   iref   vdd    vrs    bench_ref
 Viref  iref   ibias  0
 Cibias ibias  0      0.5p
+
+* The mirror's diode sits on a supply of its own, so that only the output
+* current is drawn from the supply that the deck measures.
+.subckt bench_ref out supply diode_supply
+Bref   pgr    0      I = 100n * (temper + 273.15) / 300.15
+XPr1   pgr    pgr    diode_supply diode_supply sg13_lv_pmos w=2u l=8u
+XPr2   out    pgr    supply supply sg13_lv_pmos w=2u l=8u
+Cpgr   pgr    diode_supply 1p
+.ends bench_ref
 
 * ------------------------------------------------------------------------------
 * Driving stage
@@ -71,14 +79,16 @@ XCn    outn   0      cap_cmim w=25.8u l=25.8u
 * stopped the solver at the first step of the seventh rise (218.6 us), and
 * shifting every edge by 0.5 us or giving 2 ns edges moved the stop away, so
 * it was where an edge fell among the solver's time points and not the
-* circuit. The unit count starts at units and steps to units_1 to units_4
-* at units_t1 to units_t4.
+* circuit. en rises at ten, and falls at ten_fall and rises again at
+* ten_again where a deck sets them. The unit count starts at units and steps
+* to units_1 to units_4 at units_t1 to units_t4.
 * Edges stay inside the kit cells' 2.5 ns characterised transition, as a
 * clock buffer on the chip would drive them.
 
 Vclk   clkr   0      pulse(0 {vsup} 5u 1n 1n {tclk / 2 - 1n} {tclk})
 Bclk   clks   0      V = v(clkr) * (time < {tclk_stop} ? 1 : 0)
-Ven    ens    0      pwl(0 0 {ten} 0 {ten + 1n} {vsup})
+Ven    ens    0      pwl(0 0 {ten} 0 {ten + 1n} {vsup} {ten_fall} {vsup} {ten_fall + 1n} 0
++                        {ten_again} 0 {ten_again + 1n} {vsup})
 Vu0    u0s    0      pwl(0 {(units == 2) ? vsup : 0}
 +                        {units_t1} {(units == 2) ? vsup : 0}   {units_t1 + 1n} {(units_1 == 2) ? vsup : 0}
 +                        {units_t2} {(units_1 == 2) ? vsup : 0} {units_t2 + 1n} {(units_2 == 2) ? vsup : 0}

@@ -26,10 +26,7 @@ Vdda   vdda   0      {vsup}
 Vddb   vddb   0      {vsup}
 Vddp   vddp   0      {vsup}
 Vrs2   vrs2   0      {vsup}
-Bref2  pgr2   0      I = 100n * (temper + 273.15) / 300.15
-XPr3   pgr2   pgr2   vrs2   vrs2   sg13_lv_pmos w=2u l=8u
-XPr4   ibsrc  pgr2   vddb   vddb   sg13_lv_pmos w=2u l=8u
-Cpgr2  pgr2   vrs2   1p
+Xref2  ibsrc  vddb   vrs2   bench_ref
 Vaib   ibsrc  ibias2 0
 Cib2   ibias2 0      0.5p
 Vin2   vin2   0      {vin_hold}

@@ -86,4 +86,4 @@ With the extracted transconductor, the filter's operating point failed gmin step
 
 ## 18. Runs at ss stopped at the seventh clk rise
 
-With chgtol and trtol set and the power block's wire estimates in place, thd and step at ss, 0.9 V, 0 C still stopped with "timestep too small" at the first step of the seventh clk rise (218.6 us), long after rdy, and so did the short-pulse wake-up case. Neither a larger vddl capacitor, abstol of 1e-14, chgtol of 1e-15, reltol of 1e-3, gmin of 1e-15 nor running without rshunt moved it. Shifting every clk edge by 0.5 us, or giving the edges 2 ns or 0.5 ns instead of 1 ns, let the same run go through, so the stop depended on where an edge fell among the solver's time points and not on the circuit. The benches of the macro now stop clk low after its sixth rise, two rises after the latest release of rdy, and the logic holds its state without it (the wake-up cases show rdy and hold unchanged with clk stopped). The power-down bench keeps clk running, and the short-pulse case at ss stays in the wake-up cases as a miss.
+With chgtol and trtol set and the power block's wire estimates in place, thd and step at ss, 0.9 V, 0 C still stopped with "timestep too small" at the first step of the seventh clk rise (218.6 us), long after rdy, and so did the short-pulse wake-up case. Neither a larger vddl capacitor, abstol of 1e-14, chgtol of 1e-15, reltol of 1e-3, gmin of 1e-15 nor running without rshunt moved it. Shifting every clk edge by 0.5 us, or giving the edges 2 ns or 0.5 ns instead of 1 ns, let the same run go through, so the stop depended on where an edge fell among the solver's time points and not on the circuit. The benches of the macro now stop clk low after its sixth rise, two rises after the latest release of rdy, and the logic holds its state without it (the wake-up cases show rdy and hold unchanged with clk stopped). The power-down bench keeps clk running, and the short-pulse wake-up case, whose second wake-up needs the seventh rise, stays in the wake-up cases as a miss at tt and ss.

@@ -52,29 +52,29 @@ u34 is units[1] itself, and the buffer is placed because a subcircuit cannot joi
 
 The reset test (tests/logic/ctrl_reset_tb.sv, run by scripts/ctrl_reset.tcl) runs on the RTL and on the gate-level netlist with the kit's sg13g2_udp.v and sg13g2_stdcell.v in Icarus. rst_n starts unknown and falls, as the power block drives it while vddl settles, because the RTL flip-flops reset on that edge and the kit's models on its level. The test holds rst_n low through every unit code with clk running and stopped at either level, releases it, changes the units while running, resets again and releases once more just after a clk rise with clk then stopped. It prints `unknown_outputs = N`, the number of outputs seen unknown after reset, and exits with an error unless N is 0. It also fails when rdy rises at any clk edge but the second after rst_n, or when u2 or u34 differs from the decode. Both views give 0 unknown outputs and 0 sequence errors. Icarus prints "sorry: ifnone with an edge-sensitive path is not supported" for several kit cells and ignores those timing paths, which does not affect this zero-delay simulation.
 
-The wake-up cases run the power block and the logic at transistor level, with lumped capacitors for the gate loads of the bias block and the core, clk and en through 1 kohm with 10 ns edges and four units selected, under the simulator options of the sign-off configuration. `make wake-cases` runs them by `signoff sim logic/wake_cases.toml` (benches/wake_cases*.sp) at tt, ss and ff. In the first deck vddl starts charged, as a previous power-down leaves it, and each flip-flop's storage nodes (net4 and net6 of the master latch, net5 and net2 of the slave) are set by .ic to the state under test. en rises 1 us after a clk rise. The following table gives the clk rise at which rdy rose, counted from rst_n, in each start state.
+The wake-up cases run the power block and the logic at transistor level, with lumped capacitors for the gate loads of the bias block and the core and four units selected. They take clk, en and units from the benches' shared include, with 1 ns edges through 1 kohm, and the power block and logic from benches/wake_cases.inc, under the simulator options of the sign-off configuration. `make wake-cases` runs them by `signoff sim logic/wake_cases.toml` (benches/wake_cases*.sp) at tt, ss and ff. In the first deck vddl starts charged, as a previous power-down leaves it, and each flip-flop's storage nodes (net4 and net6 of the master latch, net5 and net2 of the slave) are set by .ic to the state under test. en rises 1 us after a clk rise. The following table gives the clk rise at which rdy rose, counted from rst_n, in each start state.
 
 | Start state (second, first stage) | tt, 1.0 V, 27 C | ss, 0.9 V, 0 C | ff, 1.1 V, 70 C |
 |---|---|---|---|
 | 0, 0 | 2 | 2 | 2 |
-| 0, 1 | no value, see below | 2 | 2 |
+| 0, 1 | 2 | 2 | 2 |
 | 1, 0 | 2 | 2 | 2 |
 | 1, 1 | 2 | 2 | 2 |
 
-en to rst_n was 11.04 us at tt, 19.17 us at ss and 8.70 us at ff. The tt run that starts with the first stage at 1 and the second at 0 stopped with "timestep too small" at its initial time point, before en rose, so that case has no value at tt. It stays in the set as a miss.
+Both stages read below 0.2 mV before en rises in every state and corner, and en to rst_n was 11.04 us at tt, 19.16 us at ss and 8.70 us at ff. With one unit selected instead of four, the start from state (1, 1) at ff kicked rdy to 1.37 V for 2.6 ns as the forced state was released at the first time step, while vddl fell from 1.1 to 0.985 V. That start is not one that the circuit can reach, since vddl and the flip-flops' nodes are forced together, so the decks select four units, as the plan's wake-up case does.
 
 The two other decks give the following results. In the first, en is high for 3 us, shorter than D at every corner, and rises again at 150 us. In the second, clk stops low at 115 us, between the first and the second clk rise after rst_n.
 
 | Case | tt, 1.0 V, 27 C | ss, 0.9 V, 0 C | ff, 1.1 V, 70 C |
 |---|---|---|---|
-| 3 us en pulse, peak of rst_n | 5.8 mV | no value, see below | 6.8 mV |
-| 3 us en pulse, peak of rdy | 0.11 mV | no value | 0.11 mV |
-| 3 us en pulse, then wake-up, rdy at clk rise | 2 | no value | 2 |
+| 3 us en pulse, peak of rst_n | no value, see below | no value | 6.8 mV |
+| 3 us en pulse, peak of rdy | no value | no value | 0.11 mV |
+| 3 us en pulse, then wake-up, rdy at clk rise | no value | no value | 2 |
 | clk stopped, peak of rdy | 0.008 mV | 0.005 mV | 0.015 mV |
-| clk stopped, lowest hold | 0.9998 V | 0.8999 V | 1.0998 V |
+| clk stopped, lowest hold | 0.9999 V | 0.8999 V | 1.0998 V |
 | clk stopped, first stage | 1 | 1 | 1 |
 
-The short-pulse deck at ss stopped with "timestep too small" at the first step of the seventh clk rise (218.6 us), the stop that section 7 describes, because these decks keep their clock running. That case has no value at ss and stays in the set as a miss, and `make wake-cases` ends with an error. The runs are in build/signoff/wake_cases and build/signoff/wake_cases_other.
+The short-pulse deck at tt and at ss stopped with "timestep too small" at the first step of the seventh clk rise (218.6 us), the stop that section 7 describes, because its second wake-up needs the clock until after that rise. Those two cases have no value and stay in the set as misses, and `make wake-cases` ends with an error. The runs are in build/signoff/wake_cases and build/signoff/wake_cases_other.
 
 ## 7. Numerics
 
