@@ -36,9 +36,17 @@ print q_1u
 set f0_1u = "$&f0_1u_hz"
 
 * four units
+* alter is silent on a device that does not exist, so the select lines are
+* checked before the four-unit figures are taken.
 alter vcu2 dc = $vsupply
 alter vcu34 dc = $vsupply
 op
+let selected = 0
+let selected = v(u2) / $vsupply + v(u34) / $vsupply
+if selected < 1.9
+  echo "four units not selected"
+  quit
+end
 ac dec 200 100 100k
 let h4   = v(outp) - v(outn)
 let hdb4 = db(h4)

@@ -52,11 +52,12 @@ let pm_lp_deg = 180 + phu_lp
 print pm_lp_deg
 
 * worse node
+* The smaller margin is taken arithmetically, so that a margin that was not
+* measured leaves pm_deg unset instead of falling to the other node.
+let pm_deg = ($pmbp + pm_lp_deg - abs($pmbp - pm_lp_deg)) / 2
 if pm_lp_deg < $pmbp
-  let pm_deg = pm_lp_deg
   echo "worse node: lp"
 else
-  let pm_deg = $pmbp
   echo "worse node: bp"
 end
 print pm_deg

@@ -42,6 +42,9 @@ meas tran vbn_0  find vbn at=299u
 meas tran ocm_hi_a max v(ocm) from=300u to=500u
 meas tran ocm_lo_a min v(ocm) from=300u to=500u
 meas tran ocm_e_a  find v(ocm) at=499u
+meas tran tail_hi_a max v(ocm) from=479u to=499u
+meas tran tail_lo_a min v(ocm) from=479u to=499u
+let tail_a_mv = 1000 * (tail_hi_a - tail_lo_a)
 let err_a = abs(v(ocm) - ocm_e_a)
 meas tran emax_a max err_a from=300u to=499u
 if emax_a > 0.01
@@ -54,6 +57,9 @@ end
 meas tran ocm_hi_b max v(ocm) from=500u to=650u
 meas tran ocm_lo_b min v(ocm) from=500u to=650u
 meas tran ocm_e_b  find v(ocm) at=649u
+meas tran tail_hi_b max v(ocm) from=629u to=649u
+meas tran tail_lo_b min v(ocm) from=629u to=649u
+let tail_b_mv = 1000 * (tail_hi_b - tail_lo_b)
 let err_b = abs(v(ocm) - ocm_e_b)
 meas tran emax_b max err_b from=500u to=649u
 if emax_b > 0.01
@@ -66,6 +72,9 @@ end
 meas tran ocm_hi_c max v(ocm) from=800u to=1000u
 meas tran ocm_lo_c min v(ocm) from=800u to=1000u
 meas tran ocm_e_c  find v(ocm) at=999u
+meas tran tail_hi_c max v(ocm) from=979u to=999u
+meas tran tail_lo_c min v(ocm) from=979u to=999u
+let tail_c_mv = 1000 * (tail_hi_c - tail_lo_c)
 let err_c = abs(v(ocm) - ocm_e_c)
 meas tran emax_c max err_c from=800u to=999u
 if emax_c > 0.01
@@ -86,6 +95,24 @@ let settle_4to1_us = 1e6 * (t_b - 500u)
 let settle_2to4_us = 1e6 * (t_c - 800u)
 let vbp_step_mv   = 1000 * max(vbp_hi - vbp_0, vbp_0 - vbp_lo)
 let vbn_step_mv   = 1000 * max(vbn_hi - vbn_0, vbn_0 - vbn_lo)
-print ocm_step_mv settle_1to4_us settle_4to1_us settle_2to4_us vbp_step_mv vbn_step_mv
+print ocm_step_mv vbp_step_mv vbn_step_mv tail_a_mv tail_b_mv tail_c_mv
+
+* A settling time stands only where the output was still over the last
+* 20 us before the next step, because the band is taken about that level.
+if tail_a_mv < 1
+  print settle_1to4_us
+else
+  echo "output common mode still moving before the step at 500 us"
+end
+if tail_b_mv < 1
+  print settle_4to1_us
+else
+  echo "output common mode still moving before the step at 650 us"
+end
+if tail_c_mv < 1
+  print settle_2to4_us
+else
+  echo "output common mode still moving at the end"
+end
 .endc
 .end

@@ -30,6 +30,12 @@ let vbp_err = abs(v(xdut.vbp) - vbp_end) / abs(vbp_end)
 let vbn_err = abs(v(xdut.vbn) - vbn_end) / abs(vbn_end)
 let vgb_err = abs(v(xdut.vgb) - vgb_end) / abs(vgb_end)
 meas tran t_ocm  when ocm_err=0.01 cross=last
+
+* A band about the last sample means settling only if the output is still
+* over the last 50 us.
+meas tran ocm_tail_hi max v(ocm) from=450u to=500u
+meas tran ocm_tail_lo min v(ocm) from=450u to=500u
+let ocm_tail_mv = 1000 * (ocm_tail_hi - ocm_tail_lo)
 meas tran t_vbp  when vbp_err=0.01 cross=last
 meas tran t_vbn  when vbn_err=0.01 cross=last
 meas tran t_vgb  when vgb_err=0.01 cross=last
@@ -53,6 +59,11 @@ let t_vddl_us   = 1e6 * (t_vddl - t_en)
 let t_rdy_us    = 1e6 * (t_rdy - t_en)
 let ocm_end_v   = ocm_end
 let ocm_vcm_mv  = 1000 * (ocm_end - v(vcm)[last])
-print t_wake_us t_vbp_us t_vbn_us t_vgb_us t_rst_us t_vddl_us t_rdy_us ocm_end_v ocm_vcm_mv
+print t_vbp_us t_vbn_us t_vgb_us t_rst_us t_vddl_us t_rdy_us ocm_end_v ocm_vcm_mv ocm_tail_mv
+if ocm_tail_mv < 1
+  print t_wake_us
+else
+  echo "output common mode still moving at the end"
+end
 .endc
 .end

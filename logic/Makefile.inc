@@ -28,3 +28,11 @@ wake-cases: logic
 	signoff sim logic/wake_cases.toml wake_cases_pulse wake_cases_stop -j 2 \
 	    --corner tt,slow,fast --samples 0 --out build/signoff/wake_cases_other || status=1; \
 	exit $$status
+
+# ------------------------------------------------------------------------------
+# Place and route, outside the sign-off run
+# ------------------------------------------------------------------------------
+
+.PHONY: ctrl-flow
+ctrl-flow:
+	env -u SIGNOFF_DIR PDK_ROOT=$(PDK_ROOT) tclsh scripts/ctrl_flow.tcl

@@ -1,0 +1,75 @@
+* plot_thd.sp : distortion at 200 mVpp and the centre of two and four units
+
+.include $ROOT/spice/nelba_bpf.spice
+.include $ROOT/spice/nelba_top.spice
+.include $ROOT/benches/bench.inc
+.param vin_pk    = 0.1
+.param tin       = 150u
+.param fin       = {1k * units}
+.param tmax      = {2u / units}
+
+* The thd bench at the nominal centre of each count (1, 2 or 4 kHz), with
+* the same 500 time points a period at most. The window is 2 to 3 ms, whole
+* periods at 1, 2 and 4 kHz.
+
+* ------------------------------------------------------------------------------
+* Macro
+* ------------------------------------------------------------------------------
+Xdut   inp inn outp outn vcm ibias en clk units0 units1 rdy vdd 0   nelba_top
+
+* ------------------------------------------------------------------------------
+* Harmonic demodulators, measurement only
+* ------------------------------------------------------------------------------
+Bfin   fin 0  V = {fin}
+Btmax  tmx 0  V = {tmax}
+Bc1    c1  0  V = (v(outp) - v(outn)) * cos(2 * pi * 1 * {fin} * time)
+Bs1    s1  0  V = (v(outp) - v(outn)) * sin(2 * pi * 1 * {fin} * time)
+Bc2    c2  0  V = (v(outp) - v(outn)) * cos(2 * pi * 2 * {fin} * time)
+Bs2    s2  0  V = (v(outp) - v(outn)) * sin(2 * pi * 2 * {fin} * time)
+Bc3    c3  0  V = (v(outp) - v(outn)) * cos(2 * pi * 3 * {fin} * time)
+Bs3    s3  0  V = (v(outp) - v(outn)) * sin(2 * pi * 3 * {fin} * time)
+Bc4    c4  0  V = (v(outp) - v(outn)) * cos(2 * pi * 4 * {fin} * time)
+Bs4    s4  0  V = (v(outp) - v(outn)) * sin(2 * pi * 4 * {fin} * time)
+Bc5    c5  0  V = (v(outp) - v(outn)) * cos(2 * pi * 5 * {fin} * time)
+Bs5    s5  0  V = (v(outp) - v(outn)) * sin(2 * pi * 5 * {fin} * time)
+Bci    ci  0  V = (v(inp) - v(inn)) * cos(2 * pi * {fin} * time)
+Bsi    si  0  V = (v(inp) - v(inn)) * sin(2 * pi * {fin} * time)
+
+.control
+set num_threads=1
+op
+let fin_hz = v(fin)
+let tmax   = v(tmx)
+set tmax = "$&tmax"
+print fin_hz
+
+save v(outp) v(outn) v(c1) v(s1) v(c2) v(s2) v(c3) v(s3) v(c4) v(s4) v(c5) v(s5) v(ci) v(si)
+tran 1u 3m 0 $tmax
+
+meas tran ic1 integ v(c1) from=2m to=3m
+meas tran is1 integ v(s1) from=2m to=3m
+meas tran ic2 integ v(c2) from=2m to=3m
+meas tran is2 integ v(s2) from=2m to=3m
+meas tran ic3 integ v(c3) from=2m to=3m
+meas tran is3 integ v(s3) from=2m to=3m
+meas tran ic4 integ v(c4) from=2m to=3m
+meas tran is4 integ v(s4) from=2m to=3m
+meas tran ic5 integ v(c5) from=2m to=3m
+meas tran is5 integ v(s5) from=2m to=3m
+meas tran ici integ v(ci) from=2m to=3m
+meas tran isi integ v(si) from=2m to=3m
+
+let a1 = sqrt(ic1^2 + is1^2) / 0.5m
+let a2 = sqrt(ic2^2 + is2^2) / 0.5m
+let a3 = sqrt(ic3^2 + is3^2) / 0.5m
+let a4 = sqrt(ic4^2 + is4^2) / 0.5m
+let a5 = sqrt(ic5^2 + is5^2) / 0.5m
+let ain = sqrt(ici^2 + isi^2) / 0.5m
+let out_peak_mv = 1000 * a1
+let hd2_db = 20 * log10(a2 / a1)
+let hd3_db = 20 * log10(a3 / a1)
+let thd_db = 10 * log10((a2^2 + a3^2 + a4^2 + a5^2) / a1^2)
+let gain_db = 20 * log10(a1 / ain)
+print out_peak_mv hd2_db hd3_db thd_db gain_db
+.endc
+.end

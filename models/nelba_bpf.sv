@@ -1,0 +1,224 @@
+// =============================================================================
+// nelba_bpf.sv : real-number model of the Nelba band-pass macro
+// =============================================================================
+
+`timescale 1ns/1ps
+
+module nelba_bpf #(
+    // Defaults are the fit of the model bench at tt, 1.0 V, 27 C, on the
+    // extracted transconductor. The bench writes each corner's set.
+
+    // Transconductor, per unit, at one and at four selected units
+    parameter real GM_1     = 217.85e-9,  // S
+    parameter real GM_4     = 217.76e-9,  // S
+    parameter real GO_1     = 0.7828e-9,  // S, differential output conductance
+    parameter real GO_4     = 0.7607e-9,  // S
+    parameter real K3       = -1.1168,    // 1/V^2, i = Gm (v + K3 v^3 + K5 v^5)
+    parameter real K5       = 0.5734,     // 1/V^4
+    parameter real NOISE_W  = 0.7942e-6,  // V/sqrt(Hz), white, input-referred, one transconductor at one unit
+    parameter real NOISE_F  = 933.0,      // Hz, flicker corner of NOISE_W
+    parameter int  SEED     = 1,
+
+    // Differential capacitance of bp and lp, at one and four units
+    parameter real C_BP_1   = 38.027e-12, // F
+    parameter real C_BP_4   = 38.305e-12, // F
+    parameter real C_LP_1   = 36.523e-12, // F
+    parameter real C_LP_4   = 36.623e-12, // F
+
+    // Common mode and power domain, from the wake bench at tt
+    parameter real VCM      = 0.4996,     // V, output common mode
+    parameter real T_RESET  = 11.0e-6,    // s, en rise to rst_n
+    parameter real TAU_CM   = 5.5e-6,     // s, output common mode within 10 mV 21.5 us after en
+
+    parameter real STEP     = 0.25e-6     // s, integration step
+) (
+    input  real        inp,
+    input  real        inn,
+    output real        outp,
+    output real        outn,
+    output real        lp,
+    input  logic       en,
+    input  logic       clk,
+    input  logic [1:0] units,
+    output logic       rdy
+);
+
+    localparam real STEP_NS = STEP * 1.0e9;
+    localparam real PI      = 3.14159265358979;
+
+    // -------------------------------------------------------------------------
+    // Power domain and logic
+    // -------------------------------------------------------------------------
+    // pd follows en at once. rst_n rises T_RESET after en, and until then the
+    // isolation holds hold high and u2, u34 and rdy low.
+
+    logic pd, rst_n;
+    logic logic_hold, logic_u2, logic_u34, logic_rdy;
+    logic hold, u2, u34;
+    logic delayed = 1'b0;
+    real  elapsed = 0.0;
+
+    assign pd    = !en;
+    assign rst_n = en && delayed;
+
+    always #(STEP_NS)
+        if (!en) begin
+            delayed = 1'b0;
+            elapsed = 0.0;
+        end else if (!delayed) begin
+            elapsed = elapsed + STEP;
+            delayed = elapsed >= T_RESET;
+        end
+
+    nelba_ctrl ctrl (
+        .clk   (clk),
+        .rst_n (rst_n),
+        .units (units),
+        .hold  (logic_hold),
+        .u2    (logic_u2),
+        .u34   (logic_u34),
+        .rdy   (logic_rdy)
+    );
+
+    assign hold = logic_hold || !rst_n;
+    assign u2   = logic_u2 && rst_n;
+    assign u34  = logic_u34 && rst_n;
+    assign rdy  = logic_rdy && rst_n;
+
+    // -------------------------------------------------------------------------
+    // Transconductor
+    // -------------------------------------------------------------------------
+    // Per-unit figures move linearly with the unit count between the fitted
+    // one- and four-unit points, because the shared bias lines carry the load
+    // of every selected unit.
+
+    function automatic real per_unit(real at_1, real at_4, int count);
+        return at_1 + (at_4 - at_1) * real'(count - 1) / 3.0;
+    endfunction
+
+    int  count;
+    real gm, go, c_bp, c_lp;
+
+    always_comb begin
+        count = 1 + int'(u2) + 2 * int'(u34);
+        gm    = real'(count) * per_unit(GM_1, GM_4, count);
+        go    = real'(count) * per_unit(GO_1, GO_4, count);
+        c_bp  = per_unit(C_BP_1, C_BP_4, count);
+        c_lp  = per_unit(C_LP_1, C_LP_4, count);
+    end
+
+    function automatic real transfer(real v);
+        return v + K3 * v * v * v + K5 * v * v * v * v * v;
+    endfunction
+
+    // -------------------------------------------------------------------------
+    // Input-referred noise
+    // -------------------------------------------------------------------------
+    // White noise of density NOISE_W sampled every STEP, plus flicker noise
+    // from first-order sections with poles a decade apart from 1 Hz to
+    // 10 kHz, which together fall as 1/f and equal the white level at
+    // NOISE_F. Each transconductor has its own source, and the density falls
+    // as 1/sqrt(count) because parallel units add their noise power.
+
+    localparam int SECTIONS = 5;
+
+    longint unsigned state = 64'h9e37_79b9_7f4a_7c15 ^ longint'(SEED);
+    real flicker [4][SECTIONS];
+    real decay [SECTIONS];
+    real noise [4] = '{0.0, 0.0, 0.0, 0.0};
+
+    initial
+        for (int s = 0; s < SECTIONS; s++) begin
+            decay[s] = $exp(-2.0 * PI * (10.0 ** real'(s)) * STEP);
+            for (int k = 0; k < 4; k++)
+                flicker[k][s] = 0.0;
+        end
+
+    // xorshift64*, so that a seed gives the same record in every simulator
+    function automatic real uniform();
+        state = state ^ (state >> 12);
+        state = state ^ (state << 25);
+        state = state ^ (state >> 27);
+        return (real'((state * 64'h2545_f491_4f6c_dd1d) >> 11) + 0.5) / 9007199254740992.0;
+    endfunction
+
+    function automatic real gauss();
+        real radius, angle;
+        radius = $sqrt(-2.0 * $ln(uniform()));
+        angle  = 2.0 * PI * uniform();
+        return radius * $cos(angle);
+    endfunction
+
+    // Each section carries ln(10) density^2 NOISE_F of power whatever its
+    // pole, which sums to density^2 NOISE_F / f between the poles.
+    task automatic update_noise();
+        real density;
+        density = NOISE_W / $sqrt(real'(count));
+        for (int k = 0; k < 4; k++) begin
+            noise[k] = density / $sqrt(2.0 * STEP) * gauss();
+            for (int s = 0; s < SECTIONS; s++) begin
+                flicker[k][s] = decay[s] * flicker[k][s]
+                              + density * $sqrt(NOISE_F * $ln(10.0) * (1.0 - decay[s] * decay[s]))
+                                * gauss();
+                noise[k] = noise[k] + flicker[k][s];
+            end
+        end
+    endtask
+
+    // -------------------------------------------------------------------------
+    // Loop
+    // -------------------------------------------------------------------------
+    //   C_BP dVbp/dt = Gm (Vin - Vbp - Vlp) - 3 Go Vbp
+    //   C_LP dVlp/dt = Gm Vbp - Go Vlp
+    // The input, damping and feedback transconductors drive bp, the second
+    // integrator drives lp. Hold shorts both capacitors.
+
+    real vbp = 0, vlp = 0, vcm_out = 0;
+
+    function automatic real dvbp(real vin, real bp, real lowpass);
+        return (gm * (transfer(vin + noise[0]) - transfer(bp + noise[1])
+                      - transfer(lowpass + noise[2])) - 3.0 * go * bp) / c_bp;
+    endfunction
+
+    function automatic real dvlp(real bp, real lowpass);
+        return (gm * transfer(bp + noise[3]) - go * lowpass) / c_lp;
+    endfunction
+
+    always #(STEP_NS) begin
+        real vin, k1b, k1l, k2b, k2l, k3b, k3l, k4b, k4l;
+        vin = inp - inn;
+
+        if (pd) begin
+            vbp     = 0.0;
+            vlp     = 0.0;
+            vcm_out = 0.0;
+        end else begin
+            if (NOISE_W > 0.0)
+                update_noise();
+
+            if (hold) begin
+                vbp = 0.0;
+                vlp = 0.0;
+            end else begin
+                k1b = dvbp(vin, vbp, vlp);
+                k1l = dvlp(vbp, vlp);
+                k2b = dvbp(vin, vbp + 0.5 * STEP * k1b, vlp + 0.5 * STEP * k1l);
+                k2l = dvlp(vbp + 0.5 * STEP * k1b, vlp + 0.5 * STEP * k1l);
+                k3b = dvbp(vin, vbp + 0.5 * STEP * k2b, vlp + 0.5 * STEP * k2l);
+                k3l = dvlp(vbp + 0.5 * STEP * k2b, vlp + 0.5 * STEP * k2l);
+                k4b = dvbp(vin, vbp + STEP * k3b, vlp + STEP * k3l);
+                k4l = dvlp(vbp + STEP * k3b, vlp + STEP * k3l);
+                vbp = vbp + STEP / 6.0 * (k1b + 2.0 * k2b + 2.0 * k3b + k4b);
+                vlp = vlp + STEP / 6.0 * (k1l + 2.0 * k2l + 2.0 * k3l + k4l);
+            end
+
+            // Common mode settles from vss after en as the bias starts.
+            vcm_out = VCM + (vcm_out - VCM) * $exp(-STEP / TAU_CM);
+        end
+
+        outp = vcm_out + 0.5 * vbp;
+        outn = vcm_out - 0.5 * vbp;
+        lp   = vlp;
+    end
+
+endmodule
