@@ -34,6 +34,7 @@ module model_thd_tb;
     real frequency = 1.0e3, peak = 0.0;
     real out_cos [HARMONICS + 1], out_sin [HARMONICS + 1];
     real in_cos, in_sin;
+    real lp_cos [4], lp_sin [4];
     int  taken;
     bit  integrating = 0;
 
@@ -54,6 +55,10 @@ module model_thd_tb;
                 out_cos[h] = out_cos[h] + out * $cos(2.0 * PI * h * frequency * t);
                 out_sin[h] = out_sin[h] + out * $sin(2.0 * PI * h * frequency * t);
             end
+            for (int h = 1; h <= 3; h += 2) begin
+                lp_cos[h] = lp_cos[h] + lp * $cos(2.0 * PI * h * frequency * t);
+                lp_sin[h] = lp_sin[h] + lp * $sin(2.0 * PI * h * frequency * t);
+            end
             in_cos = in_cos + tone * $cos(2.0 * PI * frequency * t);
             in_sin = in_sin + tone * $sin(2.0 * PI * frequency * t);
             taken  = taken + 1;
@@ -64,17 +69,22 @@ module model_thd_tb;
     // One amplitude
     // -------------------------------------------------------------------------
     // Harmonic peaks over whole periods once the step in amplitude has died
-    // away. THD takes harmonics 2 to 5.
+    // away. THD takes harmonics 2 to 5. The third harmonic of lp is kept as
+    // well, because the loop cancels much of it at bp.
 
     task automatic measure(input int count, input real vpp);
         real amplitude [HARMONICS + 1];
-        real input_peak, distortion;
+        real input_peak, distortion, lp_hd3;
         peak = 0.5 * vpp;
         #(SETTLE * 1.0e9 * 1ns);
 
         for (int h = 1; h <= HARMONICS; h++) begin
             out_cos[h] = 0.0;
             out_sin[h] = 0.0;
+        end
+        for (int h = 1; h <= 3; h += 2) begin
+            lp_cos[h] = 0.0;
+            lp_sin[h] = 0.0;
         end
         in_cos      = 0.0;
         in_sin      = 0.0;
@@ -89,12 +99,14 @@ module model_thd_tb;
         distortion = 0.0;
         for (int h = 2; h <= HARMONICS; h++)
             distortion = distortion + amplitude[h] ** 2;
+        lp_hd3 = 10.0 * $log10((lp_cos[3] ** 2 + lp_sin[3] ** 2) / (lp_cos[1] ** 2 + lp_sin[1] ** 2));
 
-        $display("thd units=%0d f_hz=%0.1f vpp_mv=%0.1f in_pk_mv=%0.5f out_pk_mv=%0.5f hd2_db=%0.3f hd3_db=%0.3f hd4_db=%0.3f hd5_db=%0.3f thd_db=%0.3f gain_db=%0.4f",
+        $display("thd units=%0d f_hz=%0.1f vpp_mv=%0.1f in_pk_mv=%0.5f out_pk_mv=%0.5f hd2_db=%0.3f hd3_db=%0.3f hd4_db=%0.3f hd5_db=%0.3f thd_db=%0.3f gain_db=%0.4f lp_hd3_db=%0.3f",
             count, frequency, 1.0e3 * vpp, 1.0e3 * input_peak, 1.0e3 * amplitude[1],
             20.0 * $log10(amplitude[2] / amplitude[1]), 20.0 * $log10(amplitude[3] / amplitude[1]),
             20.0 * $log10(amplitude[4] / amplitude[1]), 20.0 * $log10(amplitude[5] / amplitude[1]),
-            10.0 * $log10(distortion / amplitude[1] ** 2), 20.0 * $log10(amplitude[1] / input_peak));
+            10.0 * $log10(distortion / amplitude[1] ** 2), 20.0 * $log10(amplitude[1] / input_peak),
+            lp_hd3);
     endtask
 
     // -------------------------------------------------------------------------

@@ -121,7 +121,7 @@ proc record_thd {} {
     if {[llength $rows] != 18} {
         fail "THD record has [llength $rows] points, not 18"
     }
-    set names {units f_hz vpp_mv out_pk_mv hd2_db hd3_db hd4_db hd5_db thd_db gain_db}
+    set names {units f_hz vpp_mv out_pk_mv hd2_db hd3_db hd4_db hd5_db thd_db gain_db lp_hd3_db}
     set text "# model, tt fit, noise off: THD from harmonics 2 to 5\n# [join $names { }]\n"
     set summary {}
     foreach row $rows {
@@ -130,7 +130,8 @@ proc record_thd {} {
             set count [dict get $row units]
             lappend summary thd_200mvpp_${count}u_db [dict get $row thd_db] \
                 hd3_200mvpp_${count}u_db [dict get $row hd3_db] \
-                gain_200mvpp_${count}u_db [dict get $row gain_db]
+                gain_200mvpp_${count}u_db [dict get $row gain_db] \
+                lp_hd3_200mvpp_${count}u_db [dict get $row lp_hd3_db]
         }
     }
     write_text [file join $out model_thd.dat] $text
@@ -278,6 +279,49 @@ proc record_spectrum {} {
 }
 
 # ------------------------------------------------------------------------------
+# Density from the model's equations
+# ------------------------------------------------------------------------------
+# The loop linearised about zero, with the parameter defaults read from the
+# model and its flicker sections (poles 1 Hz to 10 kHz, a decade apart). The
+# record's scatter at low frequency is large, so the comparison also gives
+# the density that the model's equations predict at one unit.
+
+proc model_defaults {} {
+    global root
+    set values [dict create]
+    set text [read_text [file join $root models nelba_bpf.sv]]
+    foreach name {GM_1 GO_1 C_BP_1 C_LP_1 NOISE_W NOISE_F} {
+        if {![regexp "parameter\\s+real\\s+$name\\s*=\\s*(\[-+0-9.eE\]+)" $text -> value]
+                || ![string is double -strict $value]} {
+            fail "no default for $name in models/nelba_bpf.sv"
+        }
+        dict set values $name $value
+    }
+    return $values
+}
+
+proc linear_density {parameters f} {
+    dict with parameters {}
+    set w [expr {2.0 * acos(-1.0) * $f}]
+
+    # integrator Gm / (jw C_LP + Go), and the bp node's admittance
+    set lossy [expr {$GO_1 ** 2 + ($w * $C_LP_1) ** 2}]
+    set ratio_2 [expr {$GM_1 ** 2 / $lossy}]
+    set real_part [expr {$GM_1 + 3.0 * $GO_1 + $GM_1 ** 2 * $GO_1 / $lossy}]
+    set imag_part [expr {$w * $C_BP_1 - $GM_1 ** 2 * $w * $C_LP_1 / $lossy}]
+    set gain_2 [expr {$GM_1 ** 2 / ($real_part ** 2 + $imag_part ** 2)}]
+
+    set sections 0.0
+    foreach pole {1.0 10.0 100.0 1000.0 10000.0} {
+        set sections [expr {$sections + 2.0 / (acos(-1.0) * $pole) / (1.0 + ($f / $pole) ** 2)}]
+    }
+    set input [expr {$NOISE_W ** 2 * (1.0 + $NOISE_F * log(10.0) * $sections)}]
+
+    # input, damping and feedback transconductors, then the integrator's
+    return [expr {sqrt($gain_2 * $input * (3.0 + $ratio_2))}]
+}
+
+# ------------------------------------------------------------------------------
 # Comparison with the transistor runs
 # ------------------------------------------------------------------------------
 # The tt runs of the ac, thd and noise benches, made by `make
@@ -300,7 +344,7 @@ proc transistor_figures {bench folder names} {
     return $values
 }
 
-proc compare_row {record figure unit model transistor kind} {
+proc compare_row {record figure unit model transistor kind {error_pct ""}} {
     switch $kind {
         ratio {
             set difference [expr {100.0 * ($model - $transistor) / $transistor}]
@@ -317,6 +361,9 @@ proc compare_row {record figure unit model transistor kind} {
         }
     }
     set verdict [expr {abs($difference) <= 5.0 ? "within 5 %" : "DIFFERS by more than 5 %"}]
+    if {$error_pct ne ""} {
+        append verdict [format ", record error %.1f %%" $error_pct]
+    }
     return [format "%-10s %-26s %-6s %12.4g %12.4g  %-24s %s\n" $record $figure $unit $model \
         $transistor $shown $verdict]
 }
@@ -354,6 +401,11 @@ proc compare {} {
     append text [compare_row response f0_ratio "" [dict get $response f0_ratio] [dict get $ac f0_ratio] ratio]
     foreach name {vn_10hz vn_100hz vn_1khz vn_10khz} {
         append text [compare_row spectrum $name nV/rtHz [dict get $spectrum ${name}_nv] \
+            [dict get $nz ${name}_nv] ratio [dict get $spectrum ${name}_error_pct]]
+    }
+    set parameters [model_defaults]
+    foreach {name f} {vn_10hz 10.0 vn_100hz 100.0 vn_1khz 1000.0 vn_10khz 10000.0} {
+        append text [compare_row equations $name nV/rtHz [expr {1e9 * [linear_density $parameters $f]}] \
             [dict get $nz ${name}_nv] ratio]
     }
     append text [compare_row spectrum vn_10hz_20khz uV [dict get $spectrum vn_uv] [dict get $nz vn_uv] ratio]

@@ -38,7 +38,7 @@ The constraints in logic/flow/constraint.sdc are listed in the following table. 
 
 ## 3. Corners
 
-The kit's stdcell Liberty has a slow corner at 1.08 V and 125 C and a fast corner at 1.32 V and -40 C, and none at 0.9 V, the supply of the project's slow corner. The transistor-level runs at the slow corner (ss, 0.9 V, 0 C, section 6 of doc/logic.md) are what show the logic working at 0.9 V. The setup slack of section 4 is four orders of magnitude above the paths' delays. Both corners use the same parasitics, from the flow's OpenRCX extraction with the platform's nominal rules.
+The kit's stdcell Liberty has a slow corner at 1.08 V and 125 C and a fast corner at 1.32 V and -40 C, and none at 0.9 V, the supply of the project's slow corner. The transistor-level runs at the slow corner (ss, 0.9 V, 0 C, section 6 of the logic datasheet) are what show the logic working at 0.9 V. The setup slack of section 4 is four orders of magnitude above the paths' delays. Both corners use the same parasitics, from the flow's OpenRCX extraction with the platform's nominal rules.
 
 ## 4. Figures
 
@@ -67,4 +67,4 @@ The final layout contains the cells listed in the following table, 214 um2 witho
 
 ## 5. Outputs
 
-The flow writes under $SIGNOFF_DIR when it is set, and under build/ctrl_flow otherwise: the flow's work area in orfs/, its log in flow.log and the timing session's output in slack.log. Every run empties orfs/ first. The script prints each corner's slack as setup_slack_slow_ns, setup_slack_fast_ns, hold_slack_slow_ns and hold_slack_fast_ns, then route_violations, setup_slack_ns and hold_slack_ns, the worst of the two corners. It exits with an error and prints no figure when a tool, file, report or figure is missing or the flow fails. It exits with an error after the figures when a slack is negative or the violation count is not 0.
+The flow writes under $SIGNOFF_DIR when it is set, and under build/ctrl_flow otherwise: the flow's work area in orfs/, its log in flow.log and the timing session's output in slack.log. Every run empties orfs/ first. The script prints each corner's slack as setup_slack_slow_ns, setup_slack_fast_ns, hold_slack_slow_ns and hold_slack_fast_ns, then route_violations, setup_slack_ns and hold_slack_ns, the worst of the two corners. It exits with an error and prints no figure when a tool, file, report or figure is missing or the flow fails. A negative slack or a violation is printed like any other figure and is judged by the rows ctrl_setup, ctrl_hold and ctrl_route.

@@ -1,0 +1,108 @@
+# Nelba real-number model
+
+## 1. Design
+
+models/nelba_bpf.sv is a SystemVerilog real-number model of the whole macro for chip simulation. Its analog part is the two-integrator loop of the filter core, written as the core's node equations,
+
+    C_BP dVbp/dt = Gm (f(Vin) - f(Vbp) - f(Vlp)) - 3 Go Vbp
+    C_LP dVlp/dt = Gm f(Vbp) - Go Vlp
+
+where Vin, Vbp and Vlp are differential voltages, f(v) = v + K3 v^3 + K5 v^5 is the odd transfer of one transconductor normalised to its small-signal Gm, and Go is one transconductor's differential output conductance. bp carries the outputs of the input, damping and feedback transconductors, so it sees three output conductances, and lp one. C_BP and C_LP are the whole differential capacitance of each node: the integrating capacitor, its wire loads, the next stage's load (bp only), and the output and input capacitance of the transconductors that sit on the node. With n units selected, Gm and Go are n times the per-unit figure, which moves linearly with n between the fitted one- and four-unit points. The loop is integrated by fourth-order Runge-Kutta with a fixed step of 0.25 us, which is 1/1000 of a period at 4 kHz.
+
+The outputs are outp = Vcm + Vbp/2 and outn = Vcm - Vbp/2. The output common mode rises from 0 V towards VCM after en with the time constant TAU_CM, and returns to 0 V at once in power-down, where the core's clamps hold every node at vss.
+
+The logic is the RTL itself (logic/nelba_ctrl.sv), instantiated inside the model, so the model's clk, units and rdy behave exactly as the synthesised logic. The power block is modelled by its function. pd follows en at once, rst_n rises T_RESET after en, and while rst_n is low hold is forced to 1 and u2, u34 and rdy to 0. hold shorts both integrators, so the differential output stays at zero until rdy rises.
+
+Each transconductor has its own input-referred noise source when NOISE_W is not zero: white noise of density NOISE_W/sqrt(n) plus flicker noise from five first-order sections with poles a decade apart from 1 Hz to 10 kHz, scaled so that the sum is NOISE_W^2 NOISE_F / f. The generator is an xorshift64* sequence started from SEED, so a record is the same in every simulator.
+
+## 2. Ports
+
+The ports are listed in the following table.
+
+| Port | Type | Function |
+|---|---|---|
+| inp, inn | input real | input voltages (V) |
+| outp, outn | output real | band-pass output voltages (V) |
+| lp | output real | differential low-pass state (V), an internal node of the macro, for observation |
+| en | input logic | enable, power-down when low |
+| clk | input logic | 32.768 kHz clock |
+| units[1:0] | input logic | unit count code, 0 for one unit, 1 for two, 2 and 3 for four |
+| rdy | output logic | 1 once the integrators are released |
+
+## 3. Parameters
+
+The parameters come from block runs of the model bench (section 4) at the same corner. The following table gives them from `signoff sim signoff/nelba.toml model --corner tt,slow,fast`, with the transconductor simulated from its extracted layout and the capacitors from the kit's cap_cmim model at each corner. The model's defaults are the tt column.
+
+| Parameter | Meaning | tt | slow | fast |
+|---|---|---|---|---|
+| GM_1 (nS) | Gm of one unit, one unit selected | 217.85 | 199.11 | 252.31 |
+| GM_4 (nS) | Gm of one unit, four units selected | 217.76 | 199.07 | 252.00 |
+| GO_1 (nS) | differential output conductance, one unit | 0.783 | 0.869 | 0.977 |
+| GO_4 (nS) | the same a unit, four units selected | 0.761 | 0.855 | 0.901 |
+| K3 (1/V^2) | third-order term of f(v) | -1.117 | -1.181 | -1.127 |
+| K5 (1/V^4) | fifth-order term of f(v) | 0.573 | 0.685 | -0.084 |
+| NOISE_W (nV/sqrt(Hz)) | white input-referred noise, one transconductor | 794 | 816 | 750 |
+| NOISE_F (Hz) | flicker corner of NOISE_W | 933 | 975 | 882 |
+| C_BP_1 (pF) | bp capacitance, one unit | 38.03 | 41.59 | 34.50 |
+| C_LP_1 (pF) | lp capacitance, one unit | 36.52 | 40.06 | 33.00 |
+| VCM (V) | output common mode | 0.4996 | 0.4496 | 0.5499 |
+| T_RESET (us) | en to rst_n | 11.0 | | |
+| TAU_CM (us) | output common-mode time constant after en | 5.5 | | |
+
+T_RESET and TAU_CM are not fitted. They are set from the wake bench at tt (reset delay 11.0 us, output common mode within 10 mV 21.5 us after en), so that the model's wake-up takes the same time at tt. The slow and fast runs give a reset delay of 19.2 and 8.8 us and a wake-up of 31.4 and 13.5 us.
+
+## 4. Fit
+
+The model bench (scripts/model_fit.tcl, with its procedures in scripts/model_lib.tcl) runs once at every corner. It reads the sizes and the count of the integrating capacitors and the wire loads from spice/nelba_bpf.spice, and the load capacitor from benches/bench.inc, and then runs benches/model_block.sp twice, with one and with four units, through the corner's $SIGNOFF_HEADER and $SIGNOFF_NETLIST. That deck holds one transconductor on the bias block with its outputs held at vcm through ammeters, and one cap_cmim of each size, and it prints the following.
+
+| Figure | Analysis |
+|---|---|
+| capacitance of one integrating and one load unit | AC at 1 kHz |
+| Gm and the differential input capacitance | AC at 1 kHz, differential input |
+| Go and the differential output capacitance | AC at 1 kHz, 1 V differential on the held outputs |
+| output current noise at 10 Hz and 10 kHz | .noise, input-referred by Gm |
+| output current against differential input, -250 to 250 mV in 25 mV steps | operating points |
+
+K3 and K5 come from a least-squares fit of a1 v + a3 v^3 + a5 v^5 to the odd part of the one-unit transfer curve, so that offsets and even terms drop out. NOISE_W and NOISE_F come from the two noise densities through density^2 = NOISE_W^2 (1 + NOISE_F / f). The script writes the parameters into nelba_bpf_fit.svh in the run folder, builds the model with benches/model_f0_tb.sv in Verilator, and finds the model's f0 at one unit as the phase zero of the response to a 10 mV tone, by bisection over two octaves. It then runs the ac bench's own deck on the same netlist for the transistor f0, and prints both and their difference. Every printed figure of the fit is named model_* and comes from the model, and transistor_f0_hz comes from the transistors.
+
+## 5. Agreement
+
+The following table gives the centre frequency at one unit from the same runs as section 3.
+
+| Corner | Model f0 (Hz) | Transistor f0 (Hz) | f0_error_pct | Limit |
+|---|---|---|---|---|
+| tt, 1.0 V, 27 C | 929.93 | 931.24 | 0.141 | at most 5 |
+| slow, ss, 0.9 V, 0 C | 775.63 | 776.25 | 0.079 | at most 5 |
+| fast, ff, 1.1 V, 70 C | 1186.2 | 1191.3 | 0.428 | at most 5 |
+
+A plain Gm/(2 pi CF) with the integrating capacitor alone would read 971 Hz at tt, 4.3 % high. The transconductors' own input and output capacitance adds 2.3 pF to bp and the load 0.5 pF, which brings the model within 0.2 % of the transistors.
+
+The records of doc/records.md (distortion against amplitude, responses at one, two and four units, and a long noise spectrum) run on this model, and each is compared with one transistor run there.
+
+## 6. Use in chip simulation
+
+The model needs a simulator with real ports and timing controls: Verilator 5 with --timing, or an event-driven simulator. Its timescale is 1 ns / 1 ps. A corner's parameters are taken from the fit file that the model bench writes (nelba_bpf_fit.svh in build/signoff/nelba/spec/model/CORNER/ after a sign-off run) and passed as parameters, as benches/model_f0_tb.sv does. The inputs are sampled at every step, so a driving model should change them no faster than about 1 us.
+
+The model leaves out the following, which the transistor benches cover: the dependence on the supply voltage other than through the fitted corner, the input common-mode range and the input wells' limits, even-order distortion and offset from mismatch, the supply current, the bias lines' disturbance at a unit change, and any behaviour with en high while vdd ramps. Inputs beyond 200 mV peak differential at a transconductor's input are extrapolated by the fitted polynomial, which was fitted to 250 mV.
+
+## 7. Logic bench
+
+tests/logic/ctrl_tb.sv is a self-checking testbench of the model with the logic's RTL inside, run in Verilator by scripts/ctrl_tb.tcl as the command bench ctrl_tb. It prints each failure and the count as ctrl_tb.failures. It checks the following.
+
+| Case | Check |
+|---|---|
+| en low, clk running, every unit code | rdy 0, hold 1, u2 and u34 0, outputs at 0 V |
+| en high 1 us after a clk rise | rdy at the second clk rise after rst_n, within T_RESET and two clk periods, output common mode within 10 mV of VCM at rdy |
+| every rise of rdy | exactly the second clk rise after rst_n, and hold the complement of rdy throughout |
+| during hold, 200 mVpp tone at the input | differential output exactly zero |
+| every unit code while running | 1, 2, 4 and 4 units selected at once, rdy stays 1 |
+| clk stopped for 200 us after the release | rdy and hold unchanged |
+| en pulse of half the reset delay | rst_n and rdy stay low |
+| clk stopped across the release, then restarted | rdy stays 0 until the second clk rise after the restart |
+| response against the unit count | f0 at one unit 750 to 1250 Hz, ratios of two and four units to one of 1.7 to 2.3 and 3.4 to 4.6, gain at f0 at four units within 1 dB |
+
+`signoff sim signoff/nelba.toml ctrl_tb` gave 0 failures, with f0 of 929.9, 1855.3 and 3692.6 Hz at one, two and four units from the tt parameters. The planted fault tests/faults/ctrl_one_stage_sync.patch, which takes rdy from the synchroniser's first stage, gives 3 failures (rdy at the first clk rise after rst_n, twice, and a release at the first rise).
+
+## 8. Tests
+
+tests/measure/model_fit_test.tcl tests the fit's procedures on hand-written netlists in tests/cases/model and on synthetic block logs: value parsing, capacitor counting with mixed sizes and a missing node refused, the odd fit of a known fifth-order curve with offset and even terms added, the noise fit in both orders of its two densities, the node capacitances with unequal input and output capacitance so that a swapped count shows, and the error figure above and below. It also builds the model in Verilator with three linear parameter sets and compares its f0 with the phase zero of the loop equations' transfer function, computed in Tcl. The last `make measure` gave 48 passed and 0 failed, with the model within 0.1 % of the equations.
