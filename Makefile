@@ -13,6 +13,7 @@ all: build
 
 include logic/Makefile.inc
 include layout/Makefile.inc
+include records/Makefile.inc
 
 # ------------------------------------------------------------------------------
 # Build

@@ -10,6 +10,31 @@ PLOT_RUNS    := build/plots/runs
 .PHONY: records model-thd model-response model-spectrum records-transistor records-compare
 .PHONY: plots plot-runs
 
+# Steps run in sequence inside one recipe, so that make -j never starts more
+# than two simulations, nor a second thd run.
+
+# The thd bench runs alone beside ac and noise.
+define transistor_runs
+	rm -rf build/records/transistor
+	$(RECORDS_SIM) ac noise thd --corner tt --samples 0 -j 2 --out build/records/transistor
+endef
+
+define all_records
+	$(RECORDS) thd
+	$(RECORDS) response
+	$(RECORDS) spectrum
+	$(transistor_runs)
+	$(RECORDS) compare
+endef
+
+# The thd deck at two and four units runs one count at a time.
+define plot_runs
+	rm -rf $(PLOT_RUNS)
+	$(PLOTS_SIM) plot_ac plot_noise --corner tt --samples 0 -j 2 --out $(PLOT_RUNS)/ac_noise
+	$(PLOTS_SIM) plot_wake --corner tt --samples 0 --at units=1,4 -j 2 --out $(PLOT_RUNS)/wake
+	$(PLOTS_SIM) plot_thd --corner tt --samples 0 --at units=2,4 -j 1 --out $(PLOT_RUNS)/thd
+endef
+
 # ------------------------------------------------------------------------------
 # Model records
 # ------------------------------------------------------------------------------
@@ -23,28 +48,23 @@ model-response:
 model-spectrum:
 	$(RECORDS) spectrum
 
-# The thd bench runs alone beside ac and noise, one simulation a core.
 records-transistor: build
-	rm -rf build/records/transistor
-	$(RECORDS_SIM) ac noise thd --corner tt --samples 0 -j 2 --out build/records/transistor
+	$(transistor_runs)
 
 records-compare:
 	$(RECORDS) compare
 
-records: model-thd model-response model-spectrum records-transistor
-	$(RECORDS) compare
+records: build
+	$(all_records)
 
 # ------------------------------------------------------------------------------
 # Datasheet plots
 # ------------------------------------------------------------------------------
-# The transistor curves come from the plot decks at tt. The thd deck at two
-# and four units runs one count at a time.
 
 plot-runs: build
-	rm -rf $(PLOT_RUNS)
-	$(PLOTS_SIM) plot_ac plot_noise --corner tt --samples 0 -j 2 --out $(PLOT_RUNS)/ac_noise
-	$(PLOTS_SIM) plot_wake --corner tt --samples 0 --at units=1,4 -j 2 --out $(PLOT_RUNS)/wake
-	$(PLOTS_SIM) plot_thd --corner tt --samples 0 --at units=2,4 -j 1 --out $(PLOT_RUNS)/thd
+	$(plot_runs)
 
-plots: records plot-runs
+plots: build
+	$(all_records)
+	$(plot_runs)
 	tclsh doc/plots/make_plots.tcl

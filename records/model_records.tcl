@@ -1,7 +1,6 @@
 # ==============================================================================
 # model_records.tcl : long records of the real-number model
 # ==============================================================================
-# tclsh records/model_records.tcl thd|response|spectrum|compare
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root records welch.tcl]
@@ -11,12 +10,12 @@ set work [file join $out model]
 set transistor_runs [file join $out transistor spec]
 
 # Spectrum record
-set record_s   16.0     ;# s
-set settle_s   0.5      ;# s, flicker sections settle after rdy
-set split_hz   200.0    ;# coarse record below, fine record above
-set fine_bins  4096     ;# 30.5 Hz a bin at 125 kHz
-set coarse_by  32       ;# further boxcar, 3906 Hz
-set coarse_bins 4096    ;# 0.95 Hz a bin
+set record_s      16.0    ;# s
+set settle_s      0.5     ;# s, flicker sections settle after rdy
+set split_hz      200.0   ;# coarse record below, fine record above
+set fine_length   4096    ;# 30.5 Hz a bin at 125 kHz
+set coarse_by     32      ;# further boxcar, 3906 Hz
+set coarse_length 4096    ;# 0.95 Hz a bin
 
 proc fail {message} {
     puts stderr "records: $message"
@@ -190,7 +189,7 @@ proc boxcar_droop {f steps step_s} {
 }
 
 proc record_spectrum {} {
-    global out work record_s settle_s split_hz fine_bins coarse_by coarse_bins
+    global out work record_s settle_s split_hz fine_length coarse_by coarse_length
     welch::self_test
 
     file mkdir [file join $work model_spectrum_tb]
@@ -222,11 +221,12 @@ proc record_spectrum {} {
         lappend coarse [expr {[tcl::mathop::+ {*}[lrange $samples $i [expr {$i + $coarse_by - 1}]]] / $coarse_by}]
     }
 
-    set fine   [welch::periodogram $samples $rate $fine_bins]
-    set low    [welch::periodogram $coarse [expr {$rate / $coarse_by}] $coarse_bins]
+    set fine   [welch::periodogram $samples $rate $fine_length]
+    set low    [welch::periodogram $coarse [expr {$rate / $coarse_by}] $coarse_length]
 
     set data "# model, tt fit, NOISE_W and NOISE_F defaults, seed $seed, $record_s s, one unit\n"
-    append data "# f_hz density_nv standard_error_pct bins segments\n"
+    append data "# f_hz density_nv standard_error_pct bins segments equations_nv\n"
+    set parameters [model_defaults]
     set summary {}
     for {set j 0} {$j <= 66} {incr j} {
         set f [expr {10.0 * 10.0 ** ($j / 20.0)}]
@@ -244,8 +244,8 @@ proc record_spectrum {} {
         set droop [boxcar_droop $f $steps $step_s]
         set density [expr {sqrt($power / $droop)}]
         set error_pct [expr {50.0 * $error / $power}]
-        append data [format "%.4f %.3f %.2f %d %d\n" $f [expr {1e9 * $density}] $error_pct $bins \
-            [dict get $result segments]]
+        append data [format "%.4f %.3f %.2f %d %d %.3f\n" $f [expr {1e9 * $density}] $error_pct $bins \
+            [dict get $result segments] [expr {1e9 * [linear_density $parameters $f]}]]
         foreach {at name} {0 vn_10hz 20 vn_100hz 40 vn_1khz 60 vn_10khz} {
             if {$j == $at} {
                 lappend summary ${name}_nv [format %.2f [expr {1e9 * $density}]] \

@@ -34,8 +34,8 @@ proc write_text {path text} {
     close $channel
 }
 
-# Numeric rows of a whitespace table, comment and header lines left out.
-# A row with a word that is not a number fails, after the first line.
+# Numeric rows of a whitespace table. Comments and a header on the first
+# line are skipped, and any other line with a word that is not a number fails.
 proc read_rows {path columns} {
     set rows {}
     set number 0
@@ -104,7 +104,8 @@ proc gnuplot {name script} {
     set path [file join $build $name.gp]
     set png  [file join $here $name.png]
     write_text $path "set terminal pngcairo size 640,420 font 'sans,9'\nset output '$png'\n$script"
-    if {[catch {exec gnuplot $path 2>@1} message]} {
+    # a warning (an empty data file, a bad range) fails as well
+    if {[catch {exec gnuplot $path 2>@1} message] || $message ne ""} {
         fail "gnuplot on $path: $message"
     }
     if {![file exists $png] || [file size $png] == 0} {
@@ -120,10 +121,8 @@ set colours {1 "#1f4e9c" 2 "#c0392b" 4 "#2e8b57"}
 # ------------------------------------------------------------------------------
 
 set model [read_rows [file join $records model_response.dat] 4]
-set lines {}
-set points {}
+set folder [run_folder ac_noise plot_ac]
 foreach count {1 2 4} {
-    set folder [run_folder ac_noise plot_ac]
     set data($count) [write_data response_transistor_${count}u.dat \
         [read_rows [file join $folder plot_ac_${count}u.dat] 3]]
     set mine [lmap row $model {expr {[lindex $row 0] == $count ? [lrange $row 1 end] : [continue]}}]
@@ -175,7 +174,7 @@ set folder [run_folder ac_noise plot_noise]
 set transistor [lmap row [read_rows [file join $folder plot_noise.dat] 2] {
     list [lindex $row 0] [expr {1e9 * [lindex $row 1]}]
 }]
-set spectrum [read_rows [file join $records model_spectrum.dat] 5]
+set spectrum [read_rows [file join $records model_spectrum.dat] 6]
 set transistor_noise [write_data noise_transistor.dat $transistor]
 set model_noise [write_data noise_model.dat $spectrum]
 if {![regexp {seed (\d+), ([0-9.]+) s} [read_text [file join $records model_spectrum.dat]] -> seed seconds]} {

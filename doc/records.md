@@ -10,7 +10,7 @@ The make targets are listed below with their run times on this machine, one core
 |---|---|---|---|
 | `make model-thd` | benches/model_thd_tb.sv | THD at 20 to 400 mVpp, one, two and four units | 11 s |
 | `make model-response` | benches/model_response_tb.sv | gain and phase from 100 Hz to 20 kHz, f0, peak gain and Q | 22 s |
-| `make model-spectrum` | benches/model_spectrum_tb.sv | 16 s noise record at one unit, densities, integrated noise | 2.7 min |
+| `make model-spectrum` | benches/model_spectrum_tb.sv | 16 s noise record at one unit, densities, integrated noise | 3 min |
 | `make records-transistor` | ac, noise and thd benches at tt | transistor figures for the comparison | 4.8 min |
 | `make records` | all of the above, then the comparison | | 8 min |
 
@@ -31,7 +31,7 @@ The table gives the THD in dB of `make model-thd`.
 | 300 | -78.0 | -76.5 | -74.0 |
 | 400 | -65.4 | -64.7 | -63.5 |
 
-The third harmonic is the whole of the THD. The model's transfer curve is odd, so the even harmonics sit at the numerical floor, below -280 dB. The gain at the tone falls from -0.21 dB at 20 mVpp to -0.32 dB at 400 mVpp at one unit (-0.236 dB at 200 mVpp). Every point is far below the specification's -40 dB, which applies at 200 mVpp and one unit. Section 6.1 explains why the model's distortion must not be read as the macro's.
+The third harmonic is the whole of the THD, and the record also keeps the third harmonic of lp. The model's transfer curve is odd, so the even harmonics sit at the numerical floor, below -280 dB. The gain at the tone falls from -0.21 dB at 20 mVpp to -0.32 dB at 400 mVpp at one unit (-0.236 dB at 200 mVpp). Every point is far below the specification's -40 dB, which applies at 200 mVpp and one unit. Section 6.1 explains why the model's distortion must not be read as the macro's.
 
 ## 3. Band-pass response
 
@@ -84,7 +84,7 @@ The phase stays below 90 deg at low frequency and turns back towards zero below 
 
 The model runs with its noise defaults (NOISE_W 794.2 nV/sqrt(Hz) white, flicker corner NOISE_F 933 Hz) and SEED 1, at one unit, with no input. The record starts 0.5 s after rdy, because the 1 Hz flicker section starts from zero, and lasts 16 s. Each sample is the mean of 32 model steps (8 us, 125 kHz), and that boxcar is the anti-alias filter. Two averaged periodograms (Welch, Hann window, half overlap) are taken in Tcl. Above 200 Hz they use 4096-sample segments at 125 kHz (30.5 Hz bins, 975 segments). Below 200 Hz a further mean of 32 samples gives 3906 Hz, and 4096-sample segments give 0.95 Hz bins (29 segments). The droop of each boxcar is divided out. Each density is the mean over a band about its frequency, a twentieth of a decade wide above 200 Hz and a tenth below, and its standard error comes from the scatter of the segments' own band means. The periodogram is checked against a sine and white noise of known power before each record is analysed.
 
-The table gives the densities of `make model-spectrum` with the transistor's .noise at tt (plot_noise deck, section 7) and the density that the model's linearised equations predict with the same parameters.
+The table gives the densities of `make model-spectrum`, the density that the model's linearised equations predict with the same parameters (also written by `make model-spectrum`), and the transistor's .noise at tt (plot_noise deck, section 7).
 
 | Frequency (Hz) | Model record (nV/sqrt(Hz)) | Standard error (%) | Model equations (nV/sqrt(Hz)) | Transistor .noise (nV/sqrt(Hz)) |
 |---|---|---|---|---|
@@ -136,11 +136,11 @@ The plot_thd deck (section 7) measured the transistor THD at 200 mVpp at the cen
 
 ### 6.1 The model's distortion is 22 dB below the transistor's
 
-At 200 mVpp, 1 kHz and one unit the model gives -89.9 dB of THD and the thd bench -67.5 dB, and the gap is the same at two and four units. The model's only nonlinearity is the fitted odd transfer curve of one transconductor (K3, K5), applied alike to all four. A single transconductor at 100 mV peak has 0.286 % of third harmonic (-50.9 dB) in the device bench and in the fit. In the loop, however, the input and damping transconductors see nearly the same voltage near f0, and the integrator and feedback transconductors form a pair whose third-order terms largely cancel at bp. The lp node of the model carries -61 dB of third harmonic while bp carries -90 dB. The transistor loop does not cancel to that degree, and the mechanism is not identified here. Candidates are the signal dependence of the output conductance and of the bulk-driven pair's well capacitance, and the difference between the input transconductor, driven from the pins, and the damping transconductor, driven from bp. Until the model carries such a term, its THD is not a prediction of the macro's, and the thd row of the sign-off rests on the transistor bench only. The model's response and noise are not affected.
+At 200 mVpp, 1 kHz and one unit the model gives -89.9 dB of THD and the thd bench -67.5 dB, and the gap is about the same at two and four units. The model's only nonlinearity is the fitted odd transfer curve of one transconductor (K3, K5), applied alike to all four. Its K3 gives 0.28 % of third harmonic for one transconductor at 100 mV peak, close to the 0.286 % of the device bench at tt in the last sign-off run. In the loop, however, the input and damping transconductors see nearly the same voltage near f0, and the third-order terms of the integrator and feedback transconductors largely cancel at bp. In `make model-thd` the third harmonic of lp is -61.2 dB at 200 mVpp and one unit while bp carries -89.9 dB. The transistor loop does not cancel to that degree, and the mechanism is not identified here. Candidates are the signal dependence of the output conductance and of the bulk-driven pair's well capacitance, and the difference between the input transconductor, driven from the pins, and the damping transconductor, driven from bp. Until the model carries such a term, its THD is not a prediction of the macro's, and the thd row of the sign-off rests on the transistor bench only. The model's response and noise are not affected.
 
 ### 6.2 Noise densities at 10 Hz and 100 Hz differ by more than 5 %
 
-The record's density is 7.2 % low at 10 Hz and 5.2 % high at 100 Hz, with standard errors of 7.5 % and 2.5 %. Over the whole low band the record scatters by up to three standard errors (31.6 Hz is 13 % low). The density from the model's own equations is within 2.9 % of the transistor at every frequency in the table, including 10 Hz (+2.5 %) and 100 Hz (+2.9 %), so the difference is the scatter of a 16 s record, not the model. The integrated noise, which the dynamic range uses, agrees within 0.7 %. A record long enough to bring the 10 Hz point within 5 % would take about 40 minutes.
+The record's density is 7.2 % low at 10 Hz and 5.2 % high at 100 Hz, with standard errors of 7.5 % and 2.5 %. Over the whole low band the record scatters by up to three standard errors (31.6 Hz is 13 % low). The density from the model's own equations is within 2.9 % of the transistor at every frequency in the table, including 10 Hz (+2.5 %) and 100 Hz (+2.9 %), so the difference is the scatter of a 16 s record, not the model. The integrated noise, which the dynamic range uses, agrees within 0.7 %. The standard error falls as the square root of the record length, so a third of the 10 Hz error would need a record nine times as long (about 25 minutes).
 
 ### 6.3 Dynamic range stretch goal
 
@@ -148,7 +148,7 @@ The dynamic range is 57.6 dB in the model and 57.7 dB in the transistor run, so 
 
 ## 7. Plots
 
-The datasheet plots in doc/plots are generated by doc/plots/make_plots.tcl, which reads the model records in build/records and the transistor plot runs in build/plots/runs, writes the gnuplot scripts and data to build/plots, and runs gnuplot. `make plots` runs `make records`, then `make plot-runs`, then the script (about 20 minutes in all). The script alone redraws the plots from existing runs. The plot decks are configured in signoff/plots/nelba_plots.toml, which includes the sign-off configuration, and `make plot-runs` runs them at tt with these commands:
+The datasheet plots in doc/plots are generated by doc/plots/make_plots.tcl, which reads the model records in build/records and the transistor plot runs in build/plots/runs, writes the gnuplot scripts and data to build/plots, and runs gnuplot. `make plots` runs the steps of `make records`, then those of `make plot-runs`, then the script (18.5 minutes in all on this machine). The script alone redraws the plots from existing runs. The plot decks are configured in signoff/plots/nelba_plots.toml, which includes the sign-off configuration, and `make plot-runs` runs them at tt with these commands:
 
 ```
 signoff sim signoff/plots/nelba_plots.toml plot_ac plot_noise --corner tt --samples 0 -j 2 --out build/plots/runs/ac_noise
