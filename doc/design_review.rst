@@ -42,7 +42,7 @@ The plan was reviewed before design work, and the review's cases were worked thr
      - A unit change while running disturbs the shared bias lines.
      - medium
      - Series switches leave the gate lines untouched, and units[1:0] is decoded without a register.
-     - step steps 1 to 4, 4 to 1 and 2 to 4 units while running and prints ocm_step_mv, the settling times and vbp_step_mv, vbn_step_mv.
+     - step steps 1 to 4, 4 to 1 and 2 to 4 units while running and prints ocm_step_mv, the settling times and vbp_step_mv, vbn_step_mv. ctrl_tb checks every unit code while running on the model with the logic's RTL, the decode taking effect at once and rdy held.
    * - 7
      - Power-down clamps could forward-bias the input wells.
      - medium
@@ -102,7 +102,7 @@ The plan was reviewed before design work, and the review's cases were worked thr
      - The wake-up budget left out the power domain's reset delay.
      - medium
      - The reset delay draws its current from long thin-oxide devices on vddl, 8.4 to 17.4 us over the corners.
-     - wake at four units prints t_rst_us, t_vddl_us and t_wake_us at every corner.
+     - wake at four units prints t_rst_us, t_vddl_us and t_wake_us at every corner. ctrl_tb checks on the model that rdy rises exactly at the second clk rise after rst_n and within the reset delay and two clk periods of en.
    * - 19
      - The replica loop's stability is shown by no bounded figure.
      - medium

@@ -87,3 +87,19 @@ With the extracted transconductor, the filter's operating point failed gmin step
 ## 18. Runs at ss stopped at the seventh clk rise
 
 With chgtol and trtol set and the power block's wire estimates in place, thd and step at ss, 0.9 V, 0 C still stopped with "timestep too small" at the first step of the seventh clk rise (218.6 us), long after rdy, and so did the short-pulse wake-up case. Neither a larger vddl capacitor, abstol of 1e-14, chgtol of 1e-15, reltol of 1e-3, gmin of 1e-15 nor running without rshunt moved it. Shifting every clk edge by 0.5 us, or giving the edges 2 ns or 0.5 ns instead of 1 ns, let the same run go through, so the stop depended on where an edge fell among the solver's time points and not on the circuit. The benches of the macro now stop clk low after its sixth rise, two rises after the latest release of rdy, and the logic holds its state without it (the wake-up cases show rdy and hold unchanged with clk stopped). The power-down bench keeps clk running, and the short-pulse wake-up case, whose second wake-up needs the seventh rise, stays in the wake-up cases as a miss at tt and ss.
+
+## 19. The model read 4 % high with the integrating capacitor alone
+
+A first estimate of the model's f0 as Gm over the integrating capacitor gave 971 Hz at tt against the transistors' 931 Hz, 4.3 % high and close to the 5 % limit. The difference is the transconductors' own capacitance. The model bench now measures each transconductor's differential input capacitance (0.47 pF) and output capacitance (0.27 pF) and the load's cap_cmim at the corner, and adds them to the node they sit on: three outputs and two inputs on bp, one of each on lp. The model then agrees within 0.14, 0.08 and 0.43 % at tt, slow and fast (signoff sim signoff/nelba.toml model).
+
+## 20. A tail slip broke the circuit instead of moving a figure
+
+The planted fault that must move a figure of the model was first drawn as a unit tail with two fingers of the bias unit instead of four, and then with six. In both the tail and the fixed NMOS loads no longer balance, so the output common mode collapsed to 48 mV, the transistor f0 could not be found and the model bench stopped, which is no catch. The fault was drawn instead as an ibias diode with six n-fingers instead of four. Every mirror finger then carries ibias/6, all currents fall together, the circuit keeps working, and the fitted Gm falls to 162.9 nS at tt against the row model_gm_unit's 168 nS.
+
+## 21. Bench measurements that did not fail closed
+
+The known-answer tests of the bench measurements found four that gave a figure from a bad input. In cmfb, an lp loop that never reached 0 dB sent the worse-node test to its other branch, so pm_deg reported the bp margin alone. In ac, alter is silent on a missing device, so a renamed four-unit control left the second run at two units and f0_ratio read 2.0. In wake and step, the settling band was taken about the last sample, so an output still moving at the end gave an exit just before it. cmfb now takes the smaller margin arithmetically, ac checks that u2 and u34 are high before the four-unit run, and wake and step print a settling time only where the output moved less than 1 mV over the last 50 us or 20 us before the next step. The figures at tt were unchanged (wake 21.48 us, cmfb 61.10 deg, step 12.05 us).
+
+## 22. The model's distortion cancels at bp
+
+The model's THD at 200 mVpp, 1 kHz and one unit is -89.9 dB against the transistors' -67.5 dB (doc/records.md). The four transconductors share one fitted odd transfer, and their third-order terms largely cancel at bp, while lp carries -61.2 dB of third harmonic. A separate integration of the same equations gave the same figure, so the equations and not the bench set it. This is not fixed. The model's f0, Q, noise and dynamic range agree within 1 %, but its THD must not stand in for the transistors until the model has a distortion term that does not cancel, and signoff/pending says so.
