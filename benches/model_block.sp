@@ -7,12 +7,14 @@
 * One transconductor on the bias block, outputs held at vcm
 * ------------------------------------------------------------------------------
 * The outputs are held through ammeters by sources that follow vcm, with a
-* differential AC drive of their own for the output admittance. The
-* common-mode sense gates sit on the outputs, as in the core. nout carries
-* the differential output current as a voltage, for the noise run.
+* differential AC drive of their own for the output admittance and a
+* common-mode offset Voc for the large-signal runs. The common-mode sense
+* gates sit on the outputs, as in the core. nout carries the differential
+* output current as a voltage, for the noise run.
 Xbias  ibias pd vbp vbn vgb vcm rsrc rsrc vdd 0                          nelba_bias
-Eop    hp     0      vcm    0      1
-Eon    hn     0      vcm    0      1
+Voc    vco    vcm    dc 0
+Eop    hp     0      vco    0      1
+Eon    hn     0      vco    0      1
 Vop    hp     outp   dc 0 ac 0
 Von    hn     outn   dc 0 ac 0
 Vaop   outp   gop    0
@@ -36,16 +38,21 @@ set num_threads=1
 op
 let vcm_v = v(vcm)
 print vcm_v
+* The large-signal runs at the end are made at one unit only.
+let vu2 = v(u2)
+let large_v = vu2 lt 0.5
+set large = "$&large_v"
 
-* capacitors and transconductance at 1 kHz
+* capacitors, transconductance and input admittance at 1 kHz
 ac lin 1 1k 1k
 let omega  = 2 * pi * 1k
 let c_cf   = abs(imag(i(vcf))) / omega
 let c_load = abs(imag(i(vcl))) / omega
 let gm     = abs(i(vaop) - i(vaon)) / 2
 let iin    = ((v(sp) - v(inp)) - (v(sn) - v(inn))) / 2 / 10k
+let g_in   = real(iin / (v(inp) - v(inn)))
 let c_in   = imag(iin / (v(inp) - v(inn))) / omega
-print c_cf c_load gm c_in
+print c_cf c_load gm g_in c_in
 
 * output admittance, 1 V differential on the held outputs
 alter vsp acmag = 0
@@ -83,6 +90,69 @@ foreach half -0.125 -0.1125 -0.1 -0.0875 -0.075 -0.0625 -0.05 -0.0375 -0.025 -0.
   let vd    = 2 * ($half)
   let idiff = (i(vaon) - i(vaop)) / 2
   echo "curve $&vd $&idiff"
+end
+
+* ------------------------------------------------------------------------------
+* Large-signal terms, one unit
+* ------------------------------------------------------------------------------
+* Differential output current over the input's differential and common-mode
+* voltages (each input side from -125 to 75 mV about vcm, so that the
+* common mode reaches the 60 mV fall of a 400 mVpp swing) at held outputs of
+* differential -200 to 200 mV and common-mode offset -60 to 20 mV. Every
+* point prints the voltages at the pins, as the run found them.
+if $large
+  foreach od -0.2 -0.1 0 0.1 0.2
+    foreach oc -0.06 -0.02 0.02
+      let half = ($od) / 2
+      let minus = 0 - half
+      set plus_s = "$&half"
+      set minus_s = "$&minus"
+      alter vop dc = $minus_s
+      alter von dc = $plus_s
+      alter voc dc = $oc
+      dc vsp -0.125 0.075 0.025 vsn -0.125 0.075 0.025
+      let gvd = v(inp) - v(inn)
+      let gc  = (v(inp) + v(inn)) / 2 - v(vcm)
+      let god = v(outp) - v(outn)
+      let goc = (v(outp) + v(outn)) / 2 - v(vcm)
+      let gid = (i(vaon) - i(vaop)) / 2
+      let k = 0
+      while k < length(gvd)
+        let a = gvd[k]
+        let b = gc[k]
+        let c = god[k]
+        let d = goc[k]
+        let e = gid[k]
+        echo "grid $&a $&b $&c $&d $&e"
+        let k = k + 1
+      end
+    end
+  end
+
+* Common-mode current into the outputs over the output common-mode offset,
+* at held differential outputs from 0 to 250 mV, with the inputs at vcm.
+  alter vsp dc = 0
+  alter vsn dc = 0
+  foreach od 0 0.025 0.05 0.075 0.1 0.125 0.15 0.175 0.2 0.225 0.25
+    let half = ($od) / 2
+    let minus = 0 - half
+    set plus_s = "$&half"
+    set minus_s = "$&minus"
+    alter vop dc = $minus_s
+    alter von dc = $plus_s
+    dc voc -0.12 0.04 0.01
+    let god = v(outp) - v(outn)
+    let goc = (v(outp) + v(outn)) / 2 - v(vcm)
+    let gic = (i(vaon) + i(vaop)) / 2
+    let k = 0
+    while k < length(god)
+      let a = god[k]
+      let b = goc[k]
+      let c = gic[k]
+      echo "cmgrid $&a $&b $&c"
+      let k = k + 1
+    end
+  end
 end
 .endc
 .end

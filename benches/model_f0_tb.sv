@@ -19,14 +19,8 @@ module model_f0_tb;
     logic [1:0] units = 2'd0;
     logic       rdy;
 
-    nelba_bpf #(
-        .GM_1   (FIT_GM_1),   .GM_4   (FIT_GM_4),
-        .GO_1   (FIT_GO_1),   .GO_4   (FIT_GO_4),
-        .K3     (FIT_K3),     .K5     (FIT_K5),
-        .C_BP_1 (FIT_C_BP_1), .C_BP_4 (FIT_C_BP_4),
-        .C_LP_1 (FIT_C_LP_1), .C_LP_4 (FIT_C_LP_4),
-        .VCM    (FIT_VCM)
-    ) dut (.*);
+    `include "nelba_bpf_fit_params.svh"
+    nelba_bpf #(`NELBA_BPF_FIT) dut (.*);
 
     always #(HALF_CLK) clk = !clk;
 

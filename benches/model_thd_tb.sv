@@ -23,7 +23,15 @@ module model_thd_tb;
     logic [1:0] units = 2'd0;
     logic       rdy;
 
+    // With FITTED defined, the parameters come from a corner's fit file
+    // (nelba_bpf_fit.svh of the model bench) instead of the tt defaults.
+`ifdef FITTED
+    `include "nelba_bpf_fit.svh"
+    `include "nelba_bpf_fit_params.svh"
+    nelba_bpf #(.NOISE_W(0.0), `NELBA_BPF_FIT) dut (.*);
+`else
     nelba_bpf #(.NOISE_W(0.0)) dut (.*);
+`endif
 
     always #(HALF_CLK) clk = !clk;
 
@@ -35,6 +43,7 @@ module model_thd_tb;
     real out_cos [HARMONICS + 1], out_sin [HARMONICS + 1];
     real in_cos, in_sin;
     real lp_cos [4], lp_sin [4];
+    real cm_cos, cm_sin;
     int  taken;
     bit  integrating = 0;
 
@@ -59,6 +68,8 @@ module model_thd_tb;
                 lp_cos[h] = lp_cos[h] + lp * $cos(2.0 * PI * h * frequency * t);
                 lp_sin[h] = lp_sin[h] + lp * $sin(2.0 * PI * h * frequency * t);
             end
+            cm_cos = cm_cos + 0.5 * (outp + outn) * $cos(4.0 * PI * frequency * t);
+            cm_sin = cm_sin + 0.5 * (outp + outn) * $sin(4.0 * PI * frequency * t);
             in_cos = in_cos + tone * $cos(2.0 * PI * frequency * t);
             in_sin = in_sin + tone * $sin(2.0 * PI * frequency * t);
             taken  = taken + 1;
@@ -70,11 +81,12 @@ module model_thd_tb;
     // -------------------------------------------------------------------------
     // Harmonic peaks over whole periods once the step in amplitude has died
     // away. THD takes harmonics 2 to 5. The third harmonic of lp is kept as
-    // well, because the loop cancels much of it at bp.
+    // well, because the loop cancels much of it at bp, and so is the second
+    // harmonic of the output common mode, which sets the distortion.
 
     task automatic measure(input int count, input real vpp);
         real amplitude [HARMONICS + 1];
-        real input_peak, distortion, lp_hd3;
+        real input_peak, distortion, lp_hd3, cm_2f;
         peak = 0.5 * vpp;
         #(SETTLE * 1.0e9 * 1ns);
 
@@ -86,6 +98,8 @@ module model_thd_tb;
             lp_cos[h] = 0.0;
             lp_sin[h] = 0.0;
         end
+        cm_cos      = 0.0;
+        cm_sin      = 0.0;
         in_cos      = 0.0;
         in_sin      = 0.0;
         taken       = 0;
@@ -100,13 +114,14 @@ module model_thd_tb;
         for (int h = 2; h <= HARMONICS; h++)
             distortion = distortion + amplitude[h] ** 2;
         lp_hd3 = 10.0 * $log10((lp_cos[3] ** 2 + lp_sin[3] ** 2) / (lp_cos[1] ** 2 + lp_sin[1] ** 2));
+        cm_2f  = 2.0 * $sqrt(cm_cos ** 2 + cm_sin ** 2) / real'(taken);
 
-        $display("thd units=%0d f_hz=%0.1f vpp_mv=%0.1f in_pk_mv=%0.5f out_pk_mv=%0.5f hd2_db=%0.3f hd3_db=%0.3f hd4_db=%0.3f hd5_db=%0.3f thd_db=%0.3f gain_db=%0.4f lp_hd3_db=%0.3f",
+        $display("thd units=%0d f_hz=%0.1f vpp_mv=%0.1f in_pk_mv=%0.5f out_pk_mv=%0.5f hd2_db=%0.3f hd3_db=%0.3f hd4_db=%0.3f hd5_db=%0.3f thd_db=%0.3f gain_db=%0.4f lp_hd3_db=%0.3f cm_2f_mv=%0.4f",
             count, frequency, 1.0e3 * vpp, 1.0e3 * input_peak, 1.0e3 * amplitude[1],
             20.0 * $log10(amplitude[2] / amplitude[1]), 20.0 * $log10(amplitude[3] / amplitude[1]),
             20.0 * $log10(amplitude[4] / amplitude[1]), 20.0 * $log10(amplitude[5] / amplitude[1]),
             10.0 * $log10(distortion / amplitude[1] ** 2), 20.0 * $log10(amplitude[1] / input_peak),
-            lp_hd3);
+            lp_hd3, 1.0e3 * cm_2f);
     endtask
 
     // -------------------------------------------------------------------------

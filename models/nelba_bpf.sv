@@ -13,8 +13,13 @@ module nelba_bpf #(
     parameter real GM_4     = 217.76e-9,  // S
     parameter real GO_1     = 0.7828e-9,  // S, differential output conductance
     parameter real GO_4     = 0.7607e-9,  // S
-    parameter real K3       = -1.1168,    // 1/V^2, i = Gm (v + K3 v^3 + K5 v^5)
-    parameter real K5       = 0.5734,     // 1/V^4
+    parameter real GI_1     = 0.0620e-9,  // S, differential input conductance (the wells' junctions)
+    parameter real GI_4     = 0.0396e-9,  // S
+    parameter real K3       = -1.1166,    // 1/V^2, i = Gm (v + K3 v^3 + K5 v^5) (1 + KCI vc)
+    parameter real K5       = 0.5719,     // 1/V^4
+    parameter real KCI      = -0.7067,    // 1/V, Gm change with the input common mode vc (bulk drive)
+    parameter real KCM2     = -0.7843,    // 1/V, a node's common mode moves by KCM2 v^2 + KCM4 v^4
+    parameter real KCM4     = -3.2310,    // 1/V^3   with its differential voltage v
     parameter real NOISE_W  = 0.7942e-6,  // V/sqrt(Hz), white, input-referred, one transconductor at one unit
     parameter real NOISE_F  = 933.0,      // Hz, flicker corner of NOISE_W
     parameter int  SEED     = 1,
@@ -97,18 +102,32 @@ module nelba_bpf #(
     endfunction
 
     int  count;
-    real gm, go, c_bp, c_lp;
+    real gm, go, gi, c_bp, c_lp;
+    real vbp = 0, vlp = 0, vcm_out = 0;
 
     always_comb begin
         count = 1 + int'(u2) + 2 * int'(u34);
         gm    = real'(count) * per_unit(GM_1, GM_4, count);
         go    = real'(count) * per_unit(GO_1, GO_4, count);
+        gi    = real'(count) * per_unit(GI_1, GI_4, count);
         c_bp  = per_unit(C_BP_1, C_BP_4, count);
         c_lp  = per_unit(C_LP_1, C_LP_4, count);
     end
 
-    function automatic real transfer(real v);
-        return v + K3 * v * v * v + K5 * v * v * v * v * v;
+    // Differential output current of one transconductor over Gm, for a
+    // differential input v whose common mode sits vc from VCM. A bulk-driven
+    // pair's Gm falls as its wells rise.
+    function automatic real transfer(real v, real vc);
+        return (v + K3 * v * v * v + K5 * v * v * v * v * v) * (1.0 + KCI * vc);
+    endfunction
+
+    // Common mode of bp or lp from VCM, against the node's differential
+    // voltage v. The common-mode loop holds the nodes against currents that
+    // rise with the square of the swing, and its hold weakens as the swing
+    // saturates its sense pairs, so the common mode falls at twice the signal
+    // frequency.
+    function automatic real common_mode(real v);
+        return vcm_out - VCM + KCM2 * v * v + KCM4 * v * v * v * v;
     endfunction
 
     // -------------------------------------------------------------------------
@@ -168,25 +187,29 @@ module nelba_bpf #(
     // -------------------------------------------------------------------------
     // Loop
     // -------------------------------------------------------------------------
-    //   C_BP dVbp/dt = Gm (Vin - Vbp - Vlp) - 3 Go Vbp
-    //   C_LP dVlp/dt = Gm Vbp - Go Vlp
+    //   C_BP dVbp/dt = Gm (Vin - Vbp - Vlp) - (3 Go + 2 Gi) Vbp
+    //   C_LP dVlp/dt = Gm Vbp - (Go + Gi) Vlp
     // The input, damping and feedback transconductors drive bp, the second
-    // integrator drives lp. Hold shorts both capacitors.
+    // integrator drives lp. The inputs of the damping transconductor and the
+    // second integrator load bp, and the feedback transconductor's loads lp. Each Gm term is the transfer of its input, at the
+    // common mode of the node that drives it: the pins' for the input
+    // transconductor, bp's for the damping one and the second integrator,
+    // lp's for the feedback one. Hold shorts both capacitors.
 
-    real vbp = 0, vlp = 0, vcm_out = 0;
-
-    function automatic real dvbp(real vin, real bp, real lowpass);
-        return (gm * (transfer(vin + noise[0]) - transfer(bp + noise[1])
-                      - transfer(lowpass + noise[2])) - 3.0 * go * bp) / c_bp;
+    function automatic real dvbp(real vin, real vin_cm, real bp, real lowpass);
+        return (gm * (transfer(vin + noise[0], vin_cm) - transfer(bp + noise[1], common_mode(bp))
+                      - transfer(lowpass + noise[2], common_mode(lowpass)))
+                - (3.0 * go + 2.0 * gi) * bp) / c_bp;
     endfunction
 
     function automatic real dvlp(real bp, real lowpass);
-        return (gm * transfer(bp + noise[3]) - go * lowpass) / c_lp;
+        return (gm * transfer(bp + noise[3], common_mode(bp)) - (go + gi) * lowpass) / c_lp;
     endfunction
 
     always #(STEP_NS) begin
-        real vin, k1b, k1l, k2b, k2l, k3b, k3l, k4b, k4l;
-        vin = inp - inn;
+        real vin, vin_cm, k1b, k1l, k2b, k2l, k3b, k3l, k4b, k4l;
+        vin    = inp - inn;
+        vin_cm = 0.5 * (inp + inn) - VCM;
 
         if (pd) begin
             vbp     = 0.0;
@@ -200,13 +223,13 @@ module nelba_bpf #(
                 vbp = 0.0;
                 vlp = 0.0;
             end else begin
-                k1b = dvbp(vin, vbp, vlp);
+                k1b = dvbp(vin, vin_cm, vbp, vlp);
                 k1l = dvlp(vbp, vlp);
-                k2b = dvbp(vin, vbp + 0.5 * STEP * k1b, vlp + 0.5 * STEP * k1l);
+                k2b = dvbp(vin, vin_cm, vbp + 0.5 * STEP * k1b, vlp + 0.5 * STEP * k1l);
                 k2l = dvlp(vbp + 0.5 * STEP * k1b, vlp + 0.5 * STEP * k1l);
-                k3b = dvbp(vin, vbp + 0.5 * STEP * k2b, vlp + 0.5 * STEP * k2l);
+                k3b = dvbp(vin, vin_cm, vbp + 0.5 * STEP * k2b, vlp + 0.5 * STEP * k2l);
                 k3l = dvlp(vbp + 0.5 * STEP * k2b, vlp + 0.5 * STEP * k2l);
-                k4b = dvbp(vin, vbp + STEP * k3b, vlp + STEP * k3l);
+                k4b = dvbp(vin, vin_cm, vbp + STEP * k3b, vlp + STEP * k3l);
                 k4l = dvlp(vbp + STEP * k3b, vlp + STEP * k3l);
                 vbp = vbp + STEP / 6.0 * (k1b + 2.0 * k2b + 2.0 * k3b + k4b);
                 vlp = vlp + STEP / 6.0 * (k1l + 2.0 * k2l + 2.0 * k3l + k4l);
@@ -216,8 +239,8 @@ module nelba_bpf #(
             vcm_out = VCM + (vcm_out - VCM) * $exp(-STEP / TAU_CM);
         end
 
-        outp = vcm_out + 0.5 * vbp;
-        outn = vcm_out - 0.5 * vbp;
+        outp = VCM + common_mode(vbp) + 0.5 * vbp;
+        outn = VCM + common_mode(vbp) - 0.5 * vbp;
         lp   = vlp;
     end
 

@@ -8,15 +8,26 @@ PLOTS_SIM    := signoff sim signoff/plots/nelba_plots.toml
 PLOT_RUNS    := build/plots/runs
 
 .PHONY: records model-thd model-response model-spectrum records-transistor records-compare
+.PHONY: records-corners
 .PHONY: plots plot-runs
 
 # Steps run in sequence inside one recipe, so that make -j never starts more
 # than two simulations, nor a second thd run.
 
-# The thd bench runs alone beside ac and noise.
+# The thd bench runs alone beside ac and noise, then the thd_nodes deck.
 define transistor_runs
-	rm -rf build/records/transistor
+	rm -rf build/records/transistor build/records/nodes
 	$(RECORDS_SIM) ac noise thd --corner tt --samples 0 -j 2 --out build/records/transistor
+	$(PLOTS_SIM) thd_nodes --corner tt --samples 0 -j 1 --out build/records/nodes
+endef
+
+# The model bench and the thd bench at every corner, for the model's
+# distortion with each corner's fit. signoff sim exits 1 when a row misses at
+# a corner that is not its own (gain_tt at slow), so its status is left aside
+# here; the corners step fails on any run that printed no figures.
+define corner_runs
+	rm -rf build/records/corners
+	-$(RECORDS_SIM) model thd --corner tt,slow,fast --samples 0 -j 3 --out build/records/corners
 endef
 
 define all_records
@@ -25,6 +36,8 @@ define all_records
 	$(RECORDS) spectrum
 	$(transistor_runs)
 	$(RECORDS) compare
+	$(corner_runs)
+	$(RECORDS) corners
 endef
 
 # The thd deck at two and four units runs one count at a time.
@@ -53,6 +66,10 @@ records-transistor: build
 
 records-compare:
 	$(RECORDS) compare
+
+records-corners: build
+	$(corner_runs)
+	$(RECORDS) corners
 
 records: build
 	$(all_records)

@@ -4,10 +4,12 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root records welch.tcl]
+source [file join $root scripts runs.tcl]
 
 set out  [file join $root build records]
 set work [file join $out model]
 set transistor_runs [file join $out transistor spec]
+set nodes_runs      [file join $out nodes spec]
 
 # Spectrum record
 set record_s      16.0    ;# s
@@ -22,44 +24,30 @@ proc fail {message} {
     exit 1
 }
 
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 # ------------------------------------------------------------------------------
 # Model benches in Verilator
 # ------------------------------------------------------------------------------
 
-proc run_bench {bench arguments minutes} {
+# The bench builds in its own folder under the work folder (by default its
+# name), with any further Verilator options.
+proc run_bench {bench arguments minutes {folder ""} {options {}}} {
     global root work
-    set folder  [file join $work $bench]
-    set objects [file join $folder obj]
-    file delete -force $objects
+    set folder [file join $work [expr {$folder eq "" ? $bench : $folder}]]
     file mkdir $folder
     set sources [list [file join $root models nelba_bpf.sv] [file join $root logic nelba_ctrl.sv] \
         [file join $root benches $bench.sv]]
-    if {[catch {exec -ignorestderr verilator --binary --timing -Wno-fatal -j 1 --build-jobs 1 \
-            --top-module $bench -Mdir $objects {*}$sources >& [file join $folder verilator.log]}]} {
-        fail "Verilator build of $bench failed, see [file join $folder verilator.log]"
+    if {[catch {
+        set binary [verilator_build $bench $sources [file join $folder obj] \
+            [file join $folder verilator.log] {*}$options]
+        set text [verilator_run $binary [file join $folder run.log] [expr {60 * $minutes}] $arguments]
+    } message]} {
+        fail $message
     }
-    set log [file join $folder run.log]
-    set status [catch {exec -ignorestderr timeout [expr {60 * $minutes}] \
-        [file join $objects V$bench] {*}$arguments >& $log} message]
-    set text [read_text $log]
-    if {$status || [regexp {(?m)^%Error|\$fatal|^model: } $text]} {
-        fail "$bench stopped, see $log"
+    if {[regexp {(?m)^model: } $text]} {
+        fail "$bench stopped, see [file join $folder run.log]"
     }
     if {![regexp {Verilog \$finish} $text]} {
-        fail "$bench did not reach \$finish, see $log"
+        fail "$bench did not reach \$finish, see [file join $folder run.log]"
     }
     return $text
 }
@@ -120,7 +108,7 @@ proc record_thd {} {
     if {[llength $rows] != 18} {
         fail "THD record has [llength $rows] points, not 18"
     }
-    set names {units f_hz vpp_mv out_pk_mv hd2_db hd3_db hd4_db hd5_db thd_db gain_db lp_hd3_db}
+    set names {units f_hz vpp_mv out_pk_mv hd2_db hd3_db hd4_db hd5_db thd_db gain_db lp_hd3_db cm_2f_mv}
     set text "# model, tt fit, noise off: THD from harmonics 2 to 5\n# [join $names { }]\n"
     set summary {}
     foreach row $rows {
@@ -130,7 +118,8 @@ proc record_thd {} {
             lappend summary thd_200mvpp_${count}u_db [dict get $row thd_db] \
                 hd3_200mvpp_${count}u_db [dict get $row hd3_db] \
                 gain_200mvpp_${count}u_db [dict get $row gain_db] \
-                lp_hd3_200mvpp_${count}u_db [dict get $row lp_hd3_db]
+                lp_hd3_200mvpp_${count}u_db [dict get $row lp_hd3_db] \
+                cm_2f_200mvpp_${count}u_mv [dict get $row cm_2f_mv]
         }
     }
     write_text [file join $out model_thd.dat] $text
@@ -290,7 +279,7 @@ proc model_defaults {} {
     global root
     set values [dict create]
     set text [read_text [file join $root models nelba_bpf.sv]]
-    foreach name {GM_1 GO_1 C_BP_1 C_LP_1 NOISE_W NOISE_F} {
+    foreach name {GM_1 GO_1 GI_1 C_BP_1 C_LP_1 NOISE_W NOISE_F} {
         if {![regexp "parameter\\s+real\\s+$name\\s*=\\s*(\[-+0-9.eE\]+)" $text -> value]
                 || ![string is double -strict $value]} {
             fail "no default for $name in models/nelba_bpf.sv"
@@ -304,10 +293,14 @@ proc linear_density {parameters f} {
     dict with parameters {}
     set w [expr {2.0 * acos(-1.0) * $f}]
 
-    # integrator Gm / (jw C_LP + Go), and the bp node's admittance
-    set lossy [expr {$GO_1 ** 2 + ($w * $C_LP_1) ** 2}]
+    # losses of lp (one output, one input) and bp (three outputs, two inputs)
+    set g_lp [expr {$GO_1 + $GI_1}]
+    set g_bp [expr {3.0 * $GO_1 + 2.0 * $GI_1}]
+
+    # integrator Gm / (jw C_LP + g_lp), and the bp node's admittance
+    set lossy [expr {$g_lp ** 2 + ($w * $C_LP_1) ** 2}]
     set ratio_2 [expr {$GM_1 ** 2 / $lossy}]
-    set real_part [expr {$GM_1 + 3.0 * $GO_1 + $GM_1 ** 2 * $GO_1 / $lossy}]
+    set real_part [expr {$GM_1 + $g_bp + $GM_1 ** 2 * $g_lp / $lossy}]
     set imag_part [expr {$w * $C_BP_1 - $GM_1 ** 2 * $w * $C_LP_1 / $lossy}]
     set gain_2 [expr {$GM_1 ** 2 / ($real_part ** 2 + $imag_part ** 2)}]
 
@@ -324,12 +317,16 @@ proc linear_density {parameters f} {
 # ------------------------------------------------------------------------------
 # Comparison with the transistor runs
 # ------------------------------------------------------------------------------
-# The tt runs of the ac, thd and noise benches, made by `make
-# records-transistor` into build/records/transistor.
+# The tt runs of the ac, thd and noise benches, and of the thd_nodes deck,
+# made by `make records-transistor` into build/records/transistor and
+# build/records/nodes.
 
-proc transistor_figures {bench folder names} {
+proc transistor_figures {bench folder names {runs ""}} {
     global transistor_runs
-    set log [file join $transistor_runs $bench $folder run.log]
+    if {$runs eq ""} {
+        set runs $transistor_runs
+    }
+    set log [file join $runs $bench $folder run.log]
     if {![file exists $log]} {
         fail "no transistor run $log, run make records-transistor"
     }
@@ -382,6 +379,7 @@ proc compare {} {
     set spectrum [read_summary [file join $out model_spectrum.summary]]
     set ac [transistor_figures ac tt {f0_1u_hz q_1u gpk_1u_db f0_4u_hz q_4u gpk_4u_db f0_ratio}]
     set td [transistor_figures thd tt_units_1 {thd_db hd3_db gain_db}]
+    set tn [transistor_figures thd_nodes tt {lp_hd3_db cm_bp_2f_mv} $::nodes_runs]
     set nz [transistor_figures noise tt_units_1 {vn_uv dr_db vn_10hz_nv vn_100hz_nv vn_1khz_nv vn_10khz_nv}]
 
     set text "# model (tt fit) against the transistor runs (extracted transconductor, tt)\n"
@@ -390,6 +388,10 @@ proc compare {} {
     append text [compare_row thd thd_200mvpp_1u dB [dict get $thd thd_200mvpp_1u_db] [dict get $td thd_db] db]
     append text [compare_row thd hd3_200mvpp_1u dB [dict get $thd hd3_200mvpp_1u_db] [dict get $td hd3_db] db]
     append text [compare_row thd gain_1khz_1u dB [dict get $thd gain_200mvpp_1u_db] [dict get $td gain_db] gain_db]
+    append text [compare_row thd lp_hd3_200mvpp_1u dB [dict get $thd lp_hd3_200mvpp_1u_db] \
+        [dict get $tn lp_hd3_db] db]
+    append text [compare_row thd cm_2f_200mvpp_1u mV [dict get $thd cm_2f_200mvpp_1u_mv] \
+        [dict get $tn cm_bp_2f_mv] ratio]
     foreach count {1 4} {
         append text [compare_row response f0_${count}u Hz [dict get $response f0_${count}u_hz] \
             [dict get $ac f0_${count}u_hz] ratio]
@@ -428,6 +430,52 @@ proc compare {} {
 }
 
 # ------------------------------------------------------------------------------
+# Distortion at every corner
+# ------------------------------------------------------------------------------
+# The model with each corner's fit, from the model bench's run folders that
+# `make records-corners` makes in build/records/corners, against the thd
+# bench's run at the same corner: 200 mVpp at 1 kHz and one unit.
+
+proc record_corners {} {
+    global out
+    set runs [file join $out corners spec]
+    set text "# model (each corner's fit) against the thd bench (extracted transconductor), 200 mVpp, 1 kHz, one unit\n"
+    append text [format "# %-6s %12s %12s %10s %12s %12s %10s %12s\n" corner model_thd_db \
+        transistor_thd_db difference model_gain_db transistor_gain_db difference model_cm_2f_mv]
+    set summary {}
+    foreach corner {tt slow fast} {
+        set fit [file join $runs model $corner]
+        if {![file exists [file join $fit nelba_bpf_fit.svh]]} {
+            fail "no fit file in $fit, run make records-corners"
+        }
+        set rows [bench_rows [run_bench model_thd_tb {} 10 model_thd_tb_$corner \
+            [list +define+FITTED -I$fit -I[file join $::root benches]]] thd]
+        set model ""
+        foreach row $rows {
+            if {[dict get $row units] == 1 && [dict get $row vpp_mv] == 200.0} {
+                set model $row
+            }
+        }
+        if {$model eq ""} {
+            fail "the model run at $corner printed no point at 200 mVpp and one unit"
+        }
+        set td [transistor_figures thd ${corner}_units_1 {thd_db gain_db} $runs]
+        set thd_difference  [expr {[dict get $model thd_db] - [dict get $td thd_db]}]
+        set gain_difference [expr {[dict get $model gain_db] - [dict get $td gain_db]}]
+        append text [format "  %-6s %12.2f %12.2f %+10.2f %12.3f %12.3f %+10.3f %12.3f\n" $corner \
+            [dict get $model thd_db] [dict get $td thd_db] $thd_difference \
+            [dict get $model gain_db] [dict get $td gain_db] $gain_difference [dict get $model cm_2f_mv]]
+        lappend summary thd_${corner}_model_db [dict get $model thd_db] \
+            thd_${corner}_transistor_db [dict get $td thd_db] \
+            thd_${corner}_difference_db [format %.3f $thd_difference] \
+            gain_${corner}_difference_db [format %.4f $gain_difference]
+    }
+    write_text [file join $out corners.txt] $text
+    puts -nonewline $text
+    write_summary [file join $out corners.summary] $summary
+}
+
+# ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
 
@@ -437,5 +485,6 @@ switch -- [lindex $argv 0] {
     response { record_response }
     spectrum { record_spectrum }
     compare  { compare }
-    default  { fail "usage: tclsh records/model_records.tcl thd|response|spectrum|compare" }
+    corners  { record_corners }
+    default  { fail "usage: tclsh records/model_records.tcl thd|response|spectrum|compare|corners" }
 }

@@ -33,7 +33,7 @@ if {[catch {
 # ------------------------------------------------------------------------------
 
 model::prepare_ngspice $work
-set body [model::read_file [file join $root benches model_block.sp]]
+set body [read_text [file join $root benches model_block.sp]]
 
 foreach count {1 4} {
     set params [dict create units $count \
@@ -80,7 +80,7 @@ if {![regexp {model_f0_hz = ([-0-9.eE+]+)} $model_log -> model_f0]} {
 # The ac bench's deck, on this run's netlist.
 
 set deck [file join $work ac.sp]
-model::write_deck $deck $header $netlist [model::read_file [file join $root benches ac.sp]] \
+model::write_deck $deck $header $netlist [read_text [file join $root benches ac.sp]] \
     $root {}
 if {[catch {model::run_ngspice $work $deck} log]} {
     puts stderr "model: transistor run failed: $log"

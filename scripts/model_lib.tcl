@@ -2,6 +2,8 @@
 # model_lib.tcl : netlist reading, runs and fit of the filter model
 # ==============================================================================
 
+source [file join [file dirname [file normalize [info script]]] runs.tcl]
+
 namespace eval model {}
 
 # ------------------------------------------------------------------------------
@@ -19,13 +21,6 @@ proc model::value {text} {
         return [expr {double($number)}]
     }
     return [expr {$number * [dict get $scale $suffix]}]
-}
-
-proc model::read_file {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 # SPICE lines with continuations joined, comments dropped
@@ -57,7 +52,7 @@ proc model::read_core {path} {
     set count [dict create bp 0 lp 0]
     set wire  [dict create bp 0.0 lp 0.0]
     set size  [dict create]
-    foreach line [lines [read_file $path]] {
+    foreach line [lines [read_text $path]] {
         set words [regexp -all -inline {\S+} $line]
         set first [string tolower [lindex $words 0]]
         if {$first eq ".subckt" && [lindex $words 1] eq "nelba_bpf"} {
@@ -118,7 +113,7 @@ proc model::read_core {path} {
 # The bench's load is one cap_cmim from each output to ground.
 proc model::read_load {path} {
     set sizes {}
-    foreach line [lines [read_file $path]] {
+    foreach line [lines [read_text $path]] {
         set words [regexp -all -inline {\S+} $line]
         if {[string match -nocase x* [lindex $words 0]] && [lindex $words 3] eq "cap_cmim"
                 && [lindex $words 1] in {outp outn} && [lindex $words 2] eq "0"} {
@@ -175,7 +170,7 @@ proc model::write_deck {path header netlist text root params} {
 proc model::run_ngspice {work deck} {
     set log [file rootname $deck].log
     set status [catch {exec -ignorestderr timeout 1200 ngspice -b $deck >& $log} message]
-    set text [read_file $log]
+    set text [read_text $log]
     if {$status} {
         error "ngspice stopped ($message), see $log"
     }
@@ -188,15 +183,11 @@ proc model::run_ngspice {work deck} {
 }
 
 proc model::run_verilator {root work} {
-    set objects [file join $work obj]
-    file delete -force $objects
     set sources [list [file join $root models nelba_bpf.sv] [file join $root logic nelba_ctrl.sv] \
         [file join $root benches model_f0_tb.sv]]
-    exec -ignorestderr verilator --binary --timing -Wno-fatal -j 1 --build-jobs 1 \
-        --top-module model_f0_tb -Mdir $objects -I$work {*}$sources >& [file join $work verilator.log]
-    set log [file join $work model_f0.log]
-    exec -ignorestderr timeout 600 [file join $objects Vmodel_f0_tb] >& $log
-    return [read_file $log]
+    set binary [verilator_build model_f0_tb $sources [file join $work obj] \
+        [file join $work verilator.log] -I$work -I[file join $root benches]]
+    return [verilator_run $binary [file join $work model_f0.log] 600]
 }
 
 # ------------------------------------------------------------------------------
@@ -205,7 +196,7 @@ proc model::run_verilator {root work} {
 
 proc model::parse_block {log} {
     set block [dict create]
-    foreach name {vcm_v c_cf c_load gm c_in go c_out in_10_a in_10k_a} {
+    foreach name {vcm_v c_cf c_load gm g_in c_in go c_out in_10_a in_10k_a} {
         if {![regexp "\\m$name\\s+=\\s+(\\S+)" $log -> number] || ![string is double -strict $number]} {
             error "no figure $name"
         }
@@ -222,6 +213,17 @@ proc model::parse_block {log} {
         error "transfer curve has [expr {[llength $curve] / 2}] points, not 21"
     }
     dict set block curve $curve
+
+    # large-signal grids, printed by the one-unit run only
+    foreach {kind width} {grid 5 cmgrid 3} {
+        set points {}
+        foreach line [regexp -all -inline -line "^$kind\\s.*$" $log] {
+            if {[catch {lappend points [number_words [string range $line [string length $kind] end] $width]} message]} {
+                error "unreadable $kind line: $message"
+            }
+        }
+        dict set block $kind $points
+    }
     return $block
 }
 
@@ -263,6 +265,98 @@ proc model::odd_fit {curve} {
     return [solve $a $b]
 }
 
+# Least squares of y on the columns of basis, through the normal equations.
+# rows is a list of {y x1 x2 ...}.
+proc model::least_squares {rows} {
+    set n [expr {[llength [lindex $rows 0]] - 1}]
+    if {[llength $rows] < $n} {
+        error "too few points for $n terms"
+    }
+    set a [lrepeat $n [lrepeat $n 0.0]]
+    set b [lrepeat $n 0.0]
+    foreach row $rows {
+        set y [lindex $row 0]
+        set basis [lrange $row 1 end]
+        for {set i 0} {$i < $n} {incr i} {
+            lset b $i [expr {[lindex $b $i] + [lindex $basis $i] * $y}]
+            for {set j 0} {$j < $n} {incr j} {
+                lset a $i $j [expr {[lindex $a $i $j] + [lindex $basis $i] * [lindex $basis $j]}]
+            }
+        }
+    }
+    return [solve $a $b]
+}
+
+# Relative change of a transconductor's output current with its input common
+# mode (KCI), its output common mode (KCO) and the square of its
+# differential output (KOD):
+#   i = a1 p(vd) (1 + KCI c + KCO oc + KOD od^2) - Go od
+# with p(vd) = vd + (a3 vd^3 + a5 vd^5) / a1 from the transfer curve. An
+# offset and the common-mode to differential terms of mismatch are fitted
+# with them and dropped. grid is a list of {vd c od oc i}.
+proc model::large_fit {grid a1 a3 a5} {
+    if {[llength $grid] < 100} {
+        error "large-signal grid has [llength $grid] points, too few"
+    }
+    set rows {}
+    set ods {}
+    set ocs {}
+    foreach point $grid {
+        lassign $point vd c od oc current
+        set p [expr {$vd + ($a3 * $vd ** 3 + $a5 * $vd ** 5) / $a1}]
+        lappend rows [list [expr {$current / $a1 - $p}] 1.0 $c $oc $od \
+            [expr {$p * $c}] [expr {$p * $oc}] [expr {$p * $od * $od}]]
+        lappend ods [format %.3f $od]
+        lappend ocs [format %.3f $oc]
+    }
+    if {[llength [lsort -unique $ods]] < 3 || [llength [lsort -unique $ocs]] < 2} {
+        error "large-signal grid spans too few output voltages"
+    }
+    lassign [least_squares $rows] offset c_term oc_term go_term kci kco kod
+    return [list $kci $kco $kod]
+}
+
+# Shift of a node's common mode with its differential swing. At each held
+# differential output the common-mode current into the outputs is zero at
+# one common-mode offset, where the node settles; the shifts from the
+# zero-swing offset are fitted by KCM2 od^2 + KCM4 od^4. cmgrid is a list of
+# {od oc icm}.
+proc model::cm_fit {cmgrid} {
+    set curves [dict create]
+    foreach point $cmgrid {
+        lassign $point od oc current
+        dict lappend curves [format %.4f $od] [list $oc $current]
+    }
+    if {[dict size $curves] < 4 || ![dict exists $curves 0.0000]} {
+        error "common-mode grid has too few swings or none at zero"
+    }
+    set settled [dict create]
+    dict for {od points} $curves {
+        set points [lsort -real -index 0 $points]
+        set root ""
+        for {set k 1} {$k < [llength $points]} {incr k} {
+            lassign [lindex $points [expr {$k - 1}]] oc0 i0
+            lassign [lindex $points $k] oc1 i1
+            if {$i1 <= $i0} {
+                error "common-mode current does not rise with the common mode at $od V swing"
+            }
+            if {$i0 <= 0 && $i1 > 0} {
+                set root [expr {$oc0 - $i0 * ($oc1 - $oc0) / ($i1 - $i0)}]
+            }
+        }
+        if {$root eq ""} {
+            error "common-mode current has no zero at $od V swing"
+        }
+        dict set settled $od $root
+    }
+    set rest [dict get $settled 0.0000]
+    set rows {}
+    dict for {od root} $settled {
+        lappend rows [list [expr {$root - $rest}] [expr {$od ** 2}] [expr {$od ** 4}]]
+    }
+    return [least_squares $rows]
+}
+
 # Gaussian elimination with partial pivoting
 proc model::solve {a b} {
     set n [llength $b]
@@ -302,7 +396,8 @@ proc model::solve {a b} {
 # ------------------------------------------------------------------------------
 # Model parameters
 # ------------------------------------------------------------------------------
-# Per-unit Gm and Go from the small-signal runs. bp carries the outputs of
+# Per-unit Gm, Go and input conductance Gi from the small-signal runs, the
+# large-signal terms from the one-unit grids. bp carries the outputs of
 # the input, damping and feedback transconductors and the inputs of the
 # damping transconductor and the second integrator, lp one output and the
 # feedback transconductor's input. Single-ended loads count half.
@@ -319,6 +414,8 @@ proc model::fit {core one four} {
     if {$a1 <= 0} {
         error "transfer curve has no positive slope"
     }
+    lassign [large_fit [dict get $one grid] $a1 $a3 $a5] kci kco kod
+    lassign [cm_fit [dict get $one cmgrid]] kcm2 kcm4
     lassign [noise_fit [expr {[dict get $one in_10_a] / [dict get $one gm]}] \
         [expr {[dict get $one in_10k_a] / [dict get $one gm]}]] noise_w noise_f
     set fit [dict create \
@@ -328,8 +425,15 @@ proc model::fit {core one four} {
         GM_4 [expr {[dict get $four gm] / 4.0}] \
         GO_1 [dict get $one go] \
         GO_4 [expr {[dict get $four go] / 4.0}] \
+        GI_1 [dict get $one g_in] \
+        GI_4 [expr {[dict get $four g_in] / 4.0}] \
         K3   [expr {$a3 / $a1}] \
         K5   [expr {$a5 / $a1}] \
+        KCI  $kci \
+        KCO  $kco \
+        KOD  $kod \
+        KCM2 $kcm2 \
+        KCM4 $kcm4 \
         VCM  [dict get $one vcm_v] \
         DC_GM_1 $a1]
     foreach {suffix block} [list 1 $one 4 $four] {
@@ -363,7 +467,7 @@ proc model::noise_fit {at_10 at_10k} {
 proc model::write_fit {path fit} {
     set channel [open $path w]
     puts $channel "// Generated by scripts/model_fit.tcl from the block runs of this corner."
-    foreach name {GM_1 GM_4 GO_1 GO_4 K3 K5 NOISE_W NOISE_F C_BP_1 C_BP_4 C_LP_1 C_LP_4 VCM} {
+    foreach name {GM_1 GM_4 GO_1 GO_4 GI_1 GI_4 K3 K5 KCI KCM2 KCM4 NOISE_W NOISE_F C_BP_1 C_BP_4 C_LP_1 C_LP_4 VCM} {
         puts $channel [format "localparam real FIT_%-6s = %.6e;" $name [dict get $fit $name]]
     }
     close $channel
@@ -376,8 +480,14 @@ proc model::figures {fit} {
         model_gm_unit_4u_ns [format %.2f [expr {1e9 * [dict get $fit GM_4]}]] \
         model_gm_dc_ns      [format %.2f [expr {1e9 * [dict get $fit DC_GM_1]}]] \
         model_go_unit_ns    [format %.4f [expr {1e9 * [dict get $fit GO_1]}]] \
+        model_gi_unit_ns    [format %.4f [expr {1e9 * [dict get $fit GI_1]}]] \
         model_k3_per_v2     [format %.4f [dict get $fit K3]] \
         model_k5_per_v4     [format %.4f [dict get $fit K5]] \
+        model_kci_per_v     [format %.4f [dict get $fit KCI]] \
+        model_kco_per_v     [format %.4f [dict get $fit KCO]] \
+        model_kod_per_v2    [format %.4f [dict get $fit KOD]] \
+        model_kcm2_per_v    [format %.4f [dict get $fit KCM2]] \
+        model_kcm4_per_v3   [format %.4f [dict get $fit KCM4]] \
         model_noise_w_nv    [format %.2f [expr {1e9 * [dict get $fit NOISE_W]}]] \
         model_noise_corner_hz [format %.1f [dict get $fit NOISE_F]] \
         model_cf_pf         [format %.3f [expr {1e12 * [dict get $fit CF_1]}]] \

@@ -13,26 +13,13 @@ set runs  [file join $build runs]
 set records [file join $root build records]
 file mkdir [file join $build data]
 
+source [file join $root scripts runs.tcl]
+
 proc fail {message} {
     puts stderr "plots: $message"
     exit 1
 }
 
-proc read_text {path} {
-    if {![file exists $path]} {
-        fail "missing $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
 
 # Numeric rows of a whitespace table. Comments and a header on the first
 # line are skipped, and any other line with a word that is not a number fails.
@@ -48,15 +35,9 @@ proc read_rows {path columns} {
         if {$number == 1 && ![string is double -strict [lindex $words 0]]} {
             continue
         }
-        if {[llength $words] != $columns} {
-            fail "$path:$number has [llength $words] columns, not $columns"
+        if {[catch {lappend rows [number_words $line $columns]} message]} {
+            fail "$path:$number: $message"
         }
-        foreach word $words {
-            if {![string is double -strict $word]} {
-                fail "$path:$number: unparsed line"
-            }
-        }
-        lappend rows $words
     }
     if {[llength $rows] == 0} {
         fail "no data in $path"
@@ -204,7 +185,7 @@ plot '$transistor_noise' using 1:2 with lines lw 1.5 lc rgb '#1f4e9c' \\
 # THD against amplitude
 # ------------------------------------------------------------------------------
 
-set model [read_rows [file join $records model_thd.dat] 11]
+set model [read_rows [file join $records model_thd.dat] 12]
 set thd_plot {}
 foreach count {1 2 4} {
     set colour [dict get $colours $count]
@@ -228,7 +209,7 @@ gnuplot thd "
 set title 'THD at 1, 2 and 4 kHz: model (tt fit) and extracted transconductor (tt)'
 set logscale x
 set xrange \[15:500\]
-set yrange \[-140:-30\]
+set yrange \[-120:-30\]
 set xtics (20, 50, 100, 200, 300, 400)
 set grid
 set xlabel 'differential input (mVpp)'

@@ -34,7 +34,7 @@ The blocks are one file each.
 
 ## 2. Results
 
-The table gives the figures of one `signoff run signoff/nelba.toml`, made by `.ci/run` in a clean clone on the commit that added the model, the logic bench and the flow (21 minutes on eight cores for the whole of CI). The transconductor is simulated from its extracted layout (Magic, capacitance only) in every bench. The bias block, power switch, logic and capacitors are the schematic, with kit models, junction areas and estimated wire loads. The model row compares the real-number model, fitted at each corner, with those transistors. Corners are typical (tt, 1.0 V, 27 C), slow (ss, 0.9 V, 0 C, wcs passives) and fast (ff, 1.1 V, 70 C, bcs passives). The run ends SIGNOFF PASS. The datasheet is doc/datasheet.md.
+The table gives the figures of one `signoff run signoff/nelba.toml`, made by `.ci/run` in a clean clone on the commit that gave the model its common-mode and input-conductance terms (CI_MINUTES minutes on eight cores for the whole of CI). The transconductor is simulated from its extracted layout (Magic, capacitance only) in every bench. The bias block, power switch, logic and capacitors are the schematic, with kit models, junction areas and estimated wire loads. The model row compares the real-number model, fitted at each corner, with those transistors. Corners are typical (tt, 1.0 V, 27 C), slow (ss, 0.9 V, 0 C, wcs passives) and fast (ff, 1.1 V, 70 C, bcs passives). The run ends SIGNOFF PASS. The datasheet is doc/datasheet.md.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -52,7 +52,7 @@ The table gives the figures of one `signoff run signoff/nelba.toml`, made by `.c
 | active power, four units (uW) | at most 6 | 4.57 | | | met |
 | power-down current (nA) | at most 20, fast | | | 8.11 | met |
 | logic reset test, unknown outputs | 0 | 0 | | | met |
-| model against transistor f0 (%) | at most 5 | 0.141 | 0.079 | 0.428 | met, model |
+| model against transistor f0 (%) | at most 5 | 0.236 | 0.047 | 0.428 | met, model |
 | logic bench around the model, failures | 0 | 0 | | | met, model and RTL |
 | logic flow, route violations | 0 | 0 | | | met, routed layout |
 | logic flow, worst setup slack (ns) | at least 0 | 18309.5 | | | met, slow and fast Liberty, 5 % derate |
@@ -88,7 +88,7 @@ make test
 
 `make test` runs the known-answer tests of the project's own measurements (tests/measure), then `signoff run` on each configuration in signoff/, and prints signoff/pending. signoff is a tool that the project needs. It is installed on the machine and is the project's sign-off: its last line is SIGNOFF PASS, SIGNOFF OPEN, SIGNOFF PARTIAL, SIGNOFF FAIL or SIGNOFF ERROR, and only SIGNOFF PASS is signed off. A row that is not met yet, and every part of the specification not built yet, stands in signoff/pending with its reason.
 
-Runs outside the sign-off are make targets: `make crossings` runs the shortest bench of each block at the crossings of supply, temperature and passives (doc/crossings.md), `make wake-cases` the wake-up cases of the power switch and logic (doc/logic.md), `make ctrl-flow` the logic's OpenROAD flow (doc/flow.md), `make records` the model's long records and their comparison with transistor runs (doc/records.md), `make plots` the datasheet's curves (doc/plots) and `make layout-plot` doc/layout.png.
+Runs outside the sign-off are make targets: `make crossings` runs the shortest bench of each block at the crossings of supply, temperature and passives (doc/crossings.md), `make wake-cases` the wake-up cases of the power switch and logic (doc/logic.md), `make ctrl-flow` the logic's OpenROAD flow (doc/flow.md), `make records` the model's long records and their comparison with transistor runs, `make records-corners` the model's distortion against the thd bench at every corner (doc/records.md), `make plots` the datasheet's curves (doc/plots) and `make layout-plot` doc/layout.png.
 
 The machine must provide ngspice 45, Yosys with read_slang, Icarus Verilog, Verilator 5, OpenROAD with the OpenROAD flow scripts under FLOW_HOME, KLayout with its Python module, Magic, netgen, tclsh with tcllib and the IHP SG13G2 kit under PDK_ROOT. `make plots` also needs gnuplot, which CI does not run. `.ci/run` installs the Debian packages that the project uses, installs the klayout module from PyPI when PYTHON_EXE lacks it, and then calls `make test`.
 

@@ -100,6 +100,8 @@ The planted fault that must move a figure of the model was first drawn as a unit
 
 The known-answer tests of the bench measurements found four that gave a figure from a bad input. In cmfb, an lp loop that never reached 0 dB sent the worse-node test to its other branch, so pm_deg reported the bp margin alone. In ac, alter is silent on a missing device, so a renamed four-unit control left the second run at two units and f0_ratio read 2.0. In wake and step, the settling band was taken about the last sample, so an output still moving at the end gave an exit just before it. cmfb now takes the smaller margin arithmetically, ac checks that u2 and u34 are high before the four-unit run, and wake and step print a settling time only where the output moved less than 1 mV over the last 50 us or 20 us before the next step. The figures at tt were unchanged (wake 21.48 us, cmfb 61.10 deg, step 12.05 us).
 
-## 22. The model's distortion cancels at bp
+## 22. The model's distortion cancelled at bp
 
-The model's THD at 200 mVpp, 1 kHz and one unit is -89.9 dB against the transistors' -67.5 dB (doc/records.md). The four transconductors share one fitted odd transfer, and their third-order terms largely cancel at bp, while lp carries -61.2 dB of third harmonic. A separate integration of the same equations gave the same figure, so the equations and not the bench set it. This is not fixed. The model's f0, Q, noise and dynamic range agree within 1 %, but its THD must not stand in for the transistors until the model has a distortion term that does not cancel, and signoff/pending says so.
+The first form of the model gave -89.9 dB of THD at 200 mVpp, 1 kHz and one unit against the thd bench's -67.5 dB. Its only nonlinearity was one fitted odd transfer for all four transconductors, whose third-order terms largely cancel at bp. Probe runs of the filter core and bias at tt, with the transistor circuit altered one part at a time, found the cause; those altered decks are not kept in the project. Tying the inputs of all four transconductors to vcm and adding a linear Gm in their place took bp's third harmonic to about -87 dB, so the outputs were not the source. Driving the inputs of the damping, feedback and second-integrator transconductors from buffers that copy bp and lp left the distortion as it was, so their input current was not the source either. Driving them from buffers that pass the differential voltage but hold the common mode at vcm took it about 10 dB lower. The outputs' common mode falls with the square of the swing, by 3.2 mV at 2 kHz at 200 mVpp in the thd_nodes run at tt, and a bulk-driven pair's Gm falls by about 0.7 % for every 10 mV that its wells rise. Every transconductor whose input is an internal node thus has its Gm modulated at twice the signal frequency, while the input transconductor, driven from the pins, does not, and the third harmonic that this makes does not cancel.
+
+The model bench now also holds the transconductor's outputs at differential voltages up to 250 mV and common-mode offsets, over a grid of input voltages, and fits the Gm change with the input common mode (KCI) and each node's common-mode fall with its swing (KCM2, KCM4). The model applies them to each transconductor with the common mode of the node that drives it. The change in Gm with the output common mode and with the output swing was fitted too and found under 4 % a volt, so the model leaves it out. The same runs showed that at the fast corner the inputs' wells draw 4.7 nS of conductance at 70 C, which lowered the transistors' gain at 1 kHz by 0.5 dB that the model did not show. It is now a model parameter (GI) that loads bp and lp. The model's THD at 200 mVpp is now within 0.8 dB of the thd bench at tt, slow and fast, and its gain within 0.03 dB (`make records-corners`, doc/records.md).

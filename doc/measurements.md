@@ -4,7 +4,7 @@
 
 Every bench in benches/ computes its figures in its own .control block with meas, let and print. The tests in tests/measure check that code against known answers. Each test reads the committed deck when it runs and takes its .control block unchanged, together with the deck's own measurement elements, selected by name: the demodulator and probe B-sources, the loop-break and line-copy sources, the ammeters and the macro instance. Where the sign of a figure depends on a source in benches/bench.inc (Vdd, Viref, Vcu2, Vcu34), that line is taken from the include as well. The macro, its blocks and the kit devices are replaced by ideal sources, VCVS and RC poles whose figures are known in closed form, and inner nodes such as xdut.vbp or xdut.xcore.xin.x1_src are given by small stand-in subcircuits of the same names. The synthetic decks need no PDK. They are written to a temporary folder and run with `ngspice -b`, one thread each and one at a time, under a 60 s time-out.
 
-A figure counts as produced only when ngspice prints it as `name = number` with a finite number. A case with a bad input passes only when its figure is not produced and a witness figure of the same run shows that the script got that far, or, where the netlist itself cannot run, when ngspice's error names the cause. Every test prints one line a case and a summary, and exits non-zero on a failure. `make measure`, part of `make test`, runs every tests/measure/*_test.tcl. The shared code is in tests/measure/deck_splice.tcl. No bench was changed for the tests.
+A figure counts as produced only when ngspice prints it as `name = number` with a finite number. A case with a bad input passes only when its figure is not produced and a witness figure of the same run shows that the script got that far, or, where the netlist itself cannot run, when ngspice's error names the cause. Every test prints one line a case and a summary, and exits non-zero on a failure. `make measure`, part of `make test`, runs every tests/measure/*_test.tcl. The shared code is in tests/measure/deck_splice.tcl. Four bench measurements that gave a figure from a bad input were changed after their tests found it (doc/failures.md, entry 21), and thd_nodes.sp clears its integrals before each harmonic for the same reason. The model fit has its own known-answer test, tests/measure/model_fit_test.tcl, described in doc/model.md, section 8.
 
 ## 2. Cases
 
@@ -24,38 +24,39 @@ The following table lists, for each bench, the inputs with known answers and the
 | noise.sp | thermal noise of 1 Mohm through a 100 Hz high-pass and a 3 kHz low-pass on outp, and of 10 kohm on outn, integrated numerically for the total | no noise source, vsp renamed |
 | bias.sp | levels switched by pd, exponential wake-up with trapezoid overshoot and undershoot, a vgb step with 25 % overshoot and 30 % release undershoot, a replica loop of 51.9 deg margin, line capacitors of 0.1 to 0.4 pF, a 100 nA reference and fingers of 27, 48 and 97 nA | replica loop below 0 dB, vbn never moving, vref missing, zero reference |
 | wake_cases.sp, wake_cases_pulse.sp, wake_cases_stop.sp | reset delay, en to rdy and the rdy clock edge with rst_n just after and just before a clock rise, start and reset states, pulse and stop maxima and minima against larger values outside their windows | rdy never rising, no second en, wake_hold missing |
+| thd_nodes.sp | bp of 200 mV with -60 dB of third harmonic and a 3 kHz tone before the window, lp of 150 mV with -46.02 dB, common modes of bp and lp with 5 and 3 mV at 2 kHz, bp's shaped as -bp^2 delayed by 10 deg and then advanced by 25 deg, from a 100 mV input | lpn missing |
 
 The probe-device figures of device.sp (id_na, gmb_id, n_slope, i_offsw_pa, i_off_pa and off_on_ppm) are read from kit model instances and are not covered. That part of its script fails in the synthetic decks, and its transient part still runs. The plain prints of operating-point voltages in ac.sp and the noise dump noise2.txt of noise.sp are not checked here.
 
 ## 3. Results
 
-The following table gives the result of the last `make measure` run from the project's root, with ngspice-45. The whole suite took about 3 s.
+The following table gives the result of the last `make measure` run from the project's root, with ngspice-45 and Verilator 5.046. The whole suite took 54 s, most of it the model fit test's four Verilator builds.
 
 | Test | Passed | Failed | Known misses |
 |---|---|---|---|
-| ac_test.tcl | 16 | 0 | 1 |
+| ac_test.tcl | 18 | 0 | 0 |
 | bias_test.tcl | 55 | 0 | 0 |
-| cmfb_test.tcl | 17 | 0 | 1 |
+| cmfb_test.tcl | 18 | 0 | 0 |
 | device_test.tcl | 12 | 0 | 0 |
 | gm_test.tcl | 2 | 0 | 0 |
+| model_fit_test.tcl | 69 | 0 | 0 |
 | noise_contributors_test.tcl | 18 | 0 | 0 |
 | noise_test.tcl | 8 | 0 | 0 |
 | pd_test.tcl | 31 | 0 | 0 |
 | power_test.tcl | 3 | 0 | 0 |
-| step_test.tcl | 17 | 0 | 1 |
+| step_test.tcl | 18 | 0 | 0 |
+| thd_nodes_test.tcl | 13 | 0 | 0 |
 | thd_test.tcl | 8 | 0 | 0 |
 | wake_cases_test.tcl | 27 | 0 | 0 |
-| wake_test.tcl | 20 | 0 | 1 |
+| wake_test.tcl | 21 | 0 | 0 |
 
 ## 4. Known misses
 
-The following cases fail because of the benches' own measurement code. They are kept in their tests' lists of known misses, which print them without failing the run, and the benches are unchanged.
+No case is listed as a known miss now. The first run of these tests found four cases that gave a figure from a bad input, and they were kept as known misses until the benches were changed (doc/failures.md, entry 21); each now passes as a case that must fail.
 
-| Case | Cause |
+| Case | Cause, before the change |
 |---|---|
-| cmfb lp never crosses pm_deg | When the lp loop gain never crosses 0 dB, pm_lp_deg is not produced, the worse-node test takes its else branch and pm_deg reports the bp margin alone. |
-| ac control renamed f0_ratio | A failed alter does not stop the script. With Vcu34 absent the second run is at two units and f0_ratio is printed as 2.0. |
-| wake never settles t_wake_us | The band is taken about the last sample, so an output that is still moving at the end of the run gives an exit time just before the end and not a missing figure. |
-| step never settles settle_4to1_us | The band is taken about the level at 649 us, so an output that is still moving then gives an exit just before it. |
-
-The last two give a figure near the end of their window, which a limit on the settling time will reject, but the figure does not say that the output never settled.
+| cmfb lp never crosses pm_deg | When the lp loop gain never crosses 0 dB, pm_lp_deg was not produced, the worse-node test took its else branch and pm_deg reported the bp margin alone. |
+| ac control renamed f0_ratio | A failed alter does not stop the script. With Vcu34 absent the second run was at two units and f0_ratio was printed as 2.0. |
+| wake never settles t_wake_us | The band was taken about the last sample, so an output that was still moving at the end of the run gave an exit time just before the end and not a missing figure. |
+| step never settles settle_4to1_us | The band was taken about the level at 649 us, so an output that was still moving then gave an exit just before it. |
