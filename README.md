@@ -34,7 +34,7 @@ The blocks are one file each.
 
 ## 2. Results
 
-The table gives the figures of one `signoff run signoff/nelba.toml`, made by `.ci/run` in a clean clone on the commit that gave the model its common-mode and input-conductance terms (CI_MINUTES minutes on eight cores for the whole of CI). The transconductor is simulated from its extracted layout (Magic, capacitance only) in every bench. The bias block, power switch, logic and capacitors are the schematic, with kit models, junction areas and estimated wire loads. The model row compares the real-number model, fitted at each corner, with those transistors. Corners are typical (tt, 1.0 V, 27 C), slow (ss, 0.9 V, 0 C, wcs passives) and fast (ff, 1.1 V, 70 C, bcs passives). The run ends SIGNOFF PASS. The datasheet is doc/datasheet.md.
+The table gives the figures of one `signoff run signoff/nelba.toml`, made by `.ci/run` in a clean clone on the commit that gave the model its common-mode and input-conductance terms (22 minutes on eight cores for the whole of CI). The transconductor is simulated from its extracted layout (Magic, capacitance only) in every bench. The bias block, power switch, logic and capacitors are the schematic, with kit models, junction areas and estimated wire loads. The model row compares the real-number model, fitted at each corner, with those transistors. Corners are typical (tt, 1.0 V, 27 C), slow (ss, 0.9 V, 0 C, wcs passives) and fast (ff, 1.1 V, 70 C, bcs passives). The run ends SIGNOFF PASS. The datasheet is doc/datasheet.md.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
