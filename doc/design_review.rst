@@ -109,3 +109,13 @@ The plan was reviewed before design work, and the review's cases were worked thr
      - The OTA's sense gate is the port rsen, and the loop is broken there.
      - bias prints replica_pm_deg at every corner, locked row replica_pm.
 
+   * - 20
+     - The input wells draw a differential conductance of 4.7 nS a transconductor at the fast corner and 70 C, 1.9 % of Gm, where the plan's review put the source-well current far below 1 % of the drain current. It lowers the gain at 1 kHz by 0.5 dB and Q at one unit to 0.953; the model first left it out.
+     - low
+     - No circuit change: every row still meets its limit at fast. The model carries the conductance as GI_1 and GI_4, fitted from the real part of the input admittance at each corner, loading bp and lp.
+     - model prints model_gi_unit_ns at every corner; ac prints q_1u and gpk_1u_db at fast; make records-corners compares the model's gain at 1 kHz with the thd bench's at every corner.
+   * - 21
+     - The model's distortion cancelled at bp: -89.9 dB against the transistors' -67.5 dB at 200 mVpp, because one odd transfer shared by the four transconductors cancels there, while the transistors' Gm is modulated by the nodes' common mode at twice the signal frequency.
+     - medium
+     - The model bench fits the Gm change with the input common mode and each node's common-mode fall with its swing from two DC grids at one unit, and the model applies them with the common mode of the node that drives each transconductor.
+     - model prints model_kci_per_v, model_kcm2_per_v and model_kcm4_per_v3 at every corner; model_fit_test checks both fits on grids of known terms; thd_nodes prints the transistors' common mode at 2 kHz; make records-corners compares the model's THD with the thd bench's at every corner.

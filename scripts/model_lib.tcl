@@ -243,30 +243,18 @@ proc model::odd_fit {curve} {
         if {![dict exists $points $opposite]} {
             error "no point at $opposite V"
         }
-        lappend rows [list [expr {double($key)}] [expr {($current - [dict get $points $opposite]) / 2.0}]]
+        set v [expr {double($key)}]
+        lappend rows [list [expr {($current - [dict get $points $opposite]) / 2.0}] \
+            $v [expr {$v ** 3}] [expr {$v ** 5}]]
     }
     if {[llength $rows] < 3} {
         error "too few points for a fifth-order fit"
     }
-
-    # normal equations
-    set a [lrepeat 3 [lrepeat 3 0.0]]
-    set b [lrepeat 3 0.0]
-    foreach row $rows {
-        lassign $row v y
-        set basis [list $v [expr {$v ** 3}] [expr {$v ** 5}]]
-        for {set i 0} {$i < 3} {incr i} {
-            lset b $i [expr {[lindex $b $i] + [lindex $basis $i] * $y}]
-            for {set j 0} {$j < 3} {incr j} {
-                lset a $i $j [expr {[lindex $a $i $j] + [lindex $basis $i] * [lindex $basis $j]}]
-            }
-        }
-    }
-    return [solve $a $b]
+    return [least_squares $rows]
 }
 
-# Least squares of y on the columns of basis, through the normal equations.
-# rows is a list of {y x1 x2 ...}.
+# Least squares through the normal equations. rows is a list of
+# {y x1 x2 ...}, and the result the coefficients of x1, x2 ...
 proc model::least_squares {rows} {
     set n [expr {[llength [lindex $rows 0]] - 1}]
     if {[llength $rows] < $n} {

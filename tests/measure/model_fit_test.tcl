@@ -6,34 +6,7 @@ set root  [file dirname [file dirname [file dirname [file normalize [info script
 set cases [file join $root tests cases model]
 source [file join $root scripts model_lib.tcl]
 
-set passed 0
-set failed 0
-
-proc check {name condition} {
-    if {[uplevel 1 [list expr $condition]]} {
-        incr ::passed
-    } else {
-        incr ::failed
-        puts "FAIL $name: [uplevel 1 [list subst $condition]]"
-    }
-}
-
-# The body must raise an error whose message holds the words
-proc refuses {name words body} {
-    if {![catch {uplevel 1 $body} message]} {
-        incr ::failed
-        puts "FAIL $name: accepted"
-    } elseif {![string match -nocase "*$words*" $message]} {
-        incr ::failed
-        puts "FAIL $name: refused for another reason: $message"
-    } else {
-        incr ::passed
-    }
-}
-
-proc near {value expected tolerance} {
-    return [expr {abs($value - $expected) <= $tolerance}]
-}
+source [file join $root tests measure known_answers.tcl]
 
 # ------------------------------------------------------------------------------
 # Values
@@ -287,5 +260,4 @@ foreach {name gm go gi cbp clp} {
     puts [format "model f0 %-8s %.2f Hz, loop equations %.2f Hz" $name $f0 $expected]
 }
 
-puts "model_fit: $passed passed, $failed failed"
-exit [expr {$failed > 0}]
+summary model_fit

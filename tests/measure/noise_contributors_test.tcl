@@ -6,23 +6,11 @@ set root  [file dirname [file dirname [file dirname [file normalize [info script
 set cases [file join $root tests cases noise]
 source [file join $root scripts noise_contributors.tcl]
 
-set passed 0
-set failed 0
-
-proc check {name condition} {
-    if {[uplevel 1 [list expr $condition]]} {
-        incr ::passed
-    } else {
-        incr ::failed
-        puts "FAIL $name: $condition"
-    }
-}
+source [file join $root tests measure known_answers.tcl]
+source [file join $root scripts runs.tcl]
 
 proc read_case {name} {
-    set channel [open [file join $::cases $name]]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [read_text [file join $::cases $name]]
 }
 
 # Figures of one report, as a dict
@@ -75,5 +63,4 @@ set caught [catch {exec tclsh [file join $root scripts noise_contributors.tcl] \
     [file join $cases missing.txt]} message]
 check "missing file fails" {$caught}
 
-puts "noise_contributors: $passed passed, $failed failed"
-exit [expr {$failed > 0}]
+summary noise_contributors
