@@ -4,6 +4,13 @@
 .include $ROOT/benches/bench.inc
 .param vin_ac = 1
 
+* Newton starts from these levels. Without them the operating point failed
+* at two of twenty mismatch samples at slow (NaN after gmin and source
+* stepping), and with them both converged to the levels of their neighbours.
+* A nodeset is released once the first solution is found, so it does not
+* move the result.
+.nodeset v(vbn)=0.3 v(outp)={vsup/2} v(outn)={vsup/2} v(lpp)={vsup/2} v(lpn)={vsup/2}
+
 * ------------------------------------------------------------------------------
 * Filter core and bias
 * ------------------------------------------------------------------------------
@@ -14,15 +21,14 @@ Xcore  inp inn outp outn lpp lpn outp outn lpp lpn vcm vbp vbn vgb u1 u2 u34
 
 .control
 set num_threads=1
-op
-print v(outp) v(outn) v(vcm) v(vgb)
-
-let vsupply = v(vdd)
+let vsupply = @vdd[dc]
 set vsupply = "$&vsupply"
-
+print vsupply
 
 * one unit
-ac dec 200 100 100k
+* Each analysis finds its own operating point, which takes most of a run, so
+* the deck holds no operating point of its own but the select check.
+ac dec 100 100 30k
 let h   = v(outp) - v(outn)
 let hdb = db(h)
 let ph  = 180 / pi * vp(h)
@@ -47,7 +53,7 @@ if selected < 1.9
   echo "four units not selected"
   quit
 end
-ac dec 200 100 100k
+ac dec 100 100 30k
 let h4   = v(outp) - v(outn)
 let hdb4 = db(h4)
 let ph4  = 180 / pi * vp(h4)

@@ -228,9 +228,17 @@ meas ac replica_dc_gain_db  find tloop_db at=0.1
 meas ac replica_dc_phase_deg find tloop_ph at=0.1
 meas ac replica_ugf_hz      when tloop_db=0
 meas ac replica_ph_ugf      find tloop_ph when tloop_db=0
-let replica_pm_deg = 180 + replica_ph_ugf
 let replica_ugf_khz = replica_ugf_hz / 1e3
-print replica_dc_gain_db replica_dc_phase_deg replica_ugf_khz replica_pm_deg
+print replica_dc_gain_db replica_dc_phase_deg replica_ugf_khz
+
+* A phase that starts near +180 is positive feedback, where 180 plus the
+* crossover phase would read as a margin, so no margin is printed.
+if replica_dc_phase_deg > 90
+  echo "replica loop feeds back positively, no margin"
+else
+  let replica_pm_deg = 180 + replica_ph_ugf
+  print replica_pm_deg
+end
 
 * ------------------------------------------------------------------------------
 * Line capacitance of the four transconductors at the running levels

@@ -6,34 +6,35 @@
 
 module nelba_bpf #(
     // Defaults are the fit of the model bench at tt, 1.0 V, 27 C, on the
-    // extracted transconductor. The bench writes each corner's set.
+    // extracted transconductor, bias block and capacitor. The bench writes
+    // each corner's set.
 
     // Transconductor, per unit, at one and at four selected units
-    parameter real GM_1     = 217.85e-9,  // S
-    parameter real GM_4     = 217.76e-9,  // S
-    parameter real GO_1     = 0.7828e-9,  // S, differential output conductance
-    parameter real GO_4     = 0.7607e-9,  // S
+    parameter real GM_1     = 217.71e-9,  // S
+    parameter real GM_4     = 217.62e-9,  // S
+    parameter real GO_1     = 0.7803e-9,  // S, differential output conductance
+    parameter real GO_4     = 0.7583e-9,  // S
     parameter real GI_1     = 0.0620e-9,  // S, differential input conductance (the wells' junctions)
     parameter real GI_4     = 0.0396e-9,  // S
-    parameter real K3       = -1.1166,    // 1/V^2, i = Gm (v + K3 v^3 + K5 v^5) (1 + KCI vc)
-    parameter real K5       = 0.5719,     // 1/V^4
+    parameter real K3       = -1.1175,    // 1/V^2, i = Gm (v + K3 v^3 + K5 v^5) (1 + KCI vc)
+    parameter real K5       = 0.5739,     // 1/V^4
     parameter real KCI      = -0.7067,    // 1/V, Gm change with the input common mode vc (bulk drive)
-    parameter real KCM2     = -0.7843,    // 1/V, a node's common mode moves by KCM2 v^2 + KCM4 v^4
-    parameter real KCM4     = -3.2310,    // 1/V^3   with its differential voltage v
+    parameter real KCM2     = -0.7144,    // 1/V, a node's common mode moves by KCM2 v^2 + KCM4 v^4
+    parameter real KCM4     = -3.8399,    // 1/V^3   with its differential voltage v
     parameter real NOISE_W  = 0.7942e-6,  // V/sqrt(Hz), white, input-referred, one transconductor at one unit
-    parameter real NOISE_F  = 933.0,      // Hz, flicker corner of NOISE_W
+    parameter real NOISE_F  = 930.9,      // Hz, flicker corner of NOISE_W
     parameter int  SEED     = 1,
 
     // Differential capacitance of bp and lp, at one and four units
-    parameter real C_BP_1   = 38.027e-12, // F
-    parameter real C_BP_4   = 38.305e-12, // F
-    parameter real C_LP_1   = 36.523e-12, // F
-    parameter real C_LP_4   = 36.623e-12, // F
+    parameter real C_BP_1   = 37.586e-12, // F
+    parameter real C_BP_4   = 37.863e-12, // F
+    parameter real C_LP_1   = 36.081e-12, // F
+    parameter real C_LP_4   = 36.182e-12, // F
 
     // Common mode and power domain, from the wake bench at tt
     parameter real VCM      = 0.4996,     // V, output common mode
-    parameter real T_RESET  = 11.0e-6,    // s, en rise to rst_n
-    parameter real TAU_CM   = 5.5e-6,     // s, output common mode within 10 mV 21.5 us after en
+    parameter real T_RESET  = 9.6e-6,     // s, en rise to rst_n
+    parameter real TAU_CM   = 3.5e-6,     // s, output common mode within 10 mV 13.8 us after en
 
     parameter real STEP     = 0.25e-6     // s, integration step
 ) (

@@ -5,23 +5,16 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts model_lib.tcl]
 
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR PDK_ROOT} {
-    if {![info exists ::env($name)]} {
-        puts stderr "model: $name is not set"
-        exit 1
-    }
-}
-set work    $::env(SIGNOFF_DIR)
+set work    [model::signoff_work model]
 set header  $::env(SIGNOFF_HEADER)
 set netlist $::env(SIGNOFF_NETLIST)
-file mkdir $work
 
 # ------------------------------------------------------------------------------
 # Capacitors from the netlists
 # ------------------------------------------------------------------------------
 
 if {[catch {
-    set core [model::read_core [file join $root spice nelba_bpf.spice]]
+    set core [model::read_core [list [file join $root spice nelba_bpf.spice] [file join $root spice nelba_cint.spice]]]
     set load [model::read_load [file join $root benches bench.inc]]
 } message]} {
     puts stderr "model: $message"

@@ -43,16 +43,58 @@ proc model::lines {text} {
 # ------------------------------------------------------------------------------
 # Capacitors of the core and the load
 # ------------------------------------------------------------------------------
-# The integrating capacitors are the cap_cmim instances across outp and outn
-# (bp) and across lpp and lpn (lp), all of one size on each node. Plain
-# capacitors from those nodes to vss are the wire loads.
+# The integrating capacitors are the cap_cmim units across outp and outn (bp)
+# and across lpp and lpn (lp), all of one size on each node. A unit stands in
+# nelba_bpf itself or in a capacitor subcircuit instantiated there, whose
+# units lie across its first two ports. Plain capacitors from those nodes to
+# vss are the wire loads. The files are read as one text.
 
-proc model::read_core {path} {
+proc model::cap_size {line} {
+    set w ""
+    set l ""
+    foreach word [lrange [regexp -all -inline {\S+} $line] 4 end] {
+        regexp {^w=(\S+)$} $word -> w
+        regexp {^l=(\S+)$} $word -> l
+    }
+    if {$w eq "" || $l eq ""} {
+        error "capacitor without w and l: $line"
+    }
+    return [list [value $w] [value $l]]
+}
+
+proc model::read_core {paths} {
+    set text ""
+    foreach path $paths {
+        append text [read_text $path] \n
+    }
+
+    # capacitor subcircuits: units and size across their first two ports
+    set cells [dict create]
+    set cell ""
+    foreach line [lines $text] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set cell [lindex $words 1]
+            set ports [lsort [lrange $words 2 3]]
+        } elseif {$first eq ".ends"} {
+            set cell ""
+        } elseif {$cell ne "" && $cell ne "nelba_bpf" && [string match x* $first]
+                && [lindex $words 3] eq "cap_cmim" && [lsort [lrange $words 1 2]] eq $ports} {
+            set geometry [cap_size $line]
+            if {[dict exists $cells $cell] && [lindex [dict get $cells $cell] 1] ne $geometry} {
+                error "capacitors of more than one size in $cell"
+            }
+            set units [expr {[dict exists $cells $cell] ? [lindex [dict get $cells $cell] 0] + 1 : 1}]
+            dict set cells $cell [list $units $geometry]
+        }
+    }
+
     set inside 0
     set count [dict create bp 0 lp 0]
     set wire  [dict create bp 0.0 lp 0.0]
     set size  [dict create]
-    foreach line [lines [read_text $path]] {
+    foreach line [lines $text] {
         set words [regexp -all -inline {\S+} $line]
         set first [string tolower [lindex $words 0]]
         if {$first eq ".subckt" && [lindex $words 1] eq "nelba_bpf"} {
@@ -67,25 +109,21 @@ proc model::read_core {path} {
         }
         set pair [lsort [lrange $words 1 2]]
         set node [expr {$pair eq {outn outp} ? "bp" : ($pair eq {lpn lpp} ? "lp" : "")}]
-        if {[string match x* $first] && [lindex $words 3] eq "cap_cmim"} {
+        if {[string match x* $first] && ([lindex $words 3] eq "cap_cmim" || [dict exists $cells [lindex $words end]])} {
             if {$node eq ""} {
                 continue
             }
-            set w ""
-            set l ""
-            foreach word [lrange $words 4 end] {
-                regexp {^w=(\S+)$} $word -> w
-                regexp {^l=(\S+)$} $word -> l
+            if {[lindex $words 3] eq "cap_cmim"} {
+                set units 1
+                set geometry [cap_size $line]
+            } else {
+                lassign [dict get $cells [lindex $words end]] units geometry
             }
-            if {$w eq "" || $l eq ""} {
-                error "capacitor without w and l: $line"
-            }
-            set geometry [list [value $w] [value $l]]
             if {[dict exists $size $node] && [dict get $size $node] ne $geometry} {
                 error "capacitors of more than one size on $node"
             }
             dict set size $node $geometry
-            dict incr count $node
+            dict incr count $node $units
         } elseif {[string match c* $first]} {
             set wire_node [dict get {outp bp outn bp lpp lp lpn lp} [lindex $words 1]]
             if {[lindex $words 2] ne "vss"} {
@@ -95,7 +133,7 @@ proc model::read_core {path} {
         }
     }
     if {!$inside} {
-        error "no subcircuit nelba_bpf in $path"
+        error "no subcircuit nelba_bpf in $paths"
     }
     foreach node {bp lp} {
         if {[dict get $count $node] == 0} {
@@ -136,6 +174,19 @@ proc model::read_load {path} {
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
+
+# A command under signoff: the variables that it sets must be there, and
+# the run folder is made. Returns the run folder.
+proc model::signoff_work {who} {
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR PDK_ROOT} {
+        if {![info exists ::env($name)]} {
+            puts stderr "$who: $name is not set"
+            exit 1
+        }
+    }
+    file mkdir $::env(SIGNOFF_DIR)
+    return $::env(SIGNOFF_DIR)
+}
 
 proc model::prepare_ngspice {work} {
     file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] \

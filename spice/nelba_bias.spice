@@ -17,16 +17,21 @@ XMIP pdb pd vdd vdd sg13_lv_pmos w=0.3u l=1u         $ long: 44 pA off-leak in p
 XMIN pdb pd vss vss sg13_lv_nmos w=0.3u l=0.13u      $ minimum L has the highest lv NMOS Vt (halo), least leak in running
 
 * ibias diode, 4 n-fingers on vbn
+* Each finger is the core's top device over a bottom array of sixteen core
+* bottoms, four strings of four, whose W/L is one bottom's: the finger keeps
+* the core's geometry and operating point with sixteen times the area. The
+* bottoms set the diode's share of f0 mismatch (1.5 % at slow with one
+* bottom a finger); the tops add under 0.05 %.
 XMTI ibias pdb vdd vdd sg13_lv_pmos w=1u l=0.5u      $ ties the pin to vdd in pd, 114 nA at mV drop
 XMSW dn pd ibias ibias sg13_lv_pmos w=1u l=1u        $ series switch, gate at vss in running; well at the pin so Vsg = pin (0.28 to 0.42 V) is enough; l=1u: 0.1 nA off-leak
 XMD1A dn vbn d1 vss sg13_lv_nmos w=8u l=0.5u         $ n-finger 1 of 4 (top), exactly 4 so one finger carries ibias/4
-XMD1B d1 vbn vss vss sg13_lv_nmos w=0.3u l=16u       $ n-finger 1 of 4 (bottom)
+XD1B  d1 vbn vss nelba_nbottom                        $ n-finger 1 of 4 (bottom array)
 XMD2A dn vbn d2 vss sg13_lv_nmos w=8u l=0.5u         $ n-finger 2 of 4 (top)
-XMD2B d2 vbn vss vss sg13_lv_nmos w=0.3u l=16u       $ n-finger 2 of 4 (bottom)
+XD2B  d2 vbn vss nelba_nbottom                        $ n-finger 2 of 4 (bottom array)
 XMD3A dn vbn d3 vss sg13_lv_nmos w=8u l=0.5u         $ n-finger 3 of 4 (top)
-XMD3B d3 vbn vss vss sg13_lv_nmos w=0.3u l=16u       $ n-finger 3 of 4 (bottom)
+XD3B  d3 vbn vss nelba_nbottom                        $ n-finger 3 of 4 (bottom array)
 XMD4A dn vbn d4 vss sg13_lv_nmos w=8u l=0.5u         $ n-finger 4 of 4 (top)
-XMD4B d4 vbn vss vss sg13_lv_nmos w=0.3u l=16u       $ n-finger 4 of 4 (bottom)
+XD4B  d4 vbn vss nelba_nbottom                        $ n-finger 4 of 4 (bottom array)
 * The drain-to-gate string carries no DC current, so dn sits within 2 mV of
 * vbn. At wake-up the pin's charge from power-down lifts dn, which turns on
 * two followers: XMH charges the load gates on vbn from a current-limited
@@ -42,17 +47,19 @@ XMHP hp dn vbn vss sg13_lv_nmos w=0.3u l=1u          $ vbp wake helper: the repl
 XMPN vbn pd vss vss sg13_lv_nmos w=0.3u l=0.13u      $ vbn to vss in pd; min L: 0.1 nA leak in running at ff
 
 * vbp diode, 2 p-fingers fed by 4 n-fingers
+* Both sides are arrays of sixteen of the core's fingers for the same
+* reason as the ibias diode: 1.1 % and 1.4 % of f0 at slow before.
 XMN1A nb vbn n1 vss sg13_lv_nmos w=8u l=0.5u         $ n-finger 1 of 4 (top), 4 x ibias/4 = ibias into the p diode
-XMN1B n1 vbn vss vss sg13_lv_nmos w=0.3u l=16u       $ n-finger 1 of 4 (bottom)
+XN1B  n1 vbn vss nelba_nbottom                        $ n-finger 1 of 4 (bottom array)
 XMN2A nb vbn n2 vss sg13_lv_nmos w=8u l=0.5u         $ n-finger 2 of 4 (top)
-XMN2B n2 vbn vss vss sg13_lv_nmos w=0.3u l=16u       $ n-finger 2 of 4 (bottom)
+XN2B  n2 vbn vss nelba_nbottom                        $ n-finger 2 of 4 (bottom array)
 XMN3A nb vbn n3 vss sg13_lv_nmos w=8u l=0.5u         $ n-finger 3 of 4 (top)
-XMN3B n3 vbn vss vss sg13_lv_nmos w=0.3u l=16u       $ n-finger 3 of 4 (bottom)
+XN3B  n3 vbn vss nelba_nbottom                        $ n-finger 3 of 4 (bottom array)
 XMN4A nb vbn n4 vss sg13_lv_nmos w=8u l=0.5u         $ n-finger 4 of 4 (top)
-XMN4B n4 vbn vss vss sg13_lv_nmos w=0.3u l=16u       $ n-finger 4 of 4 (bottom)
+XN4B  n4 vbn vss nelba_nbottom                        $ n-finger 4 of 4 (bottom array)
 XMNS nb pd vbp vbp sg13_lv_pmos w=2u l=1u            $ opens in pd so the 4 n-fingers (1.2 nA each at ff) see no vdd; well at vbp, 8 mV drop keeps nb at 0.46 V (slow)
-XMP1 vbp vbp vdd vdd sg13_lv_pmos w=1u l=4u          $ p-finger 1 of 2 of the diode, so one p-finger carries ibias/2
-XMP2 vbp vbp vdd vdd sg13_lv_pmos w=1u l=4u          $ p-finger 2 of 2 of the diode
+XP1  vbp vbp vdd nelba_parray                         $ p-finger 1 of 2 of the diode, so one p-finger carries ibias/2
+XP2  vbp vbp vdd nelba_parray                         $ p-finger 2 of 2 of the diode
 XMPU vbp pdb vdd vdd sg13_lv_pmos w=0.5u l=0.5u      $ vbp to vdd in pd (turns every PMOS tail off)
 
 * divider, vref at 0.8 vdd and vcm at 0.5 vdd
@@ -96,3 +103,47 @@ XMOBA vgb y ob vss sg13_lv_nmos w=32u l=0.5u ng=4    $ output sink, 4 n-fingers 
 XMOBB ob y vss vss sg13_lv_nmos w=1.2u l=16u ng=4     $ output sink, 4 n-fingers (bottom, 0.3u each)
 XMPG vgb pd vss vss sg13_lv_nmos w=0.3u l=0.13u      $ vgb to vss in pd; min L for low leak, the loop absorbs it
 .ends nelba_bias
+
+* ------------------------------------------------------------------------------
+* Finger arrays
+* ------------------------------------------------------------------------------
+* Sixteen unit devices, four strings of four in series, with the W/L of one
+* unit and sixteen times its area. Every unit is the core's own geometry.
+
+.subckt nelba_nbottom d g s
+XMB11 d   g b11 s sg13_lv_nmos w=0.3u l=16u          $ string 1
+XMB12 b11 g b12 s sg13_lv_nmos w=0.3u l=16u
+XMB13 b12 g b13 s sg13_lv_nmos w=0.3u l=16u
+XMB14 b13 g s   s sg13_lv_nmos w=0.3u l=16u
+XMB21 d   g b21 s sg13_lv_nmos w=0.3u l=16u          $ string 2
+XMB22 b21 g b22 s sg13_lv_nmos w=0.3u l=16u
+XMB23 b22 g b23 s sg13_lv_nmos w=0.3u l=16u
+XMB24 b23 g s   s sg13_lv_nmos w=0.3u l=16u
+XMB31 d   g b31 s sg13_lv_nmos w=0.3u l=16u          $ string 3
+XMB32 b31 g b32 s sg13_lv_nmos w=0.3u l=16u
+XMB33 b32 g b33 s sg13_lv_nmos w=0.3u l=16u
+XMB34 b33 g s   s sg13_lv_nmos w=0.3u l=16u
+XMB41 d   g b41 s sg13_lv_nmos w=0.3u l=16u          $ string 4
+XMB42 b41 g b42 s sg13_lv_nmos w=0.3u l=16u
+XMB43 b42 g b43 s sg13_lv_nmos w=0.3u l=16u
+XMB44 b43 g s   s sg13_lv_nmos w=0.3u l=16u
+.ends nelba_nbottom
+
+.subckt nelba_parray d g s
+XMP11 d   g p11 s sg13_lv_pmos w=1u l=4u             $ string 1
+XMP12 p11 g p12 s sg13_lv_pmos w=1u l=4u
+XMP13 p12 g p13 s sg13_lv_pmos w=1u l=4u
+XMP14 p13 g s   s sg13_lv_pmos w=1u l=4u
+XMP21 d   g p21 s sg13_lv_pmos w=1u l=4u             $ string 2
+XMP22 p21 g p22 s sg13_lv_pmos w=1u l=4u
+XMP23 p22 g p23 s sg13_lv_pmos w=1u l=4u
+XMP24 p23 g s   s sg13_lv_pmos w=1u l=4u
+XMP31 d   g p31 s sg13_lv_pmos w=1u l=4u             $ string 3
+XMP32 p31 g p32 s sg13_lv_pmos w=1u l=4u
+XMP33 p32 g p33 s sg13_lv_pmos w=1u l=4u
+XMP34 p33 g s   s sg13_lv_pmos w=1u l=4u
+XMP41 d   g p41 s sg13_lv_pmos w=1u l=4u             $ string 4
+XMP42 p41 g p42 s sg13_lv_pmos w=1u l=4u
+XMP43 p42 g p43 s sg13_lv_pmos w=1u l=4u
+XMP44 p43 g s   s sg13_lv_pmos w=1u l=4u
+.ends nelba_parray

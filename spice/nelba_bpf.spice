@@ -7,9 +7,8 @@
 * ------------------------------------------------------------------------------
 * bp (outp, outn) is the band-pass output and lp the low-pass state. The
 * common-mode sense inputs sbp and slp are tied to bp and lp by the level
-* above; the loop-gain bench breaks them there. Each integrator
-* capacitor is two anti-parallel halves of four 4.46 pF cap_cmim, so that the
-* bottom plates load both sides of a node alike.
+* above; the loop-gain bench breaks them there. Each integrator capacitor is
+* a drawn nelba_cint.
 
 .subckt nelba_bpf inp inn outp outn lpp lpn sbpp sbpn slpp slpn vcm vbp vbn vgb u1 u2 u34 hold pd vdd vss
 
@@ -19,25 +18,9 @@ Xdamp outn outp outp outn sbpp sbpn vcm vbp vbn vgb u1 u2 u34 vdd vss nelba_gm  
 Xfb   lpn  lpp  outp outn sbpp sbpn vcm vbp vbn vgb u1 u2 u34 vdd vss nelba_gm    $ feedback from lp
 Xint  outp outn lpp  lpn  slpp slpn vcm vbp vbn vgb u1 u2 u34 vdd vss nelba_gm    $ second integrator
 
-* bp capacitor, 35.7 pF
-XCb1  outp outn cap_cmim w=54.5u l=54.5u
-XCb2  outp outn cap_cmim w=54.5u l=54.5u
-XCb3  outn outp cap_cmim w=54.5u l=54.5u
-XCb4  outn outp cap_cmim w=54.5u l=54.5u
-XCb5  outp outn cap_cmim w=54.5u l=54.5u
-XCb6  outp outn cap_cmim w=54.5u l=54.5u
-XCb7  outn outp cap_cmim w=54.5u l=54.5u
-XCb8  outn outp cap_cmim w=54.5u l=54.5u
-
-* lp capacitor, 35.7 pF
-XCl1  lpp  lpn  cap_cmim w=54.5u l=54.5u
-XCl2  lpp  lpn  cap_cmim w=54.5u l=54.5u
-XCl3  lpn  lpp  cap_cmim w=54.5u l=54.5u
-XCl4  lpn  lpp  cap_cmim w=54.5u l=54.5u
-XCl5  lpp  lpn  cap_cmim w=54.5u l=54.5u
-XCl6  lpp  lpn  cap_cmim w=54.5u l=54.5u
-XCl7  lpn  lpp  cap_cmim w=54.5u l=54.5u
-XCl8  lpn  lpp  cap_cmim w=54.5u l=54.5u
+* integrating capacitors
+Xcbp  outp outn vss  nelba_cint                                             $ bp
+Xclp  lpp  lpn  vss  nelba_cint                                             $ lp
 
 * hold, each integrator shorted across
 * Shorting outp to outn rather than to vcm leaves the common mode to the
@@ -56,11 +39,11 @@ XMpl1 lpp  pd vss vss sg13_hv_nmos w=0.5u l=0.45u
 XMpl2 lpn  pd vss vss sg13_hv_nmos w=0.5u l=0.45u
 
 * wire-load estimates
-* cap_cmim carries no bottom-plate parasitic, so about 0.1 pF of Metal5 plate
-* to substrate a node is added here, with 50 fF of routing.
-Cwbp  outp vss 150f
-Cwbn  outn vss 150f
-Cwlp  lpp  vss 150f
-Cwln  lpn  vss 150f
+* Routing between the leaves, about 50 fF a node. The plates' capacitance to
+* substrate is in the extracted nelba_cint.
+Cwbp  outp vss 50f
+Cwbn  outn vss 50f
+Cwlp  lpp  vss 50f
+Cwln  lpn  vss 50f
 
 .ends nelba_bpf

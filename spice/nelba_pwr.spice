@@ -23,11 +23,11 @@ XCl   vddl vss  cap_cmim w=25.8u l=25.8u                 $ 1 pF holds vddl withi
 * The ramp current comes from a long thin-oxide channel on vddl, so the delay
 * starts only once vddl is up and spreads about 2:1 over the corners, where a
 * thick-oxide source would spread tenfold.
-XMr1  dly1 pd   vddl vddl sg13_lv_pmos w=0.3u l=40u     $ 160 um in four: D = 17.3 us at ss, 8.4 us at ff
+XMr1  dly1 pd   vddl vddl sg13_lv_pmos w=0.3u l=40u     $ 160 um in four: D = 16.5 us at ss, 7.7 us at ff, drawn
 XMr2  dly2 pd   dly1 vddl sg13_lv_pmos w=0.3u l=40u
 XMr3  dly3 pd   dly2 vddl sg13_lv_pmos w=0.3u l=40u
 XMr4  dly  pd   dly3 vddl sg13_lv_pmos w=0.3u l=40u
-XCd   dly  vss  cap_cmim w=20u l=20u                     $ 0.6 pF
+XCd   dly  vss  cap_cmim w=18u l=18u                     $ 0.5 pF: the drawn chain adds about 0.3 us a fF on dlyb at ss
 XMrd  dly  pd   vss  vss  sg13_hv_nmos w=0.3u l=0.45u    $ empties the ramp in 0.3 us at pd
 
 * threshold and reset
@@ -75,33 +75,5 @@ XMcn1 rdyn logic_rdy cm1 vss sg13_hv_nmos w=1u l=0.45u
 XMcn2 cm1  rst_n vss vss  sg13_hv_nmos w=1u   l=0.45u
 XMco  rdy  rdyn vdd  vdd  sg13_hv_pmos w=1u   l=0.4u
 XMcoo rdy  rdyn vss  vss  sg13_hv_nmos w=0.5u l=0.45u
-
-* wire-load estimates
-* About 5 fF of routing a net. Without them the gates' own few fF left the
-* threshold chain's nodes so light that Newton failed as the ramp crossed the
-* first inverter's threshold.
-Cwpd     pd     vss 5f
-Cwu1     u1     vss 5f
-Cwdly1   dly1   vss 5f
-Cwdly2   dly2   vss 5f
-Cwdly3   dly3   vss 5f
-Cwdlyb   dlyb   vss 5f
-Cwdlyc   dlyc   vss 5f
-Cwdlyd   dlyd   vss 5f
-Cwrsm    rsm    vss 5f
-Cwrst_n  rst_n  vss 5f
-Cwiso    iso    vss 5f
-Cwhm1    hm1    vss 5f
-Cwholdn  holdn  vss 5f
-Cwhold   hold   vss 5f
-Cwu2n    u2n    vss 5f
-Cwam1    am1    vss 5f
-Cwu2     u2     vss 5f
-Cwu34n   u34n   vss 5f
-Cwbm1    bm1    vss 5f
-Cwu34    u34    vss 5f
-Cwrdyn   rdyn   vss 5f
-Cwcm1    cm1    vss 5f
-Cwrdy    rdy    vss 5f
 
 .ends nelba_pwr

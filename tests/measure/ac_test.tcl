@@ -70,13 +70,13 @@ splice::near "ac ratio f0_ratio" $figures f0_ratio 4.0 0.004
 set run [splice::run "* ac, low-pass" [standin lp] $control]
 set figures [splice::figures $run]
 splice::missing "ac low-pass f0_1u_hz" $figures f0_1u_hz gpk_1u_db
-splice::missing "ac low-pass q_1u"     $figures q_1u gpk_1u_db
+splice::missing "ac low-pass q_1u"     $figures q_1u vsupply
 splice::missing "ac low-pass f0_ratio" $figures f0_ratio gpk_4u_db
 
 set run [splice::run "* ac, flat output" [standin 0] $control]
 set figures [splice::figures $run]
-splice::missing "ac flat output q_1u"     $figures q_1u v(outp)
-splice::missing "ac flat output f0_ratio" $figures f0_ratio v(outp)
+splice::missing "ac flat output q_1u"     $figures q_1u vsupply
+splice::missing "ac flat output f0_ratio" $figures f0_ratio vsupply
 
 set renamed [string map {"Vcu34 " "Vcu4 "} $controls]
 set run [splice::run "* ac, control renamed" [standin bp $renamed] $control]

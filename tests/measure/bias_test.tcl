@@ -141,6 +141,9 @@ set figures [splice::figures $run]
 splice::missing "bias loop never crosses replica_pm_deg" $figures replica_pm_deg replica_dc_gain_db
 splice::near "bias loop never crosses c_vbn_pf" $figures c_vbn_pf 1.2 0.001
 
+set run [splice::run "* bias, loop of the wrong sign" [standin loop {-1000 10 10e3}] $control]
+splice::missing "bias loop of the wrong sign replica_pm_deg" [splice::figures $run] replica_pm_deg replica_dc_gain_db
+
 set run [splice::run "* bias, vbn never moves" [standin stuck vbn] $control]
 splice::missing "bias vbn never leaves t_settle_vbn_us" [splice::figures $run] t_settle_vbn_us vbn_v
 

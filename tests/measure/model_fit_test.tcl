@@ -37,6 +37,26 @@ refuses "core mixed sizes" "more than one size" {model::read_core [file join $ca
 refuses "core no lp"       "no cap_cmim across lp" {model::read_core [file join $cases core_no_lp.spice]}
 refuses "core missing"     "no such file" {model::read_core [file join $cases absent.spice]}
 
+# core_cint holds a capacitor cell of two 20 x 30 um units across its first
+# two ports, and a smaller unit to vss that is neither node's. Three cells
+# sit on bp, one of them on a continued line, two on lp and one on the input.
+set core [model::read_core [list [file join $cases core_cint.spice]]]
+check "cell bp count" {[dict get $core bp_count] == 6}
+check "cell lp count" {[dict get $core lp_count] == 4}
+check "cell length"   {[near [dict get $core bp_l] 30e-6 1e-12]}
+check "cell bp wire"  {[near [dict get $core bp_wire] 50e-15 1e-20]}
+refuses "cell mixed sizes" "more than one size in pair_cap" {model::read_core [file join $cases cint_mixed.spice]}
+
+# The cell may stand in a second file
+set split [file join [file dirname [info script]] .. .. build model_test]
+file mkdir $split
+set text [read_text [file join $cases core_cint.spice]]
+set cut [string first ".subckt nelba_bpf" $text]
+write_text [file join $split cell.spice] [string range $text 0 [expr {$cut - 1}]]
+write_text [file join $split core.spice] [string range $text $cut end]
+set core [model::read_core [list [file join $split core.spice] [file join $split cell.spice]]]
+check "two files bp count" {[dict get $core bp_count] == 6}
+
 set load [model::read_load [file join $cases load_ok.inc]]
 check "load width" {[near [dict get $load w] 25.8e-6 1e-12]}
 refuses "load on one side" "found 1" {model::read_load [file join $cases load_one.inc]}
