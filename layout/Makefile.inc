@@ -1,24 +1,30 @@
 # ==============================================================================
-# Makefile.inc : transconductor layout and its picture
+# Makefile.inc : leaf layouts and their pictures
 # ==============================================================================
 
 PYTHON_EXE ?= python3
 
-LAYOUT_GDS := build/layout/nelba_gm.gds
+LEAVES     := nelba_gm nelba_bias nelba_pwr nelba_cint
+LAYOUT_GDS := $(LEAVES:%=build/layout/%.gds)
 
 .PHONY: layout layout-plot
 
 layout: $(LAYOUT_GDS)
 
-$(LAYOUT_GDS): layout/nelba_gm.py spice/nelba_gm.spice
+build/layout/%.gds: layout/%.py layout/rows.py spice/%.spice
 	@mkdir -p $(dir $@)
-	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/nelba_gm.py
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/$*.py
 
 # ------------------------------------------------------------------------------
-# Picture for the datasheet, not part of the build
+# Pictures for the datasheet, not part of the build
 # ------------------------------------------------------------------------------
 
-layout-plot: doc/layout.png
+PLOTS := doc/layout.png doc/layout_bias.png doc/layout_pwr.png doc/layout_cint.png
 
-doc/layout.png: $(LAYOUT_GDS) layout/plot.py
-	klayout -zz -r layout/plot.py
+layout-plot: $(PLOTS)
+
+doc/layout.png: build/layout/nelba_gm.gds layout/plot.py
+	klayout -zz -rd cell=nelba_gm -rd png=$@ -r layout/plot.py
+
+doc/layout_%.png: build/layout/nelba_%.gds layout/plot.py
+	klayout -zz -rd cell=nelba_$* -rd png=$@ -r layout/plot.py

@@ -1,21 +1,22 @@
 # ==============================================================================
-# plot.py : generates doc/layout.png from the transconductor GDS
+# plot.py : generates a leaf's layout picture from its GDS
 # ==============================================================================
 
 import os
-import sys
 
 import pya
 
+# klayout -zz -rd cell=nelba_bias -rd png=doc/layout_bias.png -r layout/plot.py
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-GDS = os.path.join(ROOT, "build/layout/nelba_gm.gds")
-PNG = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "doc/layout.png")
+CELL = globals().get("cell", "nelba_gm")
+GDS = os.path.join(ROOT, f"build/layout/{CELL}.gds")
+PNG = os.path.join(ROOT, globals().get("png", "doc/layout.png"))
 
 # Drawn layers, back to front: (layer, datatype, colour)
 STYLE = [
     (31, 0, 0x80c080), (1, 0, 0x30a030), (44, 0, 0xc0c0c0), (5, 0, 0xd03030),
     (8, 0, 0x3060e0), (10, 0, 0xc060c0), (30, 0, 0xe0a020), (50, 0, 0x20b0b0),
-    (67, 0, 0x806040),
+    (67, 0, 0x806040), (36, 0, 0xb0b0ff), (126, 0, 0x404040),
 ]
 
 view = pya.LayoutView()
