@@ -7,7 +7,7 @@ CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES  := ac thd noise cmfb wake power pd device step
 
-.PHONY: all build main check measure test crossings clean
+.PHONY: all build main check check-main check-leaves measure test crossings f0-variance clean
 
 all: build
 
@@ -32,10 +32,37 @@ main: build
 # Sign-off and tests
 # ------------------------------------------------------------------------------
 
+# The whole-circuit configuration and the drawn leaves run side by side:
+# the whole circuit on all NPROC cores, and the leaves one after another on
+# LEAF_JOBS more, which they hold for about a minute. Each log is printed
+# once its run ends, with the run's wall time.
+NPROC        ?= $(shell nproc)
+LEAF_JOBS    ?= 2
+MAIN_CONFIG  := signoff/nelba.toml
+LEAF_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
+MAIN_JOBS    := $(NPROC)
+
 check: build
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@mkdir -p build/check
+	@$(MAKE) --no-print-directory -j 2 check-main check-leaves
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+define run_config
+	start=$$(date +%s); log=build/check/$$(basename $(1)).log; \
+	signoff run $(1) -j $(2) > $$log 2>&1; code=$$?; \
+	cat $$log; \
+	echo "$(1): $$(( $$(date +%s) - start )) s, exit $$code"; \
+	[ $$code -eq 0 ]
+endef
+
+check-main:
+	@$(call run_config,$(MAIN_CONFIG),$(MAIN_JOBS))
+
+check-leaves:
+	@failed=0; for config in $(LEAF_CONFIGS); do \
+	    $(call run_config,$$config,$(LEAF_JOBS)) || failed=1; \
+	done; exit $$failed
 
 # Known-answer tests of the project's own measurements
 MEASURE_TESTS := $(wildcard tests/measure/*_test.tcl)
@@ -57,6 +84,14 @@ crossings: build
 	    signoff sim signoff/crossings/nelba_crossings.toml $$bench -j 3 --samples 0 \
 	        --corner $(CROSSINGS) --out build/crossings/$$bench | grep -v '^row' ; \
 	done
+
+# ------------------------------------------------------------------------------
+# f0 mismatch by device group, run outside the sign-off
+# ------------------------------------------------------------------------------
+
+f0-variance: build
+	signoff sim signoff/variance/nelba_variance.toml f0_groups --corner tt,slow,fast \
+	    --schematic --samples 20 -j $(NPROC) --out build/f0_variance | grep -v '^row'
 
 clean:
 	rm -rf build

@@ -57,6 +57,13 @@ set ::env(PDK_ROOT) $pdk_root
 # Yosys's abc hangs when TMPDIR is long.
 set ::env(TMPDIR) /tmp
 
+# A parallel make above this script (make check) hands its job server down
+# through MAKEFLAGS, and the flow's rules race under it: 2_1_floorplan.sdc
+# was wanted before it was made. The flow runs serially, as it is written.
+foreach name {MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES} {
+    unset -nocomplain ::env($name)
+}
+
 set start [clock seconds]
 set make [list make -C $flow_home DESIGN_CONFIG=$flow/config.mk WORK_HOME=$orfs NUM_CORES=2 finish]
 if {[catch {exec {*}$make >& $log}]} {
