@@ -119,3 +119,33 @@ The plan was reviewed before design work, and the review's cases were worked thr
      - medium
      - The model bench fits the Gm change with the input common mode and each node's common-mode fall with its swing from two DC grids at one unit, and the model applies them with the common mode of the node that drives each transconductor.
      - model prints model_kci_per_v, model_kcm2_per_v and model_kcm4_per_v3 at every corner; model_fit_test checks both fits on grids of known terms; thd_nodes prints the transistors' common mode at 2 kHz; make records-corners compares the model's THD with the thd bench's at every corner.
+
+Review of the first release
+===========================
+
+The first release was reviewed as built, with its plan for the second release. The table below keeps the findings that the drawn leaves and the mismatch work cover. Its numbers are the review's own, so its 20 is not the row 20 above. The other findings of that review (three units never simulated, the bias settling with eight transconductors, the drawn logic that is not the simulated one) belong to the three-unit mode, the fourth-order channel and the drawn macro, which signoff/pending lists as not built. Finding 22 has grown with this work: with the bias block's arrays and its drawn wiring, vgb settles within 1 % in up to 28.2 us with four transconductors, against 18.9 us before (doc/bias.md, section 5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - f0 at one unit leaves the window over mismatch at the slow corner: 743.0 to 808.4 Hz over twenty samples, sigma 2.3 %, and up to 1227.9 Hz at fast.
+     - high
+     - The f0_groups bench found the shared bias path behind it. The ibias diode's and the vbp branch's n-finger bottoms and the vbp diode's p-fingers are now arrays of sixteen of the core's units, and the capacitor unit is 54.2 um a side to centre f0. The bench's reference mirror carries no mismatch, because the reference's tolerance is the chip's. Sigma is now 0.82, 0.87 and 0.82 % at tt, slow and fast on the drawn leaves, with every sample at least 3.1 % inside the window.
+     - Locked row f0_1u_mismatch_corners, twenty samples at slow and at fast in every sign-off run; rows f0_1u_mismatch and f0_ratio_mismatch at tt. `make f0-variance` records the share of each device group at the three corners (doc/mismatch.md). Design failures note, entries 23 and 24.
+   * - 24
+     - A larger shared bias path conflicts with one finger geometry: the diode's four fingers carry the whole reference, and larger n-fingers cost the common-mode margin before.
+     - medium
+     - The diode's fingers keep the core's top device, and each bottom becomes four strings of four of the core's bottoms in series, whose W/L is one bottom's. The diode's share was measured first (1.35 % at slow, the tops under 0.05 %), and CF was made smaller to centre f0.
+     - doc/mismatch.md gives the record of the variance by group before and after. The tests/faults/bias_diode_six_fingers.patch fault, redrawn with `make layout`, is caught by model_gm_unit on the drawn bias block.
+   * - 25
+     - CI will pass its 30 minute aim with four more configurations and forty more ac runs, while the Makefile runs the configurations one after another.
+     - medium
+     - `make check` runs the whole-circuit configuration on all cores and the drawn leaves' configurations beside it on two more, which they hold for about a minute. The ac deck, which the mismatch rows use, drops its own operating point and more than half of its frequency points (28 s a run at tt before, about 21 s on the drawn leaves).
+     - The clean-clone CI time, with each configuration's time, in the README.

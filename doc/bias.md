@@ -6,6 +6,7 @@ The bias block (spice/nelba_bias.spice) turns the 100 nA PTAT reference into the
 
 - vbn: the ibias pin feeds, through a PMOS series switch, the drains of exactly four n-fingers whose gates form vbn, so one n-finger elsewhere carries ibias/4. A 2 Mohm rhigh string joins the drains (dn) to vbn and carries no DC current.
 - vbp: four n-fingers feed a diode of two p-fingers, so one p-finger carries ibias/2.
+- Matching: every finger of these three diodes and mirrors has the core's geometry. The n-fingers' bottoms and the vbp diode's p-fingers are arrays of sixteen of the core's units, four strings of four in series (nelba_nbottom, nelba_parray), whose W/L is one unit's. Each finger thus keeps the core's operating point with sixteen times its area, because the shared bias path set most of f0's mismatch (doc/mismatch.md).
 - vcm and vref: a divider of ten equal 1 Mohm rhigh units gives vcm at 0.5 vdd and vref at 0.8 vdd. Equal units set the ratio by matching.
 - vgb: two p-fingers feed 100 nA into a replica pair half whose well sits at vcm. An OTA holds the replica's source at vref, so the pair sources sit 0.3 vdd above vcm (section 2).
 
@@ -51,25 +52,27 @@ With pd high the series switch opens the ibias diode and a PMOS ties the pin to 
 
 The bias bench (benches/bias.sp) loads the lines with the core's four transconductors, every unit on, inputs, outputs and sense inputs at vcm. The units close their switches as pd falls, as in the macro. Line currents are read on probe fingers that copy each line through a follower, and the line capacitance on a fifth transconductor held at the running levels. pd is released at 10 us, and a settling time is the last entry into a 1 % band about the level at 60 to 65 us.
 
-The settling, overshoot, phase-margin, block-current and power-down figures below come from the bias bench in the clean-clone sign-off run (`signoff run signoff/nelba.toml`). The loop gain, crossover, offsets, finger ratios and line capacitances come from `signoff sim signoff/nelba.toml bias` at each corner, made before the configuration's final simulator options (rshunt, chgtol, trtol), which moved the run's other figures by under 2 us and 5 mV. The bias block is its schematic, and the transconductors are the drawn cell's netlist extracted by Magic, as signoff/nelba.toml names it.
+The figures below come from the bias bench in the clean-clone CI run of this release, which runs `signoff run signoff/nelba.toml` with the bias block and the transconductors simulated from their extracted layouts (Magic, capacitance only), as signoff/nelba.toml names them. The line capacitances are those of the fifth, extracted transconductor alone.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| replica loop phase margin (deg) | 89.2 | 88.6 | 91.0 |
-| replica loop gain at 0.1 Hz (dB) | 52.5 | 50.7 | 62.5 (phase -180) |
-| replica loop crossover (kHz) | 110 | 104 | 95 |
-| vgb within 1 % after power-down (us) | 17.3 | 18.9 | 20.7 |
-| vbn within 1 % (us) | 16.2 | 12.7 | 22.8 |
-| vbp within 1 % (us) | 11.7 | 11.0 | 15.2 |
-| vcm within 1 % (us) | 6.7 | 14.0 | 4.3 |
-| vgb overshoot at wake-up (mV) | 53 | 122 | 48 |
-| vbn overshoot at wake-up (%) | 15 | 0 | 59 |
-| replica source less vref (mV) | -0.23 | 0.11 | -0.57 |
-| block current less ibias (nA) | 655 | 568 | 814 |
-| power-down current (nA) | 0.16 | 0.08 | 1.12 |
-| n-finger current over ibias/4 | 1.002 | 1.001 | 1.017 |
-| p-finger current over ibias/2 | 0.992 | 0.985 | 1.023 |
-| line capacitance vbn, vbp, vgb (pF) | 7.98, 1.72, 7.21 | 7.76, 1.68, 6.84 | 8.24, 1.76, 7.82 |
+| replica loop phase margin (deg) | 83.4 | 81.8 | 86.5 |
+| replica loop gain at 0.1 Hz (dB) | 52.4 | 50.9 | 62.6 (phase -180) |
+| replica loop crossover (kHz) | 103 | 100 | 91 |
+| vgb within 1 % after power-down (us) | 19.8 | 28.2 | 27.1 |
+| vbn within 1 % (us) | 19.6 | 23.0 | 31.4 |
+| vbp within 1 % (us) | 13.5 | 21.0 | 21.1 |
+| vcm within 1 % (us) | 7.6 | 17.7 | 4.8 |
+| vgb overshoot at wake-up (mV) | 76 | 132 | 59 |
+| vbn overshoot at wake-up (%) | 9 | 0 | 55 |
+| replica source less vref (mV) | -0.24 | 0.14 | -0.65 |
+| block current less ibias (nA) | 653 | 567 | 812 |
+| power-down current (nA) | 0.20 | 0.11 | 1.16 |
+| n-finger current over ibias/4 | 0.997 | 0.996 | 1.013 |
+| p-finger current over ibias/2 | 0.991 | 0.989 | 1.015 |
+| line capacitance vbn, vbp, vgb (pF) | 7.98, 1.72, 7.21 | 7.76, 1.68, 6.84 | 8.24, 1.75, 7.82 |
+
+The first release, with single bottoms in the diodes and the block as its schematic, settled vgb in 17.3, 18.9 and 20.7 us and vbn in 16.2, 12.7 and 22.8 us. The arrays of section 1 put sixteen times the gate area of each diode finger on vbn and vbp, which the diode's own current must charge; that is the likely cause of the later settling, though no run has separated it from the drawn block's wiring. vgb within 1 % now takes up to 28.2 us at slow against the 40 us of the bias_settle row. The fourth-order channel doubles the transconductors' share of that load, which its own rows must cover.
 
 A 5 nA step into vgb moves it by 1.2 to 1.5 mV with no overshoot at any corner.
 

@@ -4,7 +4,7 @@
 
 Nelba is a tunable band-pass channel filter, a hard macro for one channel of a wearable biopotential chip on IHP SG13G2. It is a fully differential gm-C biquad in KHN form with a Q of 1. Its centre frequency steps over about 1, 2 and 4 kHz by switching one, two or four parallel units inside each of its four transconductors. Each transconductor is a bulk-driven sg13_lv PMOS pair in its own n-well, with a differential-difference common-mode loop. The macro runs from one 0.9 to 1.1 V rail with a 100 nA PTAT reference current, at 4.6 uW with four units. An enable pin powers it down to a few nA and restarts it to a defined common mode.
 
-Unless stated otherwise, every figure below comes from `.ci/run` in a clean clone, whose `signoff run signoff/nelba.toml` simulates the transconductor from its extracted layout (Magic, capacitance only) and the bias block, power block, logic and capacitors as schematics with kit models, junction areas and estimated wire loads. Corners are tt (1.0 V, 27 C), slow (ss, 0.9 V, 0 C, wcs passives) and fast (ff, 1.1 V, 70 C, bcs passives).
+Unless stated otherwise, every figure below comes from `.ci/run` in a clean clone, whose `signoff run signoff/nelba.toml` simulates the transconductor, bias block, power switch and integrating capacitors from their extracted layouts (Magic, capacitance only), the logic from its synthesised netlist, and the wiring between the leaves from estimates of 50 fF a core node. Corners are tt (1.0 V, 27 C), slow (ss, 0.9 V, 0 C, wcs passives) and fast (ff, 1.1 V, 70 C, bcs passives).
 
 ## 2. Pins
 
@@ -30,7 +30,7 @@ The input transconductor, the damping and feedback transconductors and the secon
                  +-------------------- Gm (feedback) <------------+
                  |                                                |
  inp,inn --> Gm (input) --+--> bp (outp,outn) --> Gm (integrator) --> lp
-                          |   CF 35.7 pF            CF 35.7 pF
+                          |   CF 35.4 pF            CF 35.4 pF
                           +--< Gm (damping) <--+
                           |                    |
                           +--------------------+
@@ -46,24 +46,29 @@ The following table gives the specification's rows, with their limits and the fi
 
 | Characteristic | Conditions | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| Centre frequency (Hz) | one unit | 750 to 1250 | 931.2 | 776.2 | 1191.3 |
-| Centre frequency ratio | four to one unit | 3.4 to 4.6 | 3.974 | 3.979 | 3.961 |
-| Centre frequency, mismatch (Hz) | one unit, 20 samples at tt | 750 to 1250 | 895.7 to 966.0 | | |
-| Gain (dB) | 1 kHz, one unit, whole macro | -1 to 1 (tt), -2 to 1 | -0.26 | -1.22 | -1.16 |
-| THD (dB) | 1 kHz, 200 mVpp differential, one unit | at most -40 | -67.5 | -61.1 | -53.9 |
+| Centre frequency (Hz) | one unit | 750 to 1250 | 937.6 | 784.8 | 1193.6 |
+| Centre frequency ratio | four to one unit | 3.4 to 4.6 | 3.974 | 3.979 | 3.960 |
+| Centre frequency, mismatch (Hz) | one unit, 20 samples a corner | 750 to 1250 | 924.9 to 951.1 | 773.9 to 795.9 | 1175.7 to 1211.7 |
+| Centre frequency, mismatch sigma (%) | one unit, 20 samples a corner | | 0.82 | 0.87 | 0.82 |
+| Centre frequency ratio, mismatch | 20 samples | 3.4 to 4.6 | 3.949 to 4.031 | | |
+| Gain (dB) | 1 kHz, one unit, whole macro | -1 to 1 (tt), -2 to 1 | -0.24 | -1.13 | -1.20 |
+| THD (dB) | 1 kHz, 200 mVpp differential, one unit | at most -40 | -68.3 | -61.2 | -54.0 |
+| THD, mismatch (dB) | as above, 6 samples | at most -40 | -69.2 to -61.8 | | |
 | Dynamic range (dB) | one unit, 70.7 mVrms over noise 10 Hz to 20 kHz from .noise | at least 55 (stretch 62) | 57.7 | 57.7 | 58.1 |
-| CMFB phase margin (deg) | worst of 1, 2, 4 units and of bp, lp | at least 55 | 61.1 | 60.8 | 62.6 |
-| Replica loop phase margin (deg) | | at least 55 | 89.2 | 88.6 | 91.0 |
-| Wake-up (us) | en to output common mode within 10 mV, worst of 1 and 4 units | at most 200 | 21.5 | 31.4 | 13.5 |
+| CMFB phase margin (deg) | worst of 1, 2, 4 units and of bp, lp | at least 55 | 62.5 | 62.8 | 63.4 |
+| Replica loop phase margin (deg) | | at least 55 | 83.4 | 81.8 | 86.5 |
+| Wake-up (us) | en to output common mode within 10 mV, worst of 1 and 4 units | at most 200 | 13.8 | 37.9 | 17.5 |
 | Active power (uW) | four units, 1.0 V, 27 C, reference counted | at most 6 | 4.57 | | |
-| Power-down current (nA) | fast, 70 C, inputs at 0.45 V | at most 20 | | | 8.11 |
-| Model against transistor f0 (%) | one unit, model fitted at the same corner | at most 5 | 0.24 | 0.05 | 0.43 |
+| Power-down current (nA) | fast, 70 C, inputs at 0.45 V | at most 20 | | | 8.16 |
+| Model against transistor f0 (%) | one unit, model fitted at the same corner | at most 5 | 0.30 | 0.53 | 0.13 |
+
+The mismatch samples hold f0 at least 3.1 % inside the window at slow and at fast. f0 follows the reference current one to one: the benches supply ibias from an exact source, so a chip whose reference is 1 % off moves f0 by a further 1 % (doc/mismatch.md, section 2).
 
 The stretch dynamic range of 62 dB is not met. Four recorded attempts and the analysis behind them are in the design failures note, entry 11.
 
 ## 5. Typical curves
 
-The curves are generated by doc/plots/make_plots.tcl (`make plots`) at tt. Each names its source: transistor curves come from the extracted transconductor, model curves from the real-number model with its tt fit.
+The curves are generated by doc/plots/make_plots.tcl (`make plots`) at tt, in a run of the first release. Each names its source: transistor curves come from the extracted transconductor with the other blocks as schematics, model curves from the real-number model with its tt fit. They were not run again on the drawn leaves, whose f0 at tt is 0.7 % higher; the layout pictures are written from this release's GDS by layout/plot.py (`make layout-plot`).
 
 ![Band-pass response at one, two and four units](plots/response.png)
 
@@ -75,16 +80,22 @@ The curves are generated by doc/plots/make_plots.tcl (`make plots`) at tt. Each 
 
 ![Drawn transconductor](layout.png)
 
+![Drawn bias block](layout_bias.png)
+
+![Drawn power switch](layout_pwr.png)
+
+![Drawn integrating capacitor](layout_cint.png)
+
 The model's THD in the third plot is within 0.8 dB of the transistors' at 200 mVpp and one unit, and 1.5 and 2.2 dB above them at two and four units. Its distortion comes from the common mode of bp and lp, which falls with the square of the swing and modulates the Gm of the bulk-driven transconductors whose inputs sit on those nodes (doc/model.md, section 1).
 
 ## 6. Power-down and wake-up
 
-With en low, pd is high at once, every unit's switches are open, every core node is held at vss, the reference pin is tied to vdd, and the logic's supply is off. When en rises, the bias starts, the logic's supply comes up, and rst_n is released after the reset delay of 8.8 to 19.2 us over the corners. hold keeps both integrators shorted until the second clk rise after rst_n, when rdy rises. The output common mode is within 10 mV of its final level 13.5 to 31.4 us after en, before rdy, which follows 30.5 to 61 us after rst_n. A unit change while running takes effect at once, and the output common mode settles within 12.7 us in the worst step. en must be low while vdd ramps.
+With en low, pd is high at once, every unit's switches are open, every core node is held at vss, the reference pin is tied to vdd, and the logic's supply is off. When en rises, the bias starts, the logic's supply comes up, and rst_n is released after the reset delay of 7.7 to 16.5 us over the corners (the power switch's own bench on its drawn cell, doc/layout.md, section 4). hold keeps both integrators shorted until the second clk rise after rst_n, when rdy rises. The output common mode is within 10 mV of its final level 7.2 to 37.9 us after en over the corners and one and four units, before rdy, which follows 30.5 to 61 us after rst_n. A unit change while running takes effect at once, and the output common mode settles within 14.5 us in the worst step. en must be low while vdd ramps.
 
 ## 7. Model for chip simulation
 
-models/nelba_bpf.sv is a real-number SystemVerilog model of the whole macro, with the logic's RTL inside. It reads like the core's node equations, and its parameters are fitted at each corner from block runs by the model bench. Its ports, parameters, fit and limits are in the model datasheet (doc/model.md), and its long records against the transistors in doc/records.md. Its f0 agrees with the transistors within 0.5 % at every corner, and its THD at 200 mVpp and one unit within 0.8 dB and its gain at 1 kHz within 0.03 dB at every corner (`make records-corners`). Its Q, peak gain and integrated noise agree within 1 % at tt, where the records compare them.
+models/nelba_bpf.sv is a real-number SystemVerilog model of the whole macro, with the logic's RTL inside. It reads like the core's node equations, and its parameters are fitted at each corner from block runs by the model bench. Its ports, parameters, fit and limits are in the model datasheet (doc/model.md), and its long records against the transistors in doc/records.md. Its f0 agrees with the transistors within 0.6 % at every corner in this release's model bench; it leaves out the drawn capacitor's plate capacitance to substrate, which sets most of that difference. On the first release, whose records were not run again, its THD at 200 mVpp and one unit agreed within 0.8 dB and its gain at 1 kHz within 0.03 dB at every corner (`make records-corners`), and its Q, peak gain and integrated noise within 1 % at tt, where the records compare them.
 
 ## 8. Verification
 
-Every row above runs at the three corners in every CI landing, on the extracted transconductor, with fixed-seed mismatch for f0, ratio, THD and wake-up. The transconductor has its own configuration, which passes the kit's DRC deck and an LVS match by netgen. The logic passes an Icarus reset test with no unknown output, a self-checking bench around the model in Verilator, and the kit's stock OpenROAD flow, routed with no violation and with positive setup and hold slack at the slow and fast Liberty corners with a 5 % derate. Before the corners were closed, each block's shortest bench ran at the crossings of supply, temperature and passives (doc/crossings.md). Four planted faults each turn a passing row into a failing one: half the bp capacitor (f0), a broken via in the layout (LVS), an ibias diode with six fingers (the model's fitted Gm) and a one-stage synchroniser (the logic bench). Every measurement that the benches and the model fit write has known-answer tests (doc/measurements.md, tests/measure).
+Every row above runs at the three corners in every CI landing, on the extracted transconductor, bias block, power switch and capacitors, with fixed-seed mismatch for f0 (at tt, slow and fast), ratio, THD and wake-up. Each drawn leaf has its own configuration, which passes the kit's DRC deck, an LVS match by netgen and one row on the extracted block alone: the transconductance of one unit, vcm's error, the reset delay and the capacitor plates' mismatch to substrate (doc/layout.md). The logic passes an Icarus reset test with no unknown output, a self-checking bench around the model in Verilator, and the kit's stock OpenROAD flow, routed with no violation and with positive setup and hold slack at the slow and fast Liberty corners with a 5 % derate. Before the corners were closed, each block's shortest bench ran at the crossings of supply, temperature and passives (doc/crossings.md). Four planted faults each turn a passing row into a failing one: the lp capacitor doubled (f0), a broken via in the transconductor's layout (LVS), an ibias diode with six fingers, drawn as the script reads it (the model's fitted Gm), and a one-stage synchroniser (the logic bench). Every measurement that the benches and the model fit write has known-answer tests (doc/measurements.md, tests/measure).

@@ -105,3 +105,25 @@ The known-answer tests of the bench measurements found four that gave a figure f
 The first form of the model gave -89.9 dB of THD at 200 mVpp, 1 kHz and one unit against the thd bench's -67.5 dB. Its only nonlinearity was one fitted odd transfer for all four transconductors, whose third-order terms largely cancel at bp. Probe runs of the filter core and bias at tt, with the transistor circuit altered one part at a time, found the cause; those altered decks are not kept in the project. Tying the inputs of all four transconductors to vcm and adding a linear Gm in their place took bp's third harmonic to about -87 dB, so the outputs were not the source. Driving the inputs of the damping, feedback and second-integrator transconductors from buffers that copy bp and lp left the distortion as it was, so their input current was not the source either. Driving them from buffers that pass the differential voltage but hold the common mode at vcm took it about 10 dB lower. The outputs' common mode falls with the square of the swing, by 3.2 mV at 2 kHz at 200 mVpp in the thd_nodes run at tt, and a bulk-driven pair's Gm falls by about 0.7 % for every 10 mV that its wells rise. Every transconductor whose input is an internal node thus has its Gm modulated at twice the signal frequency, while the input transconductor, driven from the pins, does not, and the third harmonic that this makes does not cancel.
 
 The model bench now also holds the transconductor's outputs at differential voltages up to 250 mV and common-mode offsets, over a grid of input voltages, and fits the Gm change with the input common mode (KCI) and each node's common-mode fall with its swing (KCM2, KCM4). The model applies them to each transconductor with the common mode of the node that drives it. The change in Gm with the output common mode and with the output swing was fitted too and found under 4 % a volt, so the model leaves it out. The same runs showed that at the fast corner the inputs' wells draw 4.7 nS of conductance at 70 C, which lowered the transistors' gain at 1 kHz by 0.5 dB that the model did not show. It is now a model parameter (GI) that loads bp and lp. The model's THD at 200 mVpp is now within 0.8 dB of the thd bench at tt, slow and fast, and its gain within 0.03 dB (`make records-corners`, doc/records.md).
+
+## 23. f0 left its window over mismatch at the slow corner
+
+Twenty fixed-seed mismatch samples of the ac bench at slow put f0 at one unit between 743.0 and 808.4 Hz (sigma 2.3 %), with two samples under 750 Hz, and at fast between 1154 and 1228 Hz (sigma 1.7 %). At tt the twenty samples gave a sigma of 18.9 Hz (2.0 %). The f0_groups bench (`make f0-variance`, doc/mismatch.md) sampled one device group at a time at slow and found the shared bias path behind most of it: the ibias diode 1.35 %, the vbp branch's n-fingers 1.10 % and the vbp diode 1.40 %, each tail 0.52 %, and everything else in the macro under 0.2 % a group. Inside the diode the long bottoms set it all (1.5 %) and the short tops nothing (0.04 %). The bench's own reference mirror added 0.89 %, a share of the reference and not of the macro (doc/mismatch.md, section 2).
+
+Attempt 1 kept every finger at the core's geometry and made the bottoms of the diode's and the mirror's n-fingers, and each p-finger of the vbp diode, arrays of sixteen units in four strings of four, whose W/L is one unit's. The bias path's shares fell to 0.36, 0.29 and 0.27 % at slow, and the bench's reference mirror now carries no mismatch. The corners then sat at 782.0 and 1189.5 Hz, 0.4 % below the window's geometric centre, so the capacitor unit went from 54.5 to 54.2 um a side (1.1 % less capacitance in all). The ac bench on the extracted transconductor and capacitor then gave sigma 0.61, 0.67 and 0.62 % at tt, slow and fast, with twenty samples from 925.7 to 951.6, 773.5 to 797.1 and 1178.7 to 1211.1 Hz, every one at least 3 % inside the window. With the bias block drawn as well, the sign-off rows gave sigma 0.82, 0.87 and 0.82 % and samples from 924.9 to 951.1, 773.9 to 795.9 and 1175.7 to 1211.7 Hz, at least 3.1 % inside the window (doc/mismatch.md, section 6). The tails' 0.5 % is now the largest share of the schematic's record. Making them larger would grow the drawn core, which was not needed.
+
+## 24. The ac bench found no operating point at two mismatch samples
+
+With the bias arrays of entry 23, the ac bench's operating point failed at slow sample 2 (one unit) and in another run at sample 3 (four units), with NaN after gmin and source stepping and a failed transient operating point. KLU in place of the sparse solver converged at sample 2 and failed at sample 3, and a larger rshunt converged but moved vbn by 9 mV. A nodeset of vbn at 0.3 V and of bp and lp at vdd/2 gave both samples an operating point with the sparse solver, equal to four digits to the one that KLU found where both converged. The ac deck now carries that nodeset, and all sixty samples at the three corners converge.
+
+## 25. Drawing the power switch lengthened the reset delay
+
+The reset ramp crosses the first inverter of the threshold chain on a few nA, so every fF on dlyb added about 0.3 us to the reset delay at ss. The first drawn power switch gave D = 20.69 us at slow against the 20 us budget, and 19.33 us after the chain's rows faced each other and kept clear of the capacitor plate, against 17.40 us on the schematic. The ramp capacitor went from 0.6 to 0.5 pF (18 um a side), which gives D of 9.6, 16.5 and 7.7 us at tt, slow and fast on the drawn cell.
+
+## 26. The power switch's schematic stops without its wire estimates
+
+The 5 fF wire estimates inside nelba_pwr fail LVS, so they were removed from the cell once it was drawn. Without them four of six wake-up runs on the schematic stopped with "timestep too small" where the reset ramp crosses its threshold, as in entry 12, while every run on the drawn cell, whose extraction gives each net its wiring, went through. The benches simulate the drawn cell, so a run with --schematic of a bench that passes through the reset is not expected to converge.
+
+## 27. The group all of the f0_groups bench carried the benches' reference
+
+The first `make f0-variance` on this release gave the group all a sigma of 1.23 % at tt, above the 1 % of its own row, while the shares of the other groups added in quadrature to 0.76 %. The group all leaves the cell bench_ref exact, but the script checked that only for the devices inside the cell: the top-level instance of bench_ref matched the group's pattern and was pointed at the copy of the cell that keeps its mismatch. The reference's 0.84 % was thus counted in all. The script now leaves an instance of the left-out cell as it is, the rewriting procedures moved to scripts/f0_groups_lib.tcl, and tests/measure/f0_groups_test.tcl checks the groups on a small netlist, including that instance, and fails on the old script. The group all was run again on its own (section 5 of doc/mismatch.md).

@@ -24,6 +24,8 @@ The flow runs with the platform's defaults except for the settings in the follow
 | FILL_CELLS | sg13g2_fill_1, sg13g2_fill_2 | fill comes after detailed routing, and the decap cells carry Metal1 shapes |
 | NUM_CORES | 2 | the machine's cores are shared |
 
+scripts/ctrl_flow.tcl runs the flow's make with MAKEFLAGS and the other variables of a calling make removed. Under `make check`, which runs two configurations in parallel, the flow's make otherwise joined the caller's job server and ran its steps out of order: it stopped at once, with no rule to make 2_1_floorplan.sdc.
+
 The constraints in logic/flow/constraint.sdc are listed in the following table. Port delays count from the clock edge at the clk pin. With budgets of 6.1 us, the clock tree's latency of under 1 ns does not bear on them, so the flow's timing repair after the clock tree runs as shipped.
 
 | Object | Constraint | Reason |

@@ -1,14 +1,24 @@
-# Nelba transconductor layout
+# Nelba layout
 
-## 1. Design
+Four leaves of the macro are drawn: the transconductor nelba_gm, the bias block nelba_bias, the power switch nelba_pwr and the integrating capacitor nelba_cint. Each is drawn by a KLayout script from the kit's PCells (`make layout`, which writes build/layout/NAME.gds), reads its devices from the block's SPICE file, and has its own sign-off configuration (signoff/NAME.toml) with the kit's DRC deck, an LVS match by netgen, a Magic extraction (capacitance only) and one row on the extracted block alone. The whole macro is not drawn yet.
+
+Unless a figure names another run, the figures below come from the clean-clone CI run of this release (`.ci/run`, whose `make test` runs every configuration), and the comparisons with the schematic from `signoff sim signoff/NAME.toml BENCH --corner tt,slow,fast --samples 0`, run once as drawn and once with --schematic. Corners are tt (1.0 V, 27 C), slow (ss, 0.9 V, 0 C, wcs passives) and fast (ff, 1.1 V, 70 C, bcs passives).
+
+## 1. Common scheme
+
+The transistor blocks share one way of drawing, in layout/rows.py: a device of ng fingers becomes ng single-finger PCells on the same nets, which LVS merges into one device; devices stand in rows with a tap at the ends; each row has a channel above it, with one Metal3 track for every net that the row touches; every source, drain, gate and tap rises on Metal2 to its track; and a net that reaches several channels gets one Metal4 spine. Wells on different nets are at least 3 um apart, and every ntap sits at the foot of its row, so the nBuLay that ntap1 draws keeps 3.2 um from any other nBuLay (NBL.c) and 2.2 um from any other well (NBL.d). There is no general router: each script places its rows and the few wires that the scheme does not give.
+
+## 2. Transconductor
+
+### 2.1 Design
 
 The transconductor nelba_gm is drawn by layout/nelba_gm.py from the kit's PCells (pmos, nmos, nmosHV, ntap1 and ptap1 of the SG13_dev library). The script reads every device of the unit and the select inverters from spice/nelba_gm.spice, with its terminals, w, l and ng, so a change of size in the schematic reaches the layout when the script is run again (`make layout`, which writes build/layout/nelba_gm.gds). A device of ng fingers is drawn as ng single-finger PCells on the same nets, which LVS merges into one device.
 
 One unit is drawn once, as the cell nelba_gm_unit, a vertical slice 43.1 um wide and 122.1 um high. Four slices stand side by side in the order 3 1 2 4. End dummies flank the matched rows, a ptap ring surrounds the substrate devices, and the three select inverters sit in their own small cell (nelba_gm_select) at the lower right. The picture doc/layout.png is written from the GDS by layout/plot.py (`make layout-plot`).
 
-Wiring follows one regular scheme. Each row of devices has a channel above it, with one Metal3 track for every net that the row touches. Every source, drain, gate and tap rises on Metal2 to its track. A net that reaches several channels gets one Metal4 spine in the slice. The tracks of the nets shared by all units (inp, inn, outp, outn, senp, senn, vcm, vbp, vbn, vgb, cm, vdd and vss) run the full slice width, so the four slices join on them by abutment. The unit selects and the supplies of the inverters run on Metal5 buses below the ring.
+Wiring follows the common scheme, with one Metal4 spine a net in each slice. The tracks of the nets shared by all units (inp, inn, outp, outn, senp, senn, vcm, vbp, vbn, vgb, cm, vdd and vss) run the full slice width, so the four slices join on them by abutment. The unit selects and the supplies of the inverters run on Metal5 buses below the ring.
 
-## 2. Floorplan
+### 2.2 Floorplan
 
 The rows of a unit slice, from the bottom up, are as follows.
 
@@ -27,7 +37,7 @@ The rows of a unit slice, from the bottom up, are as follows.
 | 12 | XM1b, XM1t, ntap | inp well |
 | 13 | ntap, XMts, four fingers of XMt, XMsp1, XMsp2, ntap, XMx, two fingers of XMxo, XMxu | vdd well |
 
-## 3. Matching
+### 2.3 Matching
 
 The slice order 3 1 2 4 puts the centroid of units 1 and 2 together on that of units 3 and 4, which switch together. Units 1 and 2 alone sit half a slice either side of the centre.
 
@@ -35,13 +45,13 @@ Each side of the pair has its own well row, which holds the four units' composit
 
 The NMOS load composites of the two sides are interdigitated in every slice. The eight short top fingers (three of XMfpt and one of XMcpt, three of XMfnt and one of XMcnt) stand in the order p n n p p n n p. The eight long bottom fingers fill rows 6 to 9, two to a row, with the sides crossed, so that each side has one finger in every row and two in each column. Rows 6 to 10 carry a dummy at each end, tied to the ring.
 
-## 4. Wells and ties
+### 2.4 Wells and ties
 
-Each PMOS row lies in one NWell rectangle that spans all four slices and the end dummies. The vdd well has two ntaps in every slice, and each input well one ntap in every slice and one beside each end dummy. Wells on different nets are at least 3 um apart, and every ntap sits at the foot of its row, so the nBuLay that ntap1 draws keeps 3.2 um from any other nBuLay (NBL.c) and 2.2 um from any other well (NBL.d).
+Each PMOS row lies in one NWell rectangle that spans all four slices and the end dummies. The vdd well has two ntaps in every slice, and each input well one ntap in every slice and one beside each end dummy.
 
 Every substrate row ends in a ptap in every slice, and a ring of ptap strips surrounds rows 1 to 10 and their dummies. The ring joins each slice's vss spine at its top and bottom bars. The kit's latch-up rules LU.a and LU.b pass on the drawn cell.
 
-## 5. Ports
+### 2.5 Ports
 
 Every port is a label in the top cell on the pin text datatype of its metal, with the names of the schematic's `.subckt nelba_gm`.
 
@@ -52,40 +62,124 @@ Every port is a label in the top cell on the pin text datatype of its metal, wit
 | vdd, vss | Metal3 (30/25) | stub on the first track of the net, left edge |
 | u1, u2, u34 | Metal5 (67/25) | left end of the select bus |
 
-## 6. Area
+### 2.6 Area
 
-The cell measures 220.5 um by 130.9 um, or 28,864 um2. The four unit slices take 172.3 um of the width, and the end dummies, the ring and the select inverters the rest. Magic extracts 2,269 fF of wiring capacitance, of which outp carries 221 fF, outn 245 fF and the coupling between them 88 fF.
+The cell measures 221.3 um by 130.9 um, or 28,962 um2. The four unit slices take 172.3 um of the width, and the end dummies, the ring and the select inverters the rest. Magic extracts 2,269 fF of wiring capacitance.
 
-## 7. Verification
+### 2.7 Verification
 
-The figures below come from `signoff run signoff/nelba_gm.toml`, which ends SIGNOFF PASS. DRC ran the kit's KLayout deck in three single-thread passes with no violation (density and antenna rules are not run). LVS reports 162 devices and 15 ports matching, after the parallel fingers are merged and the shorted dummies dropped.
+`signoff run signoff/nelba_gm.toml` ends SIGNOFF PASS. DRC ran the kit's KLayout deck in three single-thread passes with no violation (density and antenna rules are not run). LVS reports 162 devices and 15 ports matching, after the parallel fingers are merged and the shorted dummies dropped.
 
-The gm bench (benches/gm.sp) biases the extracted transconductor from the bias block's schematic, turns on unit 1 alone, holds both outputs at vcm through ammeters and drives a 1 kHz AC input. The table gives the transconductance of one unit against the specification's window of 168 to 280 nS, with the schematic in the same bench for comparison.
+The gm bench (benches/gm.sp) biases the transconductor from the bias block's schematic, turns on unit 1 alone, holds both outputs at vcm through ammeters and drives a 1 kHz AC input. The table gives the transconductance of one unit against the specification's window of 168 to 280 nS.
 
 | Corner | Extracted (nS) | Schematic (nS) |
 |---|---|---|
-| tt | 217.9 | 217.9 |
-| slow | 199.1 | 199.1 |
-| fast | 252.3 | 252.3 |
+| tt | 217.71 | 217.71 |
+| slow | 199.88 | 199.88 |
+| fast | 250.62 | 250.64 |
+
+The first release gave 217.9, 199.1 and 252.3 nS with its bias block; the bench now biases from this release's bias block (section 3).
 
 Without a 1 pS shunt on every node (rshunt in the configuration's simulator options), the extracted netlist found no operating point at the slow corner. At tt and fast the shunt leaves the figure unchanged to seven digits.
 
 The planted fault tests/faults/layout_spine_via.patch leaves out the Via3 between a spine and the tracks of the full-width nets. LVS catches it (115 lv NMOS in the layout against 99 in the schematic, with outp, outn, vbn and vgb split).
 
-## 8. Kit rules
+## 3. Bias block
+
+### 3.1 Design and floorplan
+
+layout/nelba_bias.py draws nelba_bias (spice/nelba_bias.spice) in 25 rows of the common scheme, with its rhigh units in one row to their lower right (doc/layout_bias.png, `make layout-plot`). From the bottom up:
+
+| Rows | Devices | Body |
+|---|---|---|
+| 1 to 8 | the bottom arrays (nelba_nbottom) of the ibias diode's and the mirror's n-fingers, first half, strings of the two lines alternating | substrate |
+| 9 | the replica OTA's tail bottoms and the other bottoms of the core's geometry (its NMOS mirror and output sink) | substrate |
+| 10 to 17 | the second half of the bottom arrays | substrate |
+| 18 | the tops of every n-finger, those of the ibias diode, the vbp mirror and the OTA's tail interleaved, then the OTA's other tops | substrate |
+| 19 | the power-down and helper devices and the replica OTA's input pair, A B B A | substrate |
+| 20, 21 | the vbp diode's arrays (nelba_parray) interleaved with the two p-fingers of the replica branch that it feeds | vdd well |
+| 22 | the other PMOS of the vdd well: switches, the OTA's load and output devices | vdd well |
+| 23 to 25 | the ibias series switch, the vbp power-down switch and the replica pair half, each in its own well | ibias, vbp, vcm wells |
+| bank | the 2 Mohm string of the vbn line and the ten divider units, a shorted dummy at each end of the divider | substrate |
+
+A row is split where it would pass 170 um, and every run of devices between ties is at most 36 um, so every point of Activ is within 20 um of a tie (LU.a, LU.b). The nets that the divider shares with the rows drop to Metal3 buses below the block, which meet the Metal4 spines.
+
+### 3.2 Matching
+
+The matching follows section 9.2 of the plan. Every n-finger and p-finger of the diodes and mirrors has exactly the transconductor's geometry (8 um by 0.5 um tops over 0.3 um by 16 um bottoms on the n side, 1 um by 4 um on the p side) and is placed by the same PCell in the same orientation. Each diode's fingers are interleaved with the fingers that they feed: the tops of the ibias diode, of the vbp mirror and of the OTA's tail alternate in row 18, the diode's and the mirror's bottom arrays alternate string by string in rows 1 to 17, and the vbp diode's arrays alternate with the replica branch's p-fingers in rows 20 and 21. The divider's ten units stand in one row in chain order, with a shorted dummy unit at each end, so the vcm and vref ratios are set by neighbours. The replica OTA's input pair is drawn as two half-width fingers a side in the order A B B A, common-centroid in the row.
+
+### 3.3 Area and verification
+
+The cell measures 207.6 um by 159.8 um, or 33,190 um2, with 1,793 fF of wiring capacitance from Magic. `signoff run signoff/nelba_bias.toml` ends SIGNOFF PASS: the kit's DRC deck finds no violation, and netgen matches 216 devices and 10 ports.
+
+The configuration's row is vcm's error from half the supply, run by benches/bias_block.sp on the block alone with the four transconductors' line loads (their schematic, as the configuration lists the bias block alone), every unit on. The same bench gives the replica loop's margin and vcm's source resistance and noise. The table compares the extracted block with its schematic in that bench.
+
+| Figure | Limit | tt extracted | tt schematic | slow extracted | slow schematic | fast extracted | fast schematic |
+|---|---|---|---|---|---|---|---|
+| vcm error (mV) | -5 to 5 | -0.461 | -0.460 | -0.400 | -0.399 | -0.143 | -0.142 |
+| replica loop phase margin (deg) | | 88.2 | 95.0 | 86.7 | 95.1 | 89.7 | 94.2 |
+| replica loop crossover (kHz) | | 112.8 | 117.7 | 112.6 | 114.6 | 96.5 | 99.4 |
+| vcm source resistance at 10 Hz (Mohm) | | 2.501 | 2.501 | 3.325 | 3.325 | 1.689 | 1.689 |
+| vcm noise, 10 Hz to 20 kHz (uV rms) | | 28.76 | 28.77 | 31.57 | 31.59 | 25.38 | 25.39 |
+| noise against 4kT Re(Z) of that resistance | | 1.004 | 1.003 | 1.004 | 1.003 | 1.006 | 1.006 |
+
+The extracted rhigh units give the schematic's resistance to four digits, and their noise is that of a passive network of vcm's source impedance within 0.6 %, so the drawn resistors carry their thermal noise into the benches. The wiring on the replica loop's nodes costs 4 to 8 degrees of margin, which stays above the specification's 55 degrees. The bench's figures have known-answer tests (tests/measure/bias_block_test.tcl), including a noiseless resistor, whose ratio reads 0.
+
+## 4. Power switch
+
+### 4.1 Design and floorplan
+
+layout/nelba_pwr.py draws nelba_pwr (spice/nelba_pwr.spice) in 11 rows of the common scheme, with both cap_cmim stacked over the lower right (doc/layout_pwr.png). From the bottom up: the thick-oxide NMOS in two rows, the thick-oxide PMOS in two rows in the vdd well, the threshold chain's NMOS and PMOS facing each other across one channel, then the four 40 um thin-oxide channels that charge the reset ramp, one a row in the vddl well, with an ntap strip across the middle. Every row holds a tie at most six devices apart. The thick-oxide PMOS at 0.4 um is too narrow for three Metal2 risers, so a GatPoly bar carries its gate over the source to a contact beside it. The two MIMs, vddl's 1 pF and the ramp's 0.5 pF, share one Metal5 bottom plate on vss, and each top plate rises through TopVia1 to a TopMetal1 drop from a Metal5 strap above the stack. The threshold chain's rows sit at the left, clear of the plate.
+
+### 4.2 Area and verification
+
+The cell measures 41.9 um by 68.8 um, or 2,882 um2, with 321 fF of wiring capacitance from Magic. `signoff run signoff/nelba_pwr.toml` ends SIGNOFF PASS: the kit's DRC deck finds no violation, and netgen matches 48 devices and 16 ports.
+
+The configuration's row is the reset delay D from en to rst_n at every corner, run by benches/pwr.sp on the block alone with the logic's input load, against the 20 us budget of the plan.
+
+| Figure | Limit | tt extracted | tt schematic | slow extracted | slow schematic | fast extracted | fast schematic |
+|---|---|---|---|---|---|---|---|
+| reset delay D (us) | at most 20 | 9.58 | 8.82 | 16.48 | 14.72 | 7.68 | 7.20 |
+| en to vddl (ns) | | 35.8 | 31.5 | 94.4 | 81.8 | 21.5 | 19.1 |
+| en to pd (ns) | | 8.9 | 7.9 | 20.9 | 17.9 | 6.1 | 5.5 |
+
+The wiring lengthens D by 7 to 12 %: the reset ramp crosses the first inverter of the threshold chain on a few nA, and every fF on its output adds about 0.3 us at slow. The first drawing passed the budget; design failures note, entry 25, records it and the smaller ramp capacitor that fixed it.
+
+## 5. Integrating capacitor
+
+### 5.1 Design and floorplan
+
+The integrating capacitor is now a leaf of its own, nelba_cint (spice/nelba_cint.spice): eight cap_cmim units of 54.2 um a side, four with the top plate on p and four on n, so that each port carries half of the bottom plate's parasitic. The core instantiates it twice, across bp and across lp. layout/nelba_cint.py draws the eight units in two rows of four, the halves alternating in a checkerboard, so that the two halves share one centroid (doc/layout_cint.png). Straps across the row gap join each column's lower and upper units, and TopMetal1 buses below and above the array carry p and n; the array mirrored about the middle of the row gap swaps the halves, so p and n meet the same plates, straps and bus taps. A ptap ring on vss surrounds the array.
+
+### 5.2 Area and verification
+
+The cell measures 238.1 um by 146.5 um, or 34,866 um2, with 365 fF of wiring capacitance from Magic. `signoff run signoff/nelba_cint.toml` ends SIGNOFF PASS: the kit's DRC deck finds no violation, and netgen matches 8 devices and 3 ports.
+
+The configuration's row is the mismatch of the two plates' capacitance to vss, from the extracted netlist, run by benches/cint.sp, which also gives the differential capacitance.
+
+| Figure | Limit | tt extracted | tt schematic | slow extracted | slow schematic | fast extracted | fast schematic |
+|---|---|---|---|---|---|---|---|
+| differential capacitance (pF) | | 35.398 | 35.321 | 38.919 | 38.843 | 31.878 | 31.801 |
+| p to vss (fF) | | 144.0 | 0 | 144.0 | 0 | 144.0 | 0 |
+| n to vss (fF) | | 144.0 | 0 | 144.0 | 0 | 144.0 | 0 |
+| plate mismatch (%) | at most 2 | 0 | | 0 | | 0 | |
+
+The wiring adds 77 fF, 0.2 %, to the differential capacitance. The schematic has no plate capacitance to vss, since the kit's cap_cmim model carries none, so its run gives no mismatch figure. The two plates' 144.0 fF agree to the last digit of the extraction, as the mirrored drawing gives each the same shapes; the row thus catches a drawing that loads one port more than the other, not a mismatch of the MIM itself, which the ac bench's mismatch samples carry.
+
+## 6. Kit rules
 
 The specification asks for LU.b and the wide-line spacing rules of Metal1 to Metal5 and TopMetal2 to be measured. The kit's deck runs all of them in the sign-off DRC. The front pass log (build/signoff/nelba_gm/drc/front.log) records `Executing rule LU.b`, and the metal pass log (build/signoff/nelba_gm/drc/back.log) records `Executing rule M1.e` to `Executing rule M5.e` and `Executing rule TM2.bR`, the TopMetal2 rule for lines wider than 5 um, with recommended rules on. All passed, so the project keeps no second check of them.
 
 Note that the kit's LU.b flags an N+ Activ shape only when no part of it comes within 20 um of a ptap. A KLayout region sizing of the drawn GDS, run once and not kept in the project, found every point of N+ Activ within 20 um of a ptap and every point of P+ Activ in a well within 20 um of an ntap.
 
-## 9. Filter on the drawn transconductor
+## 7. Filter on the drawn leaves
 
-With the drawn cell named in signoff/nelba.toml, the ac bench (benches/ac.sp) runs the filter core on four extracted transconductors, with the bias block still a schematic. The table gives the figures of `signoff sim signoff/nelba.toml ac --samples 0` at each corner, with the schematic run for comparison. The specification's window for f0 at one unit is 750 to 1250 Hz.
+signoff/nelba.toml names the layout of every drawn leaf, so each whole-circuit bench simulates the extracted transconductors, bias block, power switch and capacitors, and only the logic stays a netlist. The table gives the ac bench's figures from the clean-clone CI run of this release (extracted), with `signoff sim signoff/nelba.toml ac --corner tt,slow,fast --samples 0 --schematic` for comparison. The specification's window for f0 at one unit is 750 to 1250 Hz.
 
-| Corner | f0, one unit, extracted (Hz) | f0, one unit, schematic (Hz) | f0, four units, extracted (Hz) | Q, one unit, extracted | Run time, extracted |
+| Corner | f0, one unit, extracted (Hz) | f0, one unit, schematic (Hz) | f0, four units, extracted (Hz) | Q, one unit, extracted | Q, one unit, schematic |
 |---|---|---|---|---|---|
-| tt | 931.2 | 942.7 | 3700.6 | 1.005 | 32 s |
-| slow | 776.3 | 785.0 | 3088.7 | 1.001 | 34 s |
-| fast | 1191.3 | 1207.7 | 4718.3 | 0.952 | 31 s |
+| tt | 937.6 | 953.1 | 3725.6 | 1.005 | 0.999 |
+| slow | 784.8 | 796.7 | 3122.3 | 1.001 | 0.996 |
+| fast | 1193.6 | 1215.7 | 4727.0 | 0.952 | 0.946 |
 
-The wiring capacitance lowers f0 by 1.1 to 1.4%. Note that the extracted devices carry pre_layout=0, and before the 1e12 ohm node shunt was set in the configuration's simulator options, the operating point at four units (tt) and at one unit (slow) was not found on the extracted netlist. The same netlists converged with pre_layout removed.
+The wiring of the drawn leaves and the core's 50 fF estimates lower f0 by 1.5 to 1.8 %; the capacitor's size centres the extracted figures, not the schematic's, in the window. An ac run takes about 21 s on the drawn leaves. Note that the extracted devices carry pre_layout=0, and before the 1e12 ohm node shunt was set in the configuration's simulator options, the operating point at four units (tt) and at one unit (slow) was not found on the extracted transconductor. With the bias block's arrays, two mismatch samples at slow found no operating point until the ac deck got its nodeset (design failures note, entry 24).

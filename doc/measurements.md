@@ -4,7 +4,7 @@
 
 Every bench in benches/ computes its figures in its own .control block with meas, let and print. The tests in tests/measure check that code against known answers. Each test reads the committed deck when it runs and takes its .control block unchanged, together with the deck's own measurement elements, selected by name: the demodulator and probe B-sources, the loop-break and line-copy sources, the ammeters and the macro instance. Where the sign of a figure depends on a source in benches/bench.inc (Vdd, Viref, Vcu2, Vcu34), that line is taken from the include as well. The macro, its blocks and the kit devices are replaced by ideal sources, VCVS and RC poles whose figures are known in closed form, and inner nodes such as xdut.vbp or xdut.xcore.xin.x1_src are given by small stand-in subcircuits of the same names. The synthetic decks need no PDK. They are written to a temporary folder and run with `ngspice -b`, one thread each and one at a time, under a 60 s time-out.
 
-A figure counts as produced only when ngspice prints it as `name = number` with a finite number. A case with a bad input passes only when its figure is not produced and a witness figure of the same run shows that the script got that far, or, where the netlist itself cannot run, when ngspice's error names the cause. Every test prints one line a case and a summary, and exits non-zero on a failure. `make measure`, part of `make test`, runs every tests/measure/*_test.tcl. The shared code is in tests/measure/deck_splice.tcl. Four bench measurements that gave a figure from a bad input were changed after their tests found it (doc/failures.md, entry 21), and thd_nodes.sp clears its integrals before each harmonic for the same reason. The model fit has its own known-answer test, tests/measure/model_fit_test.tcl, described in doc/model.md, section 8.
+A figure counts as produced only when ngspice prints it as `name = number` with a finite number. A case with a bad input passes only when its figure is not produced and a witness figure of the same run shows that the script got that far, or, where the netlist itself cannot run, when ngspice's error names the cause. Every test prints one line a case and a summary, and exits non-zero on a failure. `make measure`, part of `make test`, runs every tests/measure/*_test.tcl. The shared code is in tests/measure/deck_splice.tcl. Four bench measurements that gave a figure from a bad input were changed after their tests found it (doc/failures.md, entry 21), and thd_nodes.sp clears its integrals before each harmonic for the same reason. The model fit has its own known-answer test, tests/measure/model_fit_test.tcl, described in doc/model.md, section 8. tests/measure/f0_groups_test.tcl checks the netlists that the f0_groups bench writes for each device group (doc/mismatch.md) on a small netlist of the benches' shape: which devices keep their mismatch in each group, which subcircuit copy each instance calls, and that the group all leaves the benches' reference exact (design failures note, entry 27).
 
 ## 2. Cases
 
@@ -23,6 +23,9 @@ The following table lists, for each bench, the inputs with known answers and the
 | gm.sp | halves of 60 and 40 nS behind a 1 kHz pole (35.36 nS) | output ammeter renamed |
 | noise.sp | thermal noise of 1 Mohm through a 100 Hz high-pass and a 3 kHz low-pass on outp, and of 10 kohm on outn, integrated numerically for the total | no noise source, vsp renamed |
 | bias.sp | levels switched by pd, exponential wake-up with trapezoid overshoot and undershoot, a vgb step with 25 % overshoot and 30 % release undershoot, a replica loop of 51.9 deg margin, line capacitors of 0.1 to 0.4 pF, a 100 nA reference and fingers of 27, 48 and 97 nA | replica loop below 0 dB, vbn never moving, vref missing, zero reference |
+| bias_block.sp | levels on the lines with errors above and then below their targets, replica loops of known margin starting at 0 and at -180 degrees (a right half-plane pole at 70 Hz), vcm behind 2 Mohm alone and shunted by 10 pF, against 4kT R integrated in closed form, and a noiseless 2 Mohm whose noise ratio reads 0 | replica loop below 0 dB, open loop, loop of the wrong sign, no reference, vref missing |
+| pwr.sp | pd, vddl, rst_n and u34 ramps after en, with vddl rising exponentially, and then every event before its reference, which gives negative figures | pd stuck high, vddl short of 1 %, rst_n stuck low, u34 stuck low |
+| cint.sp | plates of unequal capacitance to vss in both orders, each seen only from its own port through a VCVS copy | no plate capacitance, ammeter renamed |
 | wake_cases.sp, wake_cases_pulse.sp, wake_cases_stop.sp | reset delay, en to rdy and the rdy clock edge with rst_n just after and just before a clock rise, start and reset states, pulse and stop maxima and minima against larger values outside their windows | rdy never rising, no second en, wake_hold missing |
 | thd_nodes.sp | bp of 200 mV with -60 dB of third harmonic and a 3 kHz tone before the window, lp of 150 mV with -46.02 dB, common modes of bp and lp with 5 and 3 mV at 2 kHz, bp's shaped as -bp^2 delayed by 10 deg and then advanced by 25 deg, from a 100 mV input | lpn missing |
 
@@ -30,20 +33,24 @@ The probe-device figures of device.sp (id_na, gmb_id, n_slope, i_offsw_pa, i_off
 
 ## 3. Results
 
-The following table gives the result of the last `make measure` run from the project's root, with ngspice-45 and Verilator 5.046. The whole suite took 54 s, most of it the model fit test's four Verilator builds.
+The following table gives the result of the last `make measure` run from the project's root, with ngspice-45 and Verilator 5.046. The whole suite took 73 s, most of it the model fit test's four Verilator builds, while another simulation shared the machine.
 
 | Test | Passed | Failed | Known misses |
 |---|---|---|---|
 | ac_test.tcl | 18 | 0 | 0 |
-| bias_test.tcl | 55 | 0 | 0 |
+| bias_block_test.tcl | 36 | 0 | 0 |
+| bias_test.tcl | 56 | 0 | 0 |
+| cint_test.tcl | 13 | 0 | 0 |
 | cmfb_test.tcl | 18 | 0 | 0 |
 | device_test.tcl | 12 | 0 | 0 |
+| f0_groups_test.tcl | 10 | 0 | 0 |
 | gm_test.tcl | 2 | 0 | 0 |
-| model_fit_test.tcl | 69 | 0 | 0 |
+| model_fit_test.tcl | 75 | 0 | 0 |
 | noise_contributors_test.tcl | 18 | 0 | 0 |
 | noise_test.tcl | 8 | 0 | 0 |
 | pd_test.tcl | 31 | 0 | 0 |
 | power_test.tcl | 3 | 0 | 0 |
+| pwr_test.tcl | 12 | 0 | 0 |
 | step_test.tcl | 18 | 0 | 0 |
 | thd_nodes_test.tcl | 13 | 0 | 0 |
 | thd_test.tcl | 8 | 0 | 0 |

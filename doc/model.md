@@ -38,30 +38,32 @@ The ports are listed in the following table.
 
 ## 3. Parameters
 
-The parameters come from block runs of the model bench (section 4) at the same corner. The following table gives them from `signoff sim signoff/nelba.toml model --corner tt,slow,fast` (the run of `make records-corners`), with the transconductor simulated from its extracted layout and the capacitors from the kit's cap_cmim model at each corner. The model's defaults are the tt column.
+The parameters come from block runs of the model bench (section 4) at the same corner. The following table gives them from `signoff sim signoff/nelba.toml model --corner tt,slow,fast --samples 0` on this release, with the transconductor and the bias block simulated from their extracted layouts and the capacitors from the kit's cap_cmim model at each corner. The model's defaults are the tt column.
 
 | Parameter | Meaning | tt | slow | fast |
 |---|---|---|---|---|
-| GM_1 (nS) | Gm of one unit, one unit selected | 217.85 | 199.11 | 252.31 |
-| GM_4 (nS) | Gm of one unit, four units selected | 217.76 | 199.07 | 252.00 |
-| GO_1 (nS) | differential output conductance, one unit | 0.783 | 0.869 | 0.977 |
-| GO_4 (nS) | the same a unit, four units selected | 0.761 | 0.855 | 0.901 |
-| GI_1 (nS) | differential input conductance, one unit | 0.062 | 0.0034 | 4.706 |
-| GI_4 (nS) | the same a unit, four units selected | 0.040 | 0.0015 | 2.652 |
-| K3 (1/V^2) | third-order term of f | -1.117 | -1.181 | -1.127 |
-| K5 (1/V^4) | fifth-order term of f | 0.572 | 0.687 | -0.084 |
-| KCI (1/V) | Gm change with the input common mode | -0.707 | -0.593 | -0.789 |
-| KCM2 (1/V) | common-mode fall with the swing squared | -0.784 | -0.968 | -0.452 |
-| KCM4 (1/V^3) | common-mode fall with the swing to the fourth | -3.23 | -1.97 | -4.48 |
-| NOISE_W (nV/sqrt(Hz)) | white input-referred noise, one transconductor | 794 | 816 | 750 |
-| NOISE_F (Hz) | flicker corner of NOISE_W | 933 | 975 | 882 |
-| C_BP_1 (pF) | bp capacitance, one unit | 38.03 | 41.59 | 34.50 |
-| C_LP_1 (pF) | lp capacitance, one unit | 36.52 | 40.06 | 33.00 |
+| GM_1 (nS) | Gm of one unit, one unit selected | 217.71 | 199.88 | 250.60 |
+| GM_4 (nS) | Gm of one unit, four units selected | 217.62 | 199.84 | 250.30 |
+| GO_1 (nS) | differential output conductance, one unit | 0.780 | 0.868 | 0.972 |
+| GO_4 (nS) | the same a unit, four units selected | 0.758 | 0.854 | 0.897 |
+| GI_1 (nS) | differential input conductance, one unit | 0.062 | 0.0034 | 4.709 |
+| GI_4 (nS) | the same a unit, four units selected | 0.040 | 0.0015 | 2.655 |
+| K3 (1/V^2) | third-order term of f | -1.117 | -1.176 | -1.136 |
+| K5 (1/V^4) | fifth-order term of f | 0.574 | 0.678 | -0.078 |
+| KCI (1/V) | Gm change with the input common mode | -0.707 | -0.593 | -0.787 |
+| KCM2 (1/V) | common-mode fall with the swing squared | -0.714 | -0.761 | -0.542 |
+| KCM4 (1/V^3) | common-mode fall with the swing to the fourth | -3.84 | -3.82 | -4.14 |
+| NOISE_W (nV/sqrt(Hz)) | white input-referred noise, one transconductor | 794 | 814 | 752 |
+| NOISE_F (Hz) | flicker corner of NOISE_W | 931 | 974 | 879 |
+| C_BP_1 (pF) | bp capacitance, one unit | 37.59 | 41.11 | 34.10 |
+| C_LP_1 (pF) | lp capacitance, one unit | 36.08 | 39.58 | 32.60 |
 | VCM (V) | output common mode | 0.4996 | 0.4496 | 0.5499 |
-| T_RESET (us) | en to rst_n | 11.0 | | |
-| TAU_CM (us) | output common-mode time constant after en | 5.5 | | |
+| T_RESET (us) | en to rst_n | 9.6 | | |
+| TAU_CM (us) | output common-mode time constant after en | 3.5 | | |
 
-T_RESET and TAU_CM are not fitted. They are set from the wake bench at tt (reset delay 11.0 us, output common mode within 10 mV 21.5 us after en), so that the model's wake-up takes the same time at tt. The slow and fast runs give a reset delay of 19.2 and 8.8 us and a wake-up of 31.4 and 13.5 us.
+T_RESET and TAU_CM are not fitted. They are set from the wake bench at tt in the clean-clone CI run of this release (reset delay 9.58 us, output common mode within 10 mV 13.8 us after en at four units), so that the model's wake-up takes the same time at tt. The slow and fast runs give a reset delay of 16.5 and 7.7 us and a wake-up of 37.9 and 17.5 us.
+
+The capacitances are read from the core's schematic: the cap_cmim units of nelba_cint, simulated at the corner, and the 50 fF wire estimates of nelba_bpf. The drawn capacitor adds 77 fF of wiring across its ports and 144 fF from each plate to vss (doc/layout.md, section 5), which the transistor benches carry and the model does not, so the model's f0 sits 0.1 to 0.5 % above theirs.
 
 ## 4. Fit
 
@@ -81,17 +83,17 @@ K3 and K5 come from a least-squares fit of a1 v + a3 v^3 + a5 v^5 to the odd par
 
 ## 5. Agreement
 
-The following table gives the centre frequency at one unit from the same runs as section 3.
+The following table gives the centre frequency at one unit from the model bench in the clean-clone CI run of this release; the parameters of section 3 come from the same bench in a run of `signoff sim` on the same design, and agree with it to the digits shown.
 
 | Corner | Model f0 (Hz) | Transistor f0 (Hz) | f0_error_pct | Limit |
 |---|---|---|---|---|
-| tt, 1.0 V, 27 C | 929.04 | 931.24 | 0.236 | at most 5 |
-| slow, ss, 0.9 V, 0 C | 775.88 | 776.25 | 0.047 | at most 5 |
-| fast, ff, 1.1 V, 70 C | 1186.2 | 1191.3 | 0.428 | at most 5 |
+| tt, 1.0 V, 27 C | 940.32 | 937.56 | 0.295 | at most 5 |
+| slow, ss, 0.9 V, 0 C | 788.92 | 784.76 | 0.530 | at most 5 |
+| fast, ff, 1.1 V, 70 C | 1192.0 | 1193.6 | 0.129 | at most 5 |
 
-A plain Gm/(2 pi CF) with the integrating capacitor alone would read 971 Hz at tt, 4.3 % high. The transconductors' own input and output capacitance adds 2.3 pF to bp and the load 0.5 pF, which brings the model within 0.2 % of the transistors.
+A plain Gm/(2 pi CF) with the integrating capacitor alone would read 981 Hz at tt, 4.6 % high. The transconductors' own input and output capacitance adds about 2.3 pF to bp and the load 0.5 pF, which brings the model within 0.3 % of the transistors; the rest is the drawn capacitor's plate capacitance (section 3).
 
-The model bench's f0 at tt is 0.1 % below the 929.97 Hz of the response record (doc/records.md), because the two testbenches find the phase zero differently: model_f0_tb samples its tone and the output in the same 0.25 us step as the model, which delays the input by up to one step (0.08 degrees at 930 Hz, 0.07 % of f0).
+The records of doc/records.md were made on the first release, with its defaults, and have not been run again on this release. There the model bench's f0 at tt was 0.1 % below the 929.97 Hz of the response record, because the two testbenches find the phase zero differently: model_f0_tb samples its tone and the output in the same 0.25 us step as the model, which delays the input by up to one step (0.08 degrees at 930 Hz, 0.07 % of f0).
 
 The records of doc/records.md (distortion against amplitude, responses at one, two and four units, and a long noise spectrum) run on this model, and each is compared with one transistor run there. The distortion is also compared at every corner, with each corner's fit, against the thd bench at 200 mVpp, 1 kHz and one unit (`make records-corners`). The following table gives that comparison.
 
