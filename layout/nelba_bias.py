@@ -5,7 +5,7 @@
 import math
 import os
 
-from rows import EDGE, GAP, HALF_VIA, ROOT, WIRE, Block, Canvas, Kit, finish, fingers, pya, read_subcircuits, tap
+from rows import EDGE, GAP, HALF_VIA, ROOT, WIRE, Block, Canvas, Kit, finish, fingers, kit_instances, pya, read_subcircuits, tap
 
 SCHEMATIC = os.path.join(ROOT, "spice/nelba_bias.spice")
 OUTPUT = os.path.join(ROOT, "build/layout/nelba_bias.gds")
@@ -25,15 +25,9 @@ BUS_PITCH = 600         # Metal3 buses below the block
 # ------------------------------------------------------------------------------
 
 def read_resistors(circuit):
-    """rhigh instances, which read_subcircuits keeps as subcircuit calls."""
     resistors = []
-    for inst in circuit["instances"]:
-        words = inst["nets"] + [inst["cell"]]
-        if "rhigh" not in words:
-            continue
-        model = words.index("rhigh")
-        params = dict(word.split("=") for word in words[model + 1:])
-        resistors.append({"name": inst["name"], "nets": words[:2], "bulk": words[2],
+    for name, nets, params in kit_instances(circuit, "rhigh"):
+        resistors.append({"name": name, "nets": nets[:2], "bulk": nets[2],
                           "w": params["w"], "l": params["l"], "b": params.get("b", "0")})
     return resistors
 

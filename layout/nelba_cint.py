@@ -4,7 +4,7 @@
 
 import os
 
-from rows import LAYERS, ROOT, TAP, TEXT_LAYERS, Canvas, Kit, pya, read_subcircuits, size_um
+from rows import LAYERS, ROOT, TAP, TEXT_LAYERS, Canvas, Kit, kit_instances, pya, read_subcircuits, size_um
 
 SCHEMATIC = os.path.join(ROOT, "spice/nelba_cint.spice")
 OUTPUT = os.path.join(ROOT, "build/layout/nelba_cint.gds")
@@ -38,14 +38,9 @@ TOP_VIA_MARGIN = 600  # above TV1.c and TV1.d
 # ------------------------------------------------------------------------------
 
 def read_units(circuit):
-    units = []
-    for instance in circuit["instances"]:
-        words = instance["nets"] + [instance["cell"]]
-        model = words.index("cap_cmim")
-        params = dict(word.split("=") for word in words[model + 1:])
-        units.append({"name": instance["name"], "top": words[0], "bottom": words[1],
-                      "w": size_um(params["w"]), "l": size_um(params["l"])})
-    return units
+    return [{"name": name, "top": nets[0], "bottom": nets[1],
+             "w": size_um(params["w"]), "l": size_um(params["l"])}
+            for name, nets, params in kit_instances(circuit, "cap_cmim")]
 
 
 # ------------------------------------------------------------------------------

@@ -4,7 +4,7 @@
 
 import os
 
-from rows import HALF_VIA, ROOT, WELL_ENCLOSURE, WIRE, Block, Kit, finish, fingers, pya, read_subcircuits, size_um, tap
+from rows import HALF_VIA, ROOT, WELL_ENCLOSURE, WIRE, Block, Kit, finish, fingers, kit_instances, pya, read_subcircuits, size_um, tap
 
 SCHEMATIC = os.path.join(ROOT, "spice/nelba_pwr.spice")
 OUTPUT = os.path.join(ROOT, "build/layout/nelba_pwr.gds")
@@ -28,16 +28,9 @@ CHAIN = ["XMtn", "XMt2n", "XMt3n", "XMrd", "XMtp", "XMt2p", "XMt3p"]
 # ------------------------------------------------------------------------------
 
 def read_caps(circuit):
-    """cap_cmim instances, which read_subcircuits keeps as subcircuit calls."""
-    caps = []
-    for inst in circuit["instances"]:
-        words = inst["nets"] + [inst["cell"]]
-        if "cap_cmim" not in words:
-            continue
-        params = dict(word.split("=") for word in words[words.index("cap_cmim") + 1:])
-        caps.append({"name": inst["name"], "plus": words[0], "minus": words[1],
-                     "w": size_um(params["w"]), "l": size_um(params["l"])})
-    return caps
+    return [{"name": name, "plus": nets[0], "minus": nets[1],
+             "w": size_um(params["w"]), "l": size_um(params["l"])}
+            for name, nets, params in kit_instances(circuit, "cap_cmim")]
 
 
 # ------------------------------------------------------------------------------

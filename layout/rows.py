@@ -85,6 +85,16 @@ def read_subcircuits(path):
     return circuits
 
 
+def kit_instances(circuit, model):
+    """Calls of a kit subcircuit such as rhigh or cap_cmim, which
+    read_subcircuits keeps as instances: name, nets and parameters."""
+    for inst in circuit["instances"]:
+        words = inst["nets"] + [inst["cell"]]
+        if model in words:
+            at = words.index(model)
+            yield inst["name"], words[:at], dict(word.split("=") for word in words[at + 1:])
+
+
 # ------------------------------------------------------------------------------
 # Drawing helpers
 # ------------------------------------------------------------------------------

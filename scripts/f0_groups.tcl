@@ -68,12 +68,8 @@ foreach {name group} $groups {
     set text [string map [list {$ROOT/spice/nelba_bpf.spice} $bpf {$ROOT/benches/bench.inc} $inc] $body]
     set deck [file join $work f0_$name.sp]
     model::write_deck $deck $::env(SIGNOFF_HEADER) $cells $text $root {}
-    if {[catch {model::run_ngspice $work $deck} log]} {
-        puts stderr "f0_groups: $name: $log"
-        exit 1
-    }
-    if {![regexp {\mf0_1u_hz\s+=\s+([-0-9.eE+]+)} $log -> f0]} {
-        puts stderr "f0_groups: $name printed no f0_1u_hz"
+    if {[catch {model::deck_f0 $work $deck} f0]} {
+        puts stderr "f0_groups: $name: $f0"
         exit 1
     }
     puts [format "%-24s = %.3f" f0_${name}_hz $f0]

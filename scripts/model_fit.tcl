@@ -75,12 +75,8 @@ if {![regexp {model_f0_hz = ([-0-9.eE+]+)} $model_log -> model_f0]} {
 set deck [file join $work ac.sp]
 model::write_deck $deck $header $netlist [read_text [file join $root benches ac.sp]] \
     $root {}
-if {[catch {model::run_ngspice $work $deck} log]} {
-    puts stderr "model: transistor run failed: $log"
-    exit 1
-}
-if {![regexp {\mf0_1u_hz\s+=\s+([-0-9.eE+]+)} $log -> transistor_f0]} {
-    puts stderr "model: the transistor run printed no f0_1u_hz"
+if {[catch {model::deck_f0 $work $deck} transistor_f0]} {
+    puts stderr "model: transistor run failed: $transistor_f0"
     exit 1
 }
 

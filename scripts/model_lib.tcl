@@ -233,6 +233,15 @@ proc model::run_ngspice {work deck} {
     return $text
 }
 
+# f0 at one unit from a deck that prints f0_1u_hz, as benches/ac.sp does
+proc model::deck_f0 {work deck} {
+    set log [run_ngspice $work $deck]
+    if {![regexp {\mf0_1u_hz\s+=\s+([-0-9.eE+]+)} $log -> f0]} {
+        error "[file tail $deck] printed no f0_1u_hz"
+    }
+    return $f0
+}
+
 proc model::run_verilator {root work} {
     set sources [list [file join $root models nelba_bpf.sv] [file join $root logic nelba_ctrl.sv] \
         [file join $root benches model_f0_tb.sv]]

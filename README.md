@@ -40,28 +40,28 @@ The table gives the figures of one `signoff run signoff/nelba.toml`, made by `.c
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| f0 at one unit (Hz) | 750 to 1250 | 937.6 | 784.8 | 1193.6 | met |
-| f0 ratio, four to one unit | 3.4 to 4.6 | 3.974 | 3.979 | 3.960 | met |
-| f0 at one unit, 20 mismatch samples (Hz) | 750 to 1250 | 924.9 to 951.1 | | | met |
-| f0 at one unit, 20 mismatch samples at slow and at fast (Hz) | 750 to 1250 | | 773.9 to 795.9 | 1175.7 to 1211.7 | met |
-| f0 ratio, 20 mismatch samples | 3.4 to 4.6 | 3.949 to 4.031 | | | met |
-| gain at 1 kHz, one unit (dB) | -1 to 1 (tt), -2 to 1 | -0.24 | -1.13 | -1.20 | met |
-| THD, 1 kHz, 200 mVpp (dB) | at most -40 | -68.3 | -61.2 | -54.0 | met |
-| THD, six mismatch samples (dB) | at most -40 | -69.2 to -61.8 | | | met |
-| dynamic range (dB) | at least 55 (62 stretch) | 57.7 | 57.7 | 58.1 | met, stretch missed |
-| CMFB phase margin, worst of 1, 2, 4 units (deg) | at least 55 | 62.5 | 62.8 | 63.4 | met |
-| replica loop phase margin (deg) | at least 55 | 83.4 | 81.8 | 86.5 | met |
-| wake-up, worst of 1 and 4 units (us) | at most 200 | 13.8 | 37.9 | 17.5 | met |
-| active power, four units (uW) | at most 6 | 4.57 | | | met |
-| power-down current (nA) | at most 20, fast | | | 8.16 | met |
-| logic reset test, unknown outputs | 0 | 0 | | | met |
+| f0 at one unit (Hz) | 750 to 1250 | 937.6 | 784.8 | 1193.6 | met, extracted |
+| f0 ratio, four to one unit | 3.4 to 4.6 | 3.974 | 3.979 | 3.960 | met, extracted |
+| f0 at one unit, 20 mismatch samples (Hz) | 750 to 1250 | 924.9 to 951.1 | | | met, extracted |
+| f0 at one unit, 20 mismatch samples at slow and at fast (Hz) | 750 to 1250 | | 773.9 to 795.9 | 1175.7 to 1211.7 | met, extracted |
+| f0 ratio, 20 mismatch samples | 3.4 to 4.6 | 3.949 to 4.031 | | | met, extracted |
+| gain at 1 kHz, one unit (dB) | -1 to 1 (tt), -2 to 1 | -0.24 | -1.13 | -1.20 | met, extracted |
+| THD, 1 kHz, 200 mVpp (dB) | at most -40 | -68.3 | -61.2 | -54.0 | met, extracted |
+| THD, six mismatch samples (dB) | at most -40 | -69.2 to -61.8 | | | met, extracted |
+| dynamic range (dB) | at least 55 (62 stretch) | 57.7 | 57.7 | 58.1 | met, extracted; stretch missed (signoff/pending) |
+| CMFB phase margin, worst of 1, 2, 4 units (deg) | at least 55 | 62.5 | 62.8 | 63.4 | met, extracted |
+| replica loop phase margin (deg) | at least 55 | 83.4 | 81.8 | 86.5 | met, extracted |
+| wake-up, worst of 1 and 4 units (us) | at most 200 | 13.8 | 37.9 | 17.5 | met, extracted |
+| active power, four units (uW) | at most 6 | 4.57 | | | met, extracted |
+| power-down current (nA) | at most 20, fast | | | 8.16 | met, extracted |
+| logic reset test, unknown outputs | 0 | 0 | | | met, RTL and synthesised gates in Icarus |
 | model against transistor f0 (%) | at most 5 | 0.295 | 0.530 | 0.129 | met, model |
 | logic bench around the model, failures | 0 | 0 | | | met, model and RTL |
 | logic flow, route violations | 0 | 0 | | | met, routed layout |
 | logic flow, worst setup slack (ns) | at least 0 | 18309.5 | | | met, slow and fast Liberty, 5 % derate |
 | logic flow, worst hold slack (ns) | at least 0 | 0.116 | | | met, slow and fast Liberty, 5 % derate |
 
-The sigma of f0 over the 20 mismatch samples is 0.82, 0.87 and 0.82 % at tt, slow and fast (doc/mismatch.md). The project adds rows from the design review, all met in the same run and listed below.
+The sigma of f0 over the 20 mismatch samples is 0.82, 0.87 and 0.82 % at tt, slow and fast (doc/mismatch.md). The project adds rows from the design review, all met in the same run on the extracted leaves (the fitted Gm comes from the model bench's block runs on them) and listed below.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|

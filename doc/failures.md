@@ -127,3 +127,7 @@ The 5 fF wire estimates inside nelba_pwr fail LVS, so they were removed from the
 ## 27. The group all of the f0_groups bench carried the benches' reference
 
 The first `make f0-variance` on this release gave the group all a sigma of 1.23 % at tt, above the 1 % of its own row, while the shares of the other groups added in quadrature to 0.76 %. The group all leaves the cell bench_ref exact, but the script checked that only for the devices inside the cell: the top-level instance of bench_ref matched the group's pattern and was pointed at the copy of the cell that keeps its mismatch. The reference's 0.84 % was thus counted in all. The script now leaves an instance of the left-out cell as it is, the rewriting procedures moved to scripts/f0_groups_lib.tcl, and tests/measure/f0_groups_test.tcl checks the groups on a small netlist, including that instance, and fails on the old script. The group all was run again on its own (section 5 of doc/mismatch.md).
+
+## 28. The first sign-off run on the drawn leaves lost the model and the logic's flow
+
+The first `make check` with every leaf drawn ended SIGNOFF FAIL with five rows unmeasured. The model bench's transistor run stopped on "unknown subckt nelba_cint": the configuration handed the model command the netlists of nelba_gm and nelba_bias only, so the core's new capacitor leaf was missing; the bench now lists nelba_cint too. The fault bias_diode_six_fingers then failed as well, since its row gave no value without the fault either. The logic's flow stopped at once with no rule to make 2_1_floorplan.sdc: `make check` runs two configurations under `make -j 2`, and the flow's own make, started by scripts/ctrl_flow.tcl, took the caller's job server from MAKEFLAGS and ran its steps out of order. The script now removes the calling make's variables before it starts the flow, and the clean-clone run passed with both (doc/flow.md).
