@@ -36,7 +36,7 @@ The transconductor, bias block, power switch and integrating capacitor are drawn
 
 ## 2. Results
 
-The table gives the figures of one `signoff run signoff/nelba.toml`, made by `.ci/run` in a clean clone of this release (28 minutes for the whole of CI on eight cores). Every bench simulates the transconductor, bias block, power switch and integrating capacitors from their extracted layouts (Magic, capacitance only), and the logic from its synthesised netlist, with kit models and junction areas; the wiring between the leaves is an estimate of 50 fF a core node. The model row compares the real-number model, fitted at each corner, with those transistors. Corners are typical (tt, 1.0 V, 27 C), slow (ss, 0.9 V, 0 C, wcs passives) and fast (ff, 1.1 V, 70 C, bcs passives). The run ends SIGNOFF PASS. The datasheet is doc/datasheet.md.
+The table gives the figures of one `signoff run signoff/nelba.toml`, made by `.ci/run` in a clean clone of this release (29 minutes for the whole of CI on eight cores). Every bench simulates the transconductor, bias block, power switch and integrating capacitors from their extracted layouts (Magic, capacitance only), and the logic from its synthesised netlist, with kit models and junction areas; the wiring between the leaves is an estimate of 50 fF a core node. The model row compares the real-number model, fitted at each corner, with those transistors. Corners are typical (tt, 1.0 V, 27 C), slow (ss, 0.9 V, 0 C, wcs passives) and fast (ff, 1.1 V, 70 C, bcs passives). The run ends SIGNOFF PASS. The datasheet is doc/datasheet.md.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -94,15 +94,15 @@ The times of that CI run on eight cores were as follows. `make check` runs the w
 
 | Step | Wall time |
 |---|---|
-| packages, build and `make measure` (19 known-answer tests) | 75 s |
-| signoff/nelba.toml, whole circuit | 1614 s (spec 1301 s, faults 312 s) |
-| signoff/nelba_bias.toml | 32 s |
-| signoff/nelba_cint.toml | 15 s |
-| signoff/nelba_gm.toml | 25 s |
-| signoff/nelba_pwr.toml | 22 s |
-| the whole of `.ci/run` | 1689 s |
+| packages, build and `make measure` (19 known-answer tests) | 72 s |
+| signoff/nelba.toml, whole circuit | 1670 s (spec 1298 s, faults 371 s) |
+| signoff/nelba_bias.toml | 40 s |
+| signoff/nelba_cint.toml | 18 s |
+| signoff/nelba_gm.toml | 31 s |
+| signoff/nelba_pwr.toml | 24 s |
+| the whole of `.ci/run` | 1742 s |
 
-Against the first release's 22 minutes, the whole circuit grew by the forty ac runs of the mismatch rows at slow and fast (about 21 s each), by the extracted bias block, power switch and capacitors in every bench, and by the three faults, whose runs now use the drawn leaves. CI stays under its 30 minutes with 1.9 minutes to spare; the three-unit mode and the fourth-order channel will need their runs budgeted against it.
+Against the first release's 22 minutes, the whole circuit grew by the forty ac runs of the mismatch rows at slow and fast (about 21 s each), by the extracted bias block, power switch and capacitors in every bench, and by the three faults, whose runs now use the drawn leaves. CI stays under its 30 minutes with about one minute to spare (an earlier clean-clone run of the same design took 1689 s, its faults 312 s, so the time varies by a few percent from run to run); the three-unit mode and the fourth-order channel will need their runs budgeted against it.
 
 
 ## 3. Use
