@@ -30,9 +30,18 @@ Crdy   rdy       0   20f
 * Start state
 * ------------------------------------------------------------------------------
 * vddl is charged as a previous power-down leaves it, and each stage starts
-* holding bit 0 (first stage) or bit 1 (second stage) of state.
+* holding bit 0 (first stage) or bit 1 (second stage) of state. The nodes are
+* the extracted routed block's: the flow names the flip-flops sync[0]$_DFF_PN0_
+* and sync[1]$_DFF_PN0_, which the netlist writer and the extraction turn into
+* xsync_0___dff_pn0_ and xsync_1___dff_pn0_, and the kit cell's own nets
+* follow as _net4 and the like. These decks therefore run on the extracted
+* block and not with --schematic.
 .ic v(vddl)={vsup}
-+   v(xctrl.x_5_.net5)={vsup * (start % 2)}      v(xctrl.x_5_.net2)={vsup * (1 - start % 2)}
-+   v(xctrl.x_5_.net4)={vsup * (start % 2)}      v(xctrl.x_5_.net6)={vsup * (1 - start % 2)}
-+   v(xctrl.x_6_.net5)={vsup * floor(start / 2)} v(xctrl.x_6_.net2)={vsup * (1 - floor(start / 2))}
-+   v(xctrl.x_6_.net4)={vsup * floor(start / 2)} v(xctrl.x_6_.net6)={vsup * (1 - floor(start / 2))}
++   v(xctrl.xsync_0___dff_pn0__net5)={vsup * (start % 2)}
++   v(xctrl.xsync_0___dff_pn0__net2)={vsup * (1 - start % 2)}
++   v(xctrl.xsync_0___dff_pn0__net4)={vsup * (start % 2)}
++   v(xctrl.xsync_0___dff_pn0__net6)={vsup * (1 - start % 2)}
++   v(xctrl.xsync_1___dff_pn0__net5)={vsup * floor(start / 2)}
++   v(xctrl.xsync_1___dff_pn0__net2)={vsup * (1 - floor(start / 2))}
++   v(xctrl.xsync_1___dff_pn0__net4)={vsup * floor(start / 2)}
++   v(xctrl.xsync_1___dff_pn0__net6)={vsup * (1 - floor(start / 2))}

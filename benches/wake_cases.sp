@@ -5,8 +5,13 @@
 
 .control
 set num_threads=1
-save v(en) v(vdd) v(clk) v(rst_n) v(rdy) v(wake_hold) v(vddl) v(xctrl.sync0) v(logic_rdy)
-tran 0.1u 200u 0 0.5u
+save v(en) v(vdd) v(clk) v(rst_n) v(rdy) v(wake_hold) v(vddl) v(xctrl.sync_0) v(logic_rdy)
+* The step argument is 1 ns, from which ngspice takes its first step. With
+* 0.1 us, the start from state 3, where both stages of the extracted routed
+* block are forced high against the reset, stopped at ss with "timestep too
+* small; initial timepoint" (doc/failures.md, entry 29). The maximum step
+* stays 0.5 us.
+tran 1n 200u 0 0.5u
 
 let en_rel   = v(en) / v(vdd)
 let rst_rel  = v(rst_n) / v(vdd)
@@ -15,9 +20,9 @@ let vddl_err = (v(vdd) - v(vddl)) / v(vdd)
 meas tran t_en   when en_rel=0.5 rise=1
 meas tran t_rst  when rst_rel=0.5 rise=1
 meas tran t_rdy  when rdy_rel=0.5 rise=1
-meas tran q1_start find v(xctrl.sync0) at=0
+meas tran q1_start find v(xctrl.sync_0) at=0
 meas tran q2_start find v(logic_rdy)   at=0
-meas tran q1_reset find v(xctrl.sync0) at=60u
+meas tran q1_reset find v(xctrl.sync_0) at=60u
 meas tran q2_reset find v(logic_rdy)   at=60u
 let t_rst_us   = 1e6 * (t_rst - t_en)
 let t_rdy_us   = 1e6 * (t_rdy - t_en)

@@ -75,9 +75,29 @@ set minutes [expr {([clock seconds] - $start) / 60.0}]
 set results $orfs/results/ihp-sg13g2/nelba_ctrl/base
 set logs    $orfs/logs/ihp-sg13g2/nelba_ctrl/base
 
-foreach name {6_final.odb 6_final.spef 6_final.gds} {
+foreach name {6_final.odb 6_final.spef 6_final.gds 6_final.def 6_final.v} {
     if {![file isfile $results/$name]} {
         fail "$results/$name not found"
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Same block as the build
+# ------------------------------------------------------------------------------
+
+# make build runs this script under build/ctrl_flow, and the benches simulate
+# and the macro places what that run wrote. Run elsewhere (the sign-off), the
+# flow must give the same netlist and the same placed and routed DEF, so that
+# the slack and violations below are those of the drawn block.
+set built [file join $root build ctrl_flow orfs results ihp-sg13g2 nelba_ctrl base]
+if {[file normalize $results] ne [file normalize $built]} {
+    foreach name {6_final.v 6_final.def} {
+        if {![file isfile $built/$name]} {
+            fail "$built/$name not found: run make build first"
+        }
+        if {[catch {exec cmp -s $results/$name $built/$name}]} {
+            fail "$name differs from $built/$name, which the benches simulate: run make build"
+        }
     }
 }
 

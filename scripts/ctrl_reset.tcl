@@ -7,6 +7,8 @@ set cells $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 set work  [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : [file join $root build ctrl_reset]}]
 file mkdir $work
 
+# The gate view is the flow's final netlist (build/logic/nelba_ctrl.v, written
+# by logic/netlist.tcl), with its clock tree, port buffers and hold repair.
 # Both views must report; a missing count, a compile error or a fatal is a fail.
 set views [list \
     rtl   [list $root/logic/nelba_ctrl.sv] \

@@ -12,7 +12,7 @@ set tclk   30.5176
 # ------------------------------------------------------------------------------
 # Every saved node is a PWL of {time_us volts} pairs, with 1 ns edges where
 # the list steps. The clock runs from 5 us, so its rises sit at
-# 5 us + k tclk. sync0 is an inner node of xctrl.
+# 5 us + k tclk. sync_0, the first stage's output, is an inner node of xctrl.
 
 proc pwl {points} {
     set text "0 [lindex $points 1]"
@@ -23,7 +23,7 @@ proc pwl {points} {
 }
 
 proc standin {waves} {
-    set netlist ".subckt standin_ctrl vss\nVsync0 sync0 vss [pwl [dict get $waves sync0]]\n.ends standin_ctrl\n"
+    set netlist ".subckt standin_ctrl vss\nVsync0 sync_0 vss [pwl [dict get $waves sync0]]\n.ends standin_ctrl\n"
     append netlist "Xctrl 0 standin_ctrl\n"
     append netlist "Vclk clk 0 pulse(0 1.2 5u 1n 1n 15.2578u 30.5176u)\n"
     append netlist "Vvddl vddl 0 1.2\n"
