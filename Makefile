@@ -32,10 +32,10 @@ main: build
 # Sign-off and tests
 # ------------------------------------------------------------------------------
 
-# The whole-circuit configuration and the drawn leaves run side by side:
-# the whole circuit on all NPROC cores, and the leaves one after another on
-# LEAF_JOBS more, which they hold for about a minute. Each log is printed
-# once its run ends, with the run's wall time.
+# The whole-circuit configuration runs on all NPROC cores, and beside it,
+# one after another on LEAF_JOBS more, the drawn leaves, the logic's routed
+# block and the whole drawn macro. Each log is printed once its run ends,
+# with the run's wall time.
 NPROC        ?= $(shell nproc)
 LEAF_JOBS    ?= 2
 MAIN_CONFIG  := signoff/nelba.toml

@@ -2,6 +2,7 @@
 
 .include $ROOT/spice/nelba_bpf.spice
 .include $ROOT/benches/bench.inc
+.include $ROOT/benches/wires.inc
 .param vin_ac = 1
 
 * ------------------------------------------------------------------------------

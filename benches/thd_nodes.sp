@@ -2,6 +2,7 @@
 
 .include $ROOT/spice/nelba_bpf.spice
 .include $ROOT/benches/bench.inc
+.include $ROOT/benches/wires.inc
 .param vin_pk = 0.1
 
 * The filter core and bias block run from their operating point, with the

@@ -123,7 +123,7 @@ The plan was reviewed before design work, and the review's cases were worked thr
 Review of the first release
 ===========================
 
-The first release was reviewed as built, with its plan for the second release. The table below keeps the findings that the drawn leaves and the mismatch work cover. Its numbers are the review's own, so its 20 is not the row 20 above. The other findings of that review (three units never simulated, the bias settling with eight transconductors, the drawn logic that is not the simulated one) belong to the three-unit mode, the fourth-order channel and the drawn macro, which signoff/pending lists as not built. Finding 22 has grown with this work: with the bias block's arrays and its drawn wiring, vgb settles within 1 % in up to 28.2 us with four transconductors, against 18.9 us before (doc/bias.md, section 5).
+The first release was reviewed as built, with its plan for the second release. The table below keeps the findings that the drawn leaves, the mismatch work and the drawn macro cover. Its numbers are the review's own, so its 20 is not the row 20 above. The other findings of that review (three units never simulated, the bias settling with eight transconductors) belong to the three-unit mode and the fourth-order channel, which signoff/pending lists as not built. Finding 22 has grown with this work: with the bias block's arrays and its drawn wiring, vgb settles within 1 % in up to 28.2 us with four transconductors, against 18.9 us before (doc/bias.md, section 5).
 
 .. list-table::
    :header-rows: 1
@@ -139,6 +139,11 @@ The first release was reviewed as built, with its plan for the second release. T
      - high
      - The f0_groups bench found the shared bias path behind it. The ibias diode's and the vbp branch's n-finger bottoms and the vbp diode's p-fingers are now arrays of sixteen of the core's units, and the capacitor unit is 54.2 um a side to centre f0. The bench's reference mirror carries no mismatch, because the reference's tolerance is the chip's. Sigma is now 0.82, 0.87 and 0.82 % at tt, slow and fast on the drawn leaves, with every sample at least 3.1 % inside the window.
      - Locked row f0_1u_mismatch_corners, twenty samples at slow and at fast in every sign-off run; rows f0_1u_mismatch and f0_ratio_mismatch at tt. `make f0-variance` records the share of each device group at the three corners (doc/mismatch.md). Design failures note, entries 23 and 24.
+   * - 23
+     - The drawn logic is not the simulated logic: the flow inserts clock buffers, port buffers and a hold-fix cell (16 cells against the synthesis's 6), and the kit's DRC deck had never run on the routed block, whose router skipped the LEF58_ENCLOSURE rules.
+     - high
+     - `make build` runs the logic's flow and writes the gate and SPICE netlists from its final netlist and the block's GDS from its final GDS. Every bench simulates the extracted routed block, and the macro places that GDS.
+     - signoff/nelba_ctrl.toml runs the kit's DRC deck, LVS and the row ctrl_rdy_rises on the routed block alone; signoff/nelba_top.toml matches the whole macro, logic included, in LVS. In signoff/nelba.toml the wake, thd, pd and power benches and the Icarus reset test run on the routed block, and `make wake-cases` runs the wake-up cases on it (doc/logic.md). Design failures note, entry 29.
    * - 24
      - A larger shared bias path conflicts with one finger geometry: the diode's four fingers carry the whole reference, and larger n-fingers cost the common-mode margin before.
      - medium

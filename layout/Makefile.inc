@@ -1,5 +1,5 @@
 # ==============================================================================
-# Makefile.inc : leaf layouts and their pictures
+# Makefile.inc : leaf layouts, the whole macro and their pictures
 # ==============================================================================
 
 PYTHON_EXE ?= python3
@@ -9,17 +9,32 @@ LAYOUT_GDS := $(LEAVES:%=build/layout/%.gds)
 
 .PHONY: layout layout-plot
 
-layout: $(LAYOUT_GDS)
+layout: $(LAYOUT_GDS) build/layout/nelba_top.gds build/layout/nelba_top.lef
 
 build/layout/%.gds: layout/%.py layout/rows.py spice/%.spice
 	@mkdir -p $(dir $@)
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/$*.py
 
 # ------------------------------------------------------------------------------
+# Whole macro over the leaves and the logic's routed block
+# ------------------------------------------------------------------------------
+
+build/layout/nelba_top.gds: $(LAYOUT_GDS) build/layout/nelba_ctrl.gds spice/nelba_bpf.spice \
+                            spice/nelba_gm.spice
+
+# ------------------------------------------------------------------------------
+# Abstract of the whole macro, with its pin table on stdout
+# ------------------------------------------------------------------------------
+
+build/layout/nelba_top.lef: build/layout/nelba_top.gds layout/abstract.py spice/nelba_top.spice
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/abstract.py $< nelba_top $@
+
+# ------------------------------------------------------------------------------
 # Pictures for the datasheet, not part of the build
 # ------------------------------------------------------------------------------
 
-PLOTS := doc/layout.png doc/layout_bias.png doc/layout_pwr.png doc/layout_cint.png
+PLOTS := doc/layout.png doc/layout_bias.png doc/layout_pwr.png doc/layout_cint.png \
+         doc/layout_top.png
 
 layout-plot: $(PLOTS)
 

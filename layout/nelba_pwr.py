@@ -4,14 +4,14 @@
 
 import os
 
-from rows import HALF_VIA, ROOT, WELL_ENCLOSURE, WIRE, Block, Kit, finish, fingers, kit_instances, pya, read_subcircuits, size_um, tap
+from rows import (HALF_VIA, ROOT, WIRE, Block, Kit, finish, fingers, join_thick_oxide, join_wells,
+                  kit_instances, pya, read_subcircuits, size_um, with_taps)
 
 SCHEMATIC = os.path.join(ROOT, "spice/nelba_pwr.spice")
 OUTPUT = os.path.join(ROOT, "build/layout/nelba_pwr.gds")
 
 TOP_LAYERS = {"topvia1": (125, 0), "topmetal1": (126, 0)}
 
-TAPS_EVERY = 6        # devices between substrate or well ties, well inside LU.a and LU.b
 GATE_OFFSET = 650     # pmosHV gate contact, left of the Activ
 CAP_MARGIN = 1000     # MIM to the cell's right and bottom edge
 CAP_SPACE = 2000      # MIM to MIM
@@ -57,13 +57,6 @@ def offset_gate(layout, item):
         wrapper.shapes(poly).insert(pya.Box(-GATE_OFFSET - 200, top + 200, gate.right, top + 540))
         GATE_CELLS[key] = {"cell": wrapper, "gate": pya.Box(-GATE_OFFSET - 200, gate.bottom, -GATE_OFFSET + 200, gate.top)}
     return dict(item, **GATE_CELLS[key])
-
-
-def with_taps(items, kind, net, kit):
-    result = [tap(kit, kind, net)]
-    for start in range(0, len(items), TAPS_EVERY):
-        result += items[start:start + TAPS_EVERY] + [tap(kit, kind, net)]
-    return result
 
 
 def halves(items):
@@ -112,51 +105,6 @@ def device_rows(layout, kit, devices):
 # ------------------------------------------------------------------------------
 # Wells, caps and ports
 # ------------------------------------------------------------------------------
-
-def join_wells(block):
-    """One NWell over the consecutive rows of each well net.
-
-    The pmosHV PCell draws its own NWell 0.62 um round the Activ, 0.12 um
-    past the row's, so the joined well reaches 0.15 um further to avoid NW.b
-    notches between fingers.
-    """
-    runs, previous = [], None
-    for row in block.rows:
-        if "items" not in row:
-            continue
-        well = row.get("well")
-        if well:
-            y1 = row["y"] - WELL_ENCLOSURE
-            y2 = row["y"] + max(item["top"] for item in row["items"]) + WELL_ENCLOSURE
-            if previous == well:
-                runs[-1][1] = y2
-            else:
-                runs.append([y1, y2])
-        previous = well
-    for y1, y2 in runs:
-        block.canvas.box("nwell", 0, y1 - 150, block.width, y2 + 150)
-
-
-def join_thick_oxide(block):
-    """One ThickGateOx over each run of thick-oxide devices in a row.
-
-    The pmosHV PCell's own ThickGateOx reaches 0.62 um past the Activ, so
-    neighbours 1.5 um apart leave gaps under TGO.e.
-    """
-    for row in block.rows:
-        runs, run = [], []
-        for item, x in row.get("placed", []):
-            if item["hv"]:
-                run.append((item, x))
-            elif run:
-                runs.append(run)
-                run = []
-        if run:
-            runs.append(run)
-        for run in runs:
-            (_, x1), (last, x2) = run[0], run[-1]
-            top = max(item["top"] for item, _ in run)
-            block.canvas.box("thickgateox", x1 - 620, row["y"] - 620, x2 + last["width"] + 620, row["y"] + top + 840)
 
 
 def top_box(block, layer, x1, y1, x2, y2):

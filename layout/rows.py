@@ -39,6 +39,7 @@ EDGE = 600            # slice edge to first Activ
 WELL_ENCLOSURE = 500
 WELL_SPACING = 3000   # NWell to NWell on different nets, above NBL.c and NBL.d
 TAP = "1u"
+TAPS_EVERY = 6        # devices between substrate or well ties, well inside LU.a and LU.b
 
 
 # ------------------------------------------------------------------------------
@@ -350,6 +351,64 @@ def tap(kit, kind, net):
     item = dict(kit.tap(kind))
     item["nets"] = {"b": net}
     return item
+
+
+# ------------------------------------------------------------------------------
+# Taps, wells and thick oxide of mixed rows
+# ------------------------------------------------------------------------------
+
+def with_taps(items, kind, net, kit):
+    result = [tap(kit, kind, net)]
+    for start in range(0, len(items), TAPS_EVERY):
+        result += items[start:start + TAPS_EVERY] + [tap(kit, kind, net)]
+    return result
+
+
+def join_wells(block):
+    """One NWell over the consecutive rows of each well net.
+
+    The pmosHV PCell draws its own NWell 0.62 um round the Activ, 0.12 um
+    past the row's, so the joined well reaches 0.15 um further to avoid NW.b
+    notches between fingers.
+    """
+    runs, previous = [], None
+    for row in block.rows:
+        if "items" not in row:
+            continue
+        well = row.get("well")
+        if well:
+            y1 = row["y"] - WELL_ENCLOSURE
+            y2 = row["y"] + max(item["top"] for item in row["items"]) + WELL_ENCLOSURE
+            if previous == well:
+                runs[-1][1] = y2
+            else:
+                runs.append([y1, y2])
+        previous = well
+    for y1, y2 in runs:
+        block.canvas.box("nwell", 0, y1 - 150, block.width, y2 + 150)
+
+
+def join_thick_oxide(block):
+    """One ThickGateOx over each run of thick-oxide devices in a row.
+
+    The pmosHV PCell's own ThickGateOx reaches 0.62 um past the Activ, so
+    neighbours 1.5 um apart leave gaps under TGO.e.
+    """
+    for row in block.rows:
+        runs, run = [], []
+        for item, x in row.get("placed", []):
+            if item["hv"]:
+                run.append((item, x))
+            elif run:
+                runs.append(run)
+                run = []
+        if run:
+            runs.append(run)
+        for run in runs:
+            (_, x1), (last, x2) = run[0], run[-1]
+            top = max(item["top"] for item, _ in run)
+            block.canvas.box("thickgateox", x1 - 620, row["y"] - 620, x2 + last["width"] + 620, row["y"] + top + 840)
+
 
 
 def via_stack(canvas, x, y, cuts):

@@ -8,7 +8,9 @@
 * bp (outp, outn) is the band-pass output and lp the low-pass state. The
 * common-mode sense inputs sbp and slp are tied to bp and lp by the level
 * above; the loop-gain bench breaks them there. Each integrator capacitor is
-* a drawn nelba_cint.
+* a drawn nelba_cint. The routing between the leaves is estimated by the
+* benches and extracted with the whole macro, so that this cell holds only
+* devices that its layout draws.
 
 .subckt nelba_bpf inp inn outp outn lpp lpn sbpp sbpn slpp slpn vcm vbp vbn vgb u1 u2 u34 hold pd vdd vss
 
@@ -37,13 +39,5 @@ XMpb1 outp pd vss vss sg13_hv_nmos w=0.5u l=0.45u
 XMpb2 outn pd vss vss sg13_hv_nmos w=0.5u l=0.45u
 XMpl1 lpp  pd vss vss sg13_hv_nmos w=0.5u l=0.45u
 XMpl2 lpn  pd vss vss sg13_hv_nmos w=0.5u l=0.45u
-
-* wire-load estimates
-* Routing between the leaves, about 50 fF a node. The plates' capacitance to
-* substrate is in the extracted nelba_cint.
-Cwbp  outp vss 50f
-Cwbn  outn vss 50f
-Cwlp  lpp  vss 50f
-Cwln  lpn  vss 50f
 
 .ends nelba_bpf

@@ -1,10 +1,10 @@
 # ==============================================================================
-# thd_test.tcl : known answers for the harmonic demodulation of thd.sp
+# thd_test.tcl : known answers for the harmonic demodulation of thd_measure.inc
 # ==============================================================================
 
 source [file join [file dirname [file normalize [info script]]] deck_splice.tcl]
 
-set bench   [splice::bench thd]
+set bench   [splice::bench thd_measure.inc]
 set control [splice::control $bench]
 set demods  [splice::bsources $bench]
 

@@ -2,25 +2,25 @@
 
 ## 1. Description
 
-Nelba is a tunable band-pass channel filter, a hard macro for one channel of a wearable biopotential chip on IHP SG13G2. It is a fully differential gm-C biquad in KHN form with a Q of 1. Its centre frequency steps over about 1, 2 and 4 kHz by switching one, two or four parallel units inside each of its four transconductors. Each transconductor is a bulk-driven sg13_lv PMOS pair in its own n-well, with a differential-difference common-mode loop. The macro runs from one 0.9 to 1.1 V rail with a 100 nA PTAT reference current, at 4.6 uW with four units. An enable pin powers it down to a few nA and restarts it to a defined common mode.
+Nelba is a tunable band-pass channel filter, a hard macro for one channel of a wearable biopotential chip on IHP SG13G2. It is a fully differential gm-C biquad in KHN form with a Q of 1. Its centre frequency steps over about 1, 2 and 4 kHz by switching one, two or four parallel units inside each of its four transconductors. Each transconductor is a bulk-driven sg13_lv PMOS pair in its own n-well, with a differential-difference common-mode loop. The macro runs from one 0.9 to 1.1 V rail with a 100 nA PTAT reference current, at 4.6 uW with four units. An enable pin powers it down to a few nA and restarts it to a defined common mode. The drawn macro measures 551.0 um by 775.0 um (0.427 mm2), with every pin on Metal3 at its left edge, and comes with a GDS and an abstract LEF (doc/layout.md, section 8).
 
-Unless stated otherwise, every figure below comes from `.ci/run` in a clean clone, whose `signoff run signoff/nelba.toml` simulates the transconductor, bias block, power switch and integrating capacitors from their extracted layouts (Magic, capacitance only), the logic from its synthesised netlist, and the wiring between the leaves from estimates of 50 fF a core node. Corners are tt (1.0 V, 27 C), slow (ss, 0.9 V, 0 C, wcs passives) and fast (ff, 1.1 V, 70 C, bcs passives).
+Unless stated otherwise, every figure below comes from `.ci/run` in a clean clone, whose `signoff run signoff/nelba.toml` simulates the transconductor, bias block, power switch, integrating capacitors and the logic's routed block from their extracted layouts (Magic, capacitance only), and the wiring between the leaves from estimates of 50 fF a core node. The centre frequency and the gain at 1 kHz are also given on the whole extracted macro, from `signoff run signoff/nelba_top.toml` in the same CI run. Corners are tt (1.0 V, 27 C), slow (ss, 0.9 V, 0 C, wcs passives) and fast (ff, 1.1 V, 70 C, bcs passives).
 
 ## 2. Pins
 
-The macro's pins are listed in the following table.
+The macro's pins are listed in the following table. Every pin is a Metal3 rectangle 1 um deep on the left edge (x = 0); y is the pin's centre above the lower left corner, as layout/abstract.py prints it from the GDS.
 
-| Pin | Direction | Function |
-|---|---|---|
-| inp, inn | in | differential input, common mode at vcm, 200 mVpp differential full scale |
-| outp, outn | out | band-pass output, drives a second section's input (1 pF a side) |
-| vcm | out | common-mode reference, high impedance, for the driving stage |
-| ibias | in | 100 nA PTAT reference current sunk by the macro |
-| en | in | 1 runs the filter, 0 powers it down; must be 0 while vdd ramps |
-| clk | in | 32.768 kHz always-on clock, used only for the wake-up |
-| units0, units1 | in | unit count code: 0 one unit, 1 two, 2 four, 3 reserved (acts as 2) |
-| rdy | out | 1 once the integrators are released after a wake-up |
-| vdd, vss | supply | 0.9 to 1.1 V |
+| Pin | Direction | y (um) | Function |
+|---|---|---|---|
+| inp, inn | in | 190.00, 192.00 | differential input, common mode at vcm, 200 mVpp differential full scale |
+| outp, outn | out | 194.00, 196.00 | band-pass output, drives a second section's input (1 pF a side) |
+| vcm | out | 188.00 | common-mode reference, high impedance, for the driving stage |
+| ibias | in | 181.00 | 100 nA PTAT reference current sunk by the macro |
+| en | in | 759.00 | 1 runs the filter, 0 powers it down; must be 0 while vdd ramps |
+| clk | in | 691.66 | 32.768 kHz always-on clock, used only for the wake-up |
+| units0, units1 | in | 689.98, 761.00 | unit count code: 0 one unit, 1 two, 2 four, 3 reserved (acts as 2) |
+| rdy | out | 760.00 | 1 once the integrators are released after a wake-up |
+| vdd, vss | supply | 70.00, 60.00 | 0.9 to 1.1 V |
 
 ## 3. Block diagram
 

@@ -131,3 +131,17 @@ The first `make f0-variance` on this release gave the group all a sigma of 1.23 
 ## 28. The first sign-off run on the drawn leaves lost the model and the logic's flow
 
 The first `make check` with every leaf drawn ended SIGNOFF FAIL with five rows unmeasured. The model bench's transistor run stopped on "unknown subckt nelba_cint": the configuration handed the model command the netlists of nelba_gm and nelba_bias only, so the core's new capacitor leaf was missing; the bench now lists nelba_cint too. The fault bias_diode_six_fingers then failed as well, since its row gave no value without the fault either. The logic's flow stopped at once with no rule to make 2_1_floorplan.sdc: `make check` runs two configurations under `make -j 2`, and the flow's own make, started by scripts/ctrl_flow.tcl, took the caller's job server from MAKEFLAGS and ran its steps out of order. The script now removes the calling make's variables before it starts the flow, and the clean-clone run passed with both (doc/flow.md).
+
+## 29. The benches simulated logic that was not drawn
+
+The transistor benches and the Icarus reset test ran the netlist of a Yosys synthesis of their own (logic/synth.tcl, six cells), while the logic's flow placed and routed a block of sixteen: a clock tree of three sg13g2_buf_2, seven port buffers and an sg13g2_dlygate4sd3_1 that repairs hold on units[1]. The routed GDS had never met the kit's DRC deck or LVS. The cause was that the flow synthesises the RTL itself and no view was taken from its results. `make build` now runs the flow and writes the gate and SPICE netlists from its 6_final.v and the block's GDS from its 6_final.gds, with the pins named as in the SPICE netlist, and signoff/nelba.toml extracts that GDS for every bench (doc/logic.md, section 5). The kit's deck finds no violation in it and LVS matches 124 devices and 10 ports (doc/flow.md, section 6). On the routed block logic_pd went from 0.121 to 0.124 nA at fast and the wake-up stayed at 13.8 us at tt.
+
+The wake-up cases then stopped at ss with "timestep too small; initial timepoint" whenever both stages started high (state 3 of the first deck, and the short-pulse and stopped-clock decks, which start there): the .ic holds the storage nodes at 0.9 V against the reset, and the first step after their release failed. The same deck ran through at ss on the synthesised netlist and on the routed netlist unextracted, and still stopped on the extraction with the fill cells' 875 floating GatPoly nets taken out, so the block's extracted capacitance made the first step fail. With the tran step argument at 1 ns instead of 0.1 us, which sets ngspice's first step, the three starts ran through, and all twelve starts of the first deck put rdy at the second clk rise at tt, ss and ff. The maximum step stayed 0.5 us. The short-pulse deck still stops at its seventh clk rise, now at ss and ff instead of tt and ss (doc/logic.md, section 6).
+
+## 30. The whole macro's first LVS split bp, lp and pd
+
+The first LVS of nelba_top found outp and outn without the hold switches and clamps, lp split in two and pd cut between the power switch and the bias block. The floorplan script drew a Via3 where every rise met its strap in the top band, but none where the channel's Metal4 lines, which reach the band from below, met theirs, so the switches' straps ended over the lines without touching them. Each channel line now gets its Via3 at its band strap, and LVS matches 1062 devices and 13 ports.
+
+## 31. The whole macro's ac run found the synchroniser in reset state
+
+The operating point has no memory, so the two flip-flops of the logic may settle either way, and at tt they settled with rdy low, which holds the integrators shorted. Three ways to choose the state failed. With clk held high, the master latches still settled low. A dc sweep that stepped the clock up twice did not move clk, because the pin drive's stop gate reads the sweep value as time. Node sets taken from the end of a wake-up transient held at slow but not at tt or fast on the extracted macro: the direct Newton iteration failed there, and ngspice's gmin stepping starts from zero with 1 kohm from every node to ground, which no latch survives. scripts/ac_top.tcl now runs the wake-up transient first and holds the logic's nodes (those under the instance Xctrl) at their last voltages by sources in the ac run. The sources carry at most 14 pA at the three corners, which the script checks against 1 nA, so they choose the state and do not set it, and at ac they ground logic nodes that carry no signal. A first transient with en at 1 us stopped at slow on the schematic (time step too small at the reference mirror, near the reset's release), so en rises at the wake bench's time and the transient runs to 150 us.

@@ -1,6 +1,6 @@
 # Nelba layout
 
-Four leaves of the macro are drawn: the transconductor nelba_gm, the bias block nelba_bias, the power switch nelba_pwr and the integrating capacitor nelba_cint. Each is drawn by a KLayout script from the kit's PCells (`make layout`, which writes build/layout/NAME.gds), reads its devices from the block's SPICE file, and has its own sign-off configuration (signoff/NAME.toml) with the kit's DRC deck, an LVS match by netgen, a Magic extraction (capacitance only) and one row on the extracted block alone. The whole macro is not drawn yet.
+The macro nelba_top is drawn whole. Four of its leaves are drawn by KLayout scripts from the kit's PCells: the transconductor nelba_gm, the bias block nelba_bias, the power switch nelba_pwr and the integrating capacitor nelba_cint. The logic nelba_ctrl is the routed block of its OpenROAD flow (doc/flow.md). `make layout` writes build/layout/NAME.gds for each, and layout/nelba_top.py places them into the macro (section 8). Every script reads its devices from the block's SPICE file, and every block has its own sign-off configuration (signoff/NAME.toml) with the kit's DRC deck, an LVS match by netgen, a Magic extraction (capacitance only) and one row on the extracted block alone.
 
 Unless a figure names another run, the figures below come from the clean-clone CI run of this release (`.ci/run`, whose `make test` runs every configuration), and the comparisons with the schematic from `signoff sim signoff/NAME.toml BENCH --corner tt,slow,fast --samples 0`, run once as drawn and once with --schematic. Corners are tt (1.0 V, 27 C), slow (ss, 0.9 V, 0 C, wcs passives) and fast (ff, 1.1 V, 70 C, bcs passives).
 
@@ -183,3 +183,66 @@ signoff/nelba.toml names the layout of every drawn leaf, so each whole-circuit b
 | fast | 1193.6 | 1215.7 | 4727.0 | 0.952 | 0.946 |
 
 The wiring of the drawn leaves and the core's 50 fF estimates lower f0 by 1.5 to 1.8 %; the capacitor's size centres the extracted figures, not the schematic's, in the window. An ac run takes about 21 s on the drawn leaves. Note that the extracted devices carry pre_layout=0, and before the 1e12 ohm node shunt was set in the configuration's simulator options, the operating point at four units (tt) and at one unit (slow) was not found on the extracted transconductor. With the bias block's arrays, two mismatch samples at slow found no operating point until the ac deck got its nodeset (design failures note, entry 24).
+
+## 8. Whole macro
+
+### 8.1 Floorplan
+
+layout/nelba_top.py places the drawn leaves and the logic's routed block into nelba_top (doc/layout_top.png, `make layout-plot`) and draws every wire between them as an explicit strap. The transconductors are stacked at the right with their port stubs facing a channel of vertical Metal4 lines, the capacitors sit left of the channel with their TopMetal1 buses facing it, and the bias block is mirrored under the channel so that its pins face up. The power switch, the logic and a small cell of the core's hold switches and power-down clamps sit at the top left, their pins facing one band of horizontal straps along the top edge, the corner farthest from the bias block. The following table gives each block's place, in um from the macro's lower left corner, with x to the right.
+
+| Block | Lower left | Upper right | Placement |
+|---|---|---|---|
+| nelba_bias | (250.0, 20.0) | (457.6, 179.8) | mirrored about x, pins up into the channel |
+| nelba_gm, Xin | (311.0, 185.0) | (532.3, 315.9) | as drawn, stubs on its left edge |
+| nelba_gm, Xdamp | (311.0, 325.0) | (532.3, 455.9) | as drawn |
+| nelba_gm, Xfb | (311.0, 465.0) | (532.3, 595.9) | as drawn |
+| nelba_gm, Xint | (311.0, 605.0) | (532.3, 735.9) | as drawn |
+| nelba_cint, bp | (14.0, 215.0) | (252.1, 361.5) | as drawn, p bus at the bottom, n bus at the top |
+| nelba_cint, lp | (14.0, 375.0) | (252.1, 521.5) | as drawn |
+| nelba_ctrl | (14.0, 640.0) | (114.0, 740.0) | as routed, pins relabelled to the netlist's names |
+| nelba_pwr | (125.0, 671.2) | (166.9, 740.0) | mirrored about x, pins up into the band |
+| nelba_switch | (180.0, 726.7) | (204.1, 740.0) | mirrored about x, pins up into the band |
+
+nelba_switch holds the ten devices that spice/nelba_bpf.spice places outside its leaves (the hold inverter, the four hold switches and the four power-down clamps), drawn with the rows of layout/rows.py: one substrate row of NMOS, the thick-oxide ones together, and one vdd-well row of PMOS. The core's wire-load estimates moved out of spice/nelba_bpf.spice into the core benches (benches/wires.inc), so that every cell that LVS compares holds only drawn devices.
+
+### 8.2 Straps
+
+The channel holds one Metal4 line for each of outp, outn, lpp, lpn, inp and inn, and the bias block's lines vcm, vgb, vbn, vbp and pd rise straight from its spines, so the bias lines take no turn between the bias block and the transconductors. Each transconductor stub meets its line on a Metal3 strap with one Via3. The two lines of each pair are adjacent, 1 um apart, run over the same length and have a vss shield line 2 um away on their outer sides (outp and outn between shields at x = 262 and 267 um, lpp and lpn between 267 and 272 um), so both lines of a pair see the same neighbours. The table gives the strap length of each net of a pair, as the script prints it.
+
+| Pair | Positive (um) | Negative (um) |
+|---|---|---|
+| bp (outp, outn) | 1440.2 | 1435.7 |
+| lp (lpp, lpn) | 649.3 | 648.3 |
+| input (inp, inn) | 447.9 | 447.9 |
+
+The top band holds one Metal3 strap a net, lowest first: outp, outn, lpp and lpn from the hold switches down into the channel, then pd, hold, the supplies, vddl, rst_n, the logic's outputs on their way to the power switch's isolation, the isolated selects u1, u2 and u34, and the logic-side pins. Since every rise comes from below, no other strap crosses the bp and lp rises, and the logic's outputs and clk stay at least 50 um from every channel line, vgb and vcm included; hold alone crosses the four lowest straps, where it reaches the switches that sit on bp and lp. u1, u2 and u34 run down Metal4 lines right of the transconductors and meet each one's Metal5 select bus.
+
+vss and vdd run on 3 um TopMetal1 trunks at the left and right edges, joined above the band by 2 um TopMetal2 straps. The transconductors' Metal5 buses reach the right trunks through TopVia1, the bias block's supply spines reach them on Metal3, the capacitors' substrate rings reach the left vss trunk on Metal1, and the logic's rings take vss from the left trunk on TopMetal2 and vddl from the power switch through a TopMetal2 strap onto their outer ring. The macro draws about 5 uA, so the trunks, of a few ohms each, drop well under 1 mV. Every leaf taps the substrate to vss, which is the macro's one ground.
+
+### 8.3 Pins
+
+Every pin is a Metal3 rectangle on the left edge, 1 um deep, with its label on Metal3's text layer. The abstract build/layout/nelba_top.lef is written by layout/abstract.py from the GDS (`make layout`), with each pin on Metal3 and the rest of every metal layer that carries metal as obstruction, except a clearance of the layer's spacing round each pin. The table below was printed by layout/abstract.py; positions are the pins' centres.
+
+| Pin | Metal | x (um) | y (um) | Edge |
+|---|---|---|---|---|
+| vss | Metal3 | 0.5 | 60.00 | left |
+| vdd | Metal3 | 0.5 | 70.00 | left |
+| ibias | Metal3 | 0.5 | 181.00 | left |
+| vcm | Metal3 | 0.5 | 188.00 | left |
+| inp | Metal3 | 0.5 | 190.00 | left |
+| inn | Metal3 | 0.5 | 192.00 | left |
+| outp | Metal3 | 0.5 | 194.00 | left |
+| outn | Metal3 | 0.5 | 196.00 | left |
+| units0 | Metal3 | 0.5 | 689.98 | left |
+| clk | Metal3 | 0.5 | 691.66 | left |
+| en | Metal3 | 0.5 | 759.00 | left |
+| rdy | Metal3 | 0.5 | 760.00 | left |
+| units1 | Metal3 | 0.5 | 761.00 | left |
+
+### 8.4 Area and verification
+
+The macro measures 551.0 um by 775.0 um, or 0.427 mm2, of which the leaves take 0.23 mm2. The left column below the bp capacitor and between the lp capacitor and the logic is empty; it keeps the capacitors beside the transconductors that they load.
+
+`signoff run signoff/nelba_top.toml` runs the kit's DRC deck on the whole macro with no violation (density and antenna rules are not run), matches 1062 devices and 13 ports in netgen, extracts 13,429 fF of wiring with Magic (capacitance only), and passes the abstract's check: every pin on its own net's metal, no metal under no pin or obstruction, and the size of the layout. The routed logic block has its own configuration, signoff/nelba_ctrl.toml, whose DRC runs on the block alone before it is placed (doc/flow.md, section 6).
+
+The planted fault tests/faults/top_vgb_strap.patch leaves out the strap from the vgb line to the top transconductor, and the whole macro's LVS catches it.
