@@ -145,3 +145,7 @@ The first LVS of nelba_top found outp and outn without the hold switches and cla
 ## 31. The whole macro's ac run found the synchroniser in reset state
 
 The operating point has no memory, so the two flip-flops of the logic may settle either way, and at tt they settled with rdy low, which holds the integrators shorted. Three ways to choose the state failed. With clk held high, the master latches still settled low. A dc sweep that stepped the clock up twice did not move clk, because the pin drive's stop gate reads the sweep value as time. Node sets taken from the end of a wake-up transient held at slow but not at tt or fast on the extracted macro: the direct Newton iteration failed there, and ngspice's gmin stepping starts from zero with 1 kohm from every node to ground, which no latch survives. scripts/ac_top.tcl now runs the wake-up transient first and holds the logic's nodes (those under the instance Xctrl) at their last voltages by sources in the ac run. The sources carry at most 14 pA at the three corners, which the script checks against 1 nA, so they choose the state and do not set it, and at ac they ground logic nodes that carry no signal. A first transient with en at 1 us stopped at slow on the schematic (time step too small at the reference mirror, near the reset's release), so en rises at the wake bench's time and the transient runs to 150 us.
+
+## 32. The bias-diode fault's build stopped at the floorplan
+
+The first clean-clone run with the macro drawn ended SIGNOFF FAIL on the fault bias_diode_six_fingers, whose build gave no netlist: the fault's build was `make layout`, which now also draws the macro, and the bias block with six diode fingers is 12.8 um taller, so layout/nelba_top.py stopped on its check that the bias block clears the lowest transconductor. The fault is judged by the model's fitted Gm in signoff/nelba.toml, which uses the bias block alone, so its build now remakes build/layout/nelba_bias.gds only. The other two layout faults build only their own cell too (the transconductor's GDS for layout_spine_via, the macro's for top_vgb_strap). Every other check of that run passed, the macro's configuration included.
