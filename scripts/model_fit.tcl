@@ -14,7 +14,8 @@ set netlist $::env(SIGNOFF_NETLIST)
 # ------------------------------------------------------------------------------
 
 if {[catch {
-    set core [model::read_core [list [file join $root spice nelba_bpf.spice] [file join $root spice nelba_cint.spice]]]
+    set core [model::read_core [list [file join $root spice nelba_bpf.spice] [file join $root spice nelba_cint.spice] \
+                                  [file join $root benches wires.inc]]]
     set load [model::read_load [file join $root benches bench.inc]]
 } message]} {
     puts stderr "model: $message"

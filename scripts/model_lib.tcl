@@ -91,21 +91,40 @@ proc model::read_core {paths} {
     }
 
     set inside 0
+    set found 0
+    set level 0
     set count [dict create bp 0 lp 0]
     set wire  [dict create bp 0.0 lp 0.0]
     set size  [dict create]
     foreach line [lines $text] {
         set words [regexp -all -inline {\S+} $line]
         set first [string tolower [lindex $words 0]]
-        if {$first eq ".subckt" && [lindex $words 1] eq "nelba_bpf"} {
-            set inside 1
+        if {$first eq ".subckt"} {
+            incr level
+            if {[lindex $words 1] eq "nelba_bpf"} {
+                set inside 1
+                set found 1
+            }
+            continue
+        }
+        if {$first eq ".ends"} {
+            incr level -1
+            set inside 0
+            continue
+        }
+
+        # routing estimates of the benches, outside every subcircuit
+        if {$level == 0 && [string match c* $first]
+                && [dict exists {outp 1 outn 1 lpp 1 lpn 1} [lindex $words 1]]} {
+            if {[lindex $words 2] ne "0"} {
+                error "wire load not to ground: $line"
+            }
+            set wire_node [dict get {outp bp outn bp lpp lp lpn lp} [lindex $words 1]]
+            dict set wire $wire_node [expr {[dict get $wire $wire_node] + [value [lindex $words 3]] / 4.0}]
             continue
         }
         if {!$inside} {
             continue
-        }
-        if {$first eq ".ends"} {
-            break
         }
         set pair [lsort [lrange $words 1 2]]
         set node [expr {$pair eq {outn outp} ? "bp" : ($pair eq {lpn lpp} ? "lp" : "")}]
@@ -132,7 +151,7 @@ proc model::read_core {paths} {
             dict set wire $wire_node [expr {[dict get $wire $wire_node] + [value [lindex $words 3]] / 4.0}]
         }
     }
-    if {!$inside} {
+    if {!$found} {
         error "no subcircuit nelba_bpf in $paths"
     }
     foreach node {bp lp} {

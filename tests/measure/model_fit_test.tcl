@@ -57,6 +57,16 @@ write_text [file join $split core.spice] [string range $text $cut end]
 set core [model::read_core [list [file join $split core.spice] [file join $split cell.spice]]]
 check "two files bp count" {[dict get $core bp_count] == 6}
 
+# Routing estimates may also stand outside every subcircuit, as the benches'
+# include gives them, to ground. 60 fF a side on bp and 20 fF on lp add a
+# quarter each to the cell file's own loads.
+write_text [file join $split wires.inc] "Cwbp outp 0 60f\nCwbn outn 0 60f\nCwlp lpp 0 20f\nCwln lpn 0 20f\n"
+set wired [model::read_core [list [file join $split core.spice] [file join $split cell.spice] [file join $split wires.inc]]]
+check "wires bp"  {[near [dict get $wired bp_wire] 80e-15 1e-20]}
+check "wires lp"  {[near [dict get $wired lp_wire] 30e-15 1e-20]}
+write_text [file join $split wires_vdd.inc] "Cwbp outp vdd 60f\n"
+refuses "wires not to ground" "wire load not to ground" {model::read_core [list [file join $split core.spice] [file join $split cell.spice] [file join $split wires_vdd.inc]]}
+
 set load [model::read_load [file join $cases load_ok.inc]]
 check "load width" {[near [dict get $load w] 25.8e-6 1e-12]}
 refuses "load on one side" "found 1" {model::read_load [file join $cases load_one.inc]}

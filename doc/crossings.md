@@ -10,7 +10,7 @@ The sign-off corners pair the slow process with low supply, cold and the high pa
 | cold_fast | ff | 1.1 V | 0 C | wcs |
 | hot_fast_low | ff | 0.9 V | 70 C | bcs |
 
-The corners are defined in signoff/crossings/nelba_crossings.toml, which includes the sign-off configuration, and `make crossings` runs the benches ac, cmfb, device, thd, wake, step and pd there. The whole target took 21 minutes on eight cores on this release. Every figure below comes from that run, with the transconductor, bias block, power switch and capacitors simulated from their extracted layouts and the logic from its synthesised netlist. The bias bench is not in the set, because the wake bench covers the bias block's settling in the macro.
+The corners are defined in signoff/crossings/nelba_crossings.toml, which includes the sign-off configuration, and `make crossings` runs the benches ac, cmfb, device, thd, wake, step and pd there. The whole target took 21 minutes on eight cores on the release that drew the leaves. Every figure below comes from that run, with the transconductor, bias block, power switch and capacitors simulated from their extracted layouts and the logic from its synthesised netlist; the target has not been run again since the benches took the logic's routed block. The bias bench is not in the set, because the wake bench covers the bias block's settling in the macro.
 
 ## 2. Figures
 

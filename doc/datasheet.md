@@ -42,22 +42,24 @@ The input transconductor, the damping and feedback transconductors and the secon
 
 ## 4. Electrical characteristics
 
-The following table gives the specification's rows, with their limits and the figures of the clean-clone run. The transconductor is extracted in every row, and the model row compares the real-number model with those transistors.
+The following table gives the specification's rows, with their limits and the figures of the clean-clone run. Every drawn block is extracted in every row, two rows are on the whole extracted macro, and the model row compares the real-number model with the transistors.
 
 | Characteristic | Conditions | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
 | Centre frequency (Hz) | one unit | 750 to 1250 | 937.6 | 784.8 | 1193.6 |
+| Centre frequency, whole macro (Hz) | one unit, the whole macro extracted (signoff/nelba_top.toml) | 750 to 1250 | 936.4 | 783.9 | 1191.9 |
 | Centre frequency ratio | four to one unit | 3.4 to 4.6 | 3.974 | 3.979 | 3.960 |
 | Centre frequency, mismatch (Hz) | one unit, 20 samples a corner | 750 to 1250 | 924.9 to 951.1 | 773.9 to 795.9 | 1175.7 to 1211.7 |
 | Centre frequency, mismatch sigma (%) | one unit, 20 samples a corner | | 0.82 | 0.87 | 0.82 |
 | Centre frequency ratio, mismatch | 20 samples | 3.4 to 4.6 | 3.949 to 4.031 | | |
 | Gain (dB) | 1 kHz, one unit, whole macro | -1 to 1 (tt), -2 to 1 | -0.24 | -1.13 | -1.20 |
+| Gain, whole macro extracted (dB) | 1 kHz, 200 mVpp, one unit, transient (signoff/nelba_top.toml) | -1 to 1 | -0.25 | | |
 | THD (dB) | 1 kHz, 200 mVpp differential, one unit | at most -40 | -68.3 | -61.2 | -54.0 |
-| THD, mismatch (dB) | as above, 6 samples | at most -40 | -69.2 to -61.8 | | |
+| THD, mismatch (dB) | as above, 6 samples | at most -40 | -67.1 to -59.5 | | |
 | Dynamic range (dB) | one unit, 70.7 mVrms over noise 10 Hz to 20 kHz from .noise | at least 55 (stretch 62) | 57.7 | 57.7 | 58.1 |
 | CMFB phase margin (deg) | worst of 1, 2, 4 units and of bp, lp | at least 55 | 62.5 | 62.8 | 63.4 |
 | Replica loop phase margin (deg) | | at least 55 | 83.4 | 81.8 | 86.5 |
-| Wake-up (us) | en to output common mode within 10 mV, worst of 1 and 4 units | at most 200 | 13.8 | 37.9 | 17.5 |
+| Wake-up (us) | en to output common mode within 10 mV, worst of 1 and 4 units | at most 200 | 13.8 | 37.6 | 17.4 |
 | Active power (uW) | four units, 1.0 V, 27 C, reference counted | at most 6 | 4.57 | | |
 | Power-down current (nA) | fast, 70 C, inputs at 0.45 V | at most 20 | | | 8.16 |
 | Model against transistor f0 (%) | one unit, model fitted at the same corner | at most 5 | 0.30 | 0.53 | 0.13 |
@@ -98,4 +100,4 @@ models/nelba_bpf.sv is a real-number SystemVerilog model of the whole macro, wit
 
 ## 8. Verification
 
-Every row above runs at the three corners in every CI landing, on the extracted transconductor, bias block, power switch and capacitors, with fixed-seed mismatch for f0 (at tt, slow and fast), ratio, THD and wake-up. Each drawn leaf has its own configuration, which passes the kit's DRC deck, an LVS match by netgen and one row on the extracted block alone: the transconductance of one unit, vcm's error, the reset delay and the capacitor plates' mismatch to substrate (doc/layout.md). The logic passes an Icarus reset test with no unknown output, a self-checking bench around the model in Verilator, and the kit's stock OpenROAD flow, routed with no violation and with positive setup and hold slack at the slow and fast Liberty corners with a 5 % derate. Before the corners were closed, each block's shortest bench ran at the crossings of supply, temperature and passives (doc/crossings.md). Four planted faults each turn a passing row into a failing one: the lp capacitor doubled (f0), a broken via in the transconductor's layout (LVS), an ibias diode with six fingers, drawn as the script reads it (the model's fitted Gm), and a one-stage synchroniser (the logic bench). Every measurement that the benches and the model fit write has known-answer tests (doc/measurements.md, tests/measure).
+Every row above runs at the three corners in every CI landing, on the extracted transconductor, bias block, power switch, capacitors and routed logic, with fixed-seed mismatch for f0 (at tt, slow and fast), ratio, THD and wake-up. Each drawn block has its own configuration, which passes the kit's DRC deck, an LVS match by netgen and one row on the extracted block alone: the transconductance of one unit, vcm's error, the reset delay, the capacitor plates' mismatch to substrate and the logic's two clk rises from reset to rdy (doc/layout.md, doc/flow.md). The whole macro passes the same DRC deck, an LVS match of all its devices, the abstract's check, f0 at one unit on its extraction at every corner and the gain at 1 kHz from a transient of its extraction at tt (doc/layout.md, section 8). The logic passes an Icarus reset test with no unknown output, a self-checking bench around the model in Verilator, and the kit's stock OpenROAD flow, routed with no violation and with positive setup and hold slack at the slow and fast Liberty corners with a 5 % derate. Before the corners were closed, each block's shortest bench ran at the crossings of supply, temperature and passives (doc/crossings.md). Five planted faults each turn a passing check into a failing one: the lp capacitor doubled (f0), a broken via in the transconductor's layout (LVS), an ibias diode with six fingers, drawn as the script reads it (the model's fitted Gm), a one-stage synchroniser (the logic bench), and a strap that the macro's floorplan leaves out (the whole macro's LVS). Every measurement that the benches and the model fit write has known-answer tests (doc/measurements.md, tests/measure).

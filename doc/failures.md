@@ -149,3 +149,7 @@ The operating point has no memory, so the two flip-flops of the logic may settle
 ## 32. The bias-diode fault's build stopped at the floorplan
 
 The first clean-clone run with the macro drawn ended SIGNOFF FAIL on the fault bias_diode_six_fingers, whose build gave no netlist: the fault's build was `make layout`, which now also draws the macro, and the bias block with six diode fingers is 12.8 um taller, so layout/nelba_top.py stopped on its check that the bias block clears the lowest transconductor. The fault is judged by the model's fitted Gm in signoff/nelba.toml, which uses the bias block alone, so its build now remakes build/layout/nelba_bias.gds only. The other two layout faults build only their own cell too (the transconductor's GDS for layout_spine_via, the macro's for top_vgb_strap). Every other check of that run passed, the macro's configuration included.
+
+## 33. The model lost the core's wiring estimate
+
+With the wire-load estimates moved out of spice/nelba_bpf.spice, the model bench, which reads the core's capacitors and wiring from that file, fitted bp and lp 0.03 pF smaller than the transistor benches simulate, and the clean-clone run gave model_f0 errors of 0.205, 0.582 and 0.489 % where the previous release gave 0.295, 0.530 and 0.129 %. The rows held, but the model no longer described the simulated core. scripts/model_fit.tcl now also reads benches/wires.inc, whose estimates stand outside every subcircuit and go to ground, and `signoff sim signoff/nelba.toml model --corner tt,slow,fast` gave the previous release's figures to the last digit.

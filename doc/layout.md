@@ -215,7 +215,7 @@ The channel holds one Metal4 line for each of outp, outn, lpp, lpn, inp and inn,
 | lp (lpp, lpn) | 649.3 | 648.3 |
 | input (inp, inn) | 447.9 | 447.9 |
 
-The top band holds one Metal3 strap a net, lowest first: outp, outn, lpp and lpn from the hold switches down into the channel, then pd, hold, the supplies, vddl, rst_n, the logic's outputs on their way to the power switch's isolation, the isolated selects u1, u2 and u34, and the logic-side pins. Since every rise comes from below, no other strap crosses the bp and lp rises, and the logic's outputs and clk stay at least 50 um from every channel line, vgb and vcm included; hold alone crosses the four lowest straps, where it reaches the switches that sit on bp and lp. u1, u2 and u34 run down Metal4 lines right of the transconductors and meet each one's Metal5 select bus.
+The top band holds one Metal3 strap a net, lowest first: outp, outn, lpp and lpn from the hold switches down into the channel, then pd, hold, the supplies, vddl, rst_n, the logic's outputs on their way to the power switch's isolation, the isolated selects u1, u2 and u34, and the logic-side pins. Since every rise comes from below, no other strap crosses the bp and lp rises. The logic's own outputs stay between the logic and the power switch, more than 100 um from the channel. The isolated selects cross above the channel's top 11 um over the ends of the bp and lp lines, 24 um over vbp's, 50 um over vgb's and 128 um over vcm's, and clk enters at the left edge, about 240 um from the channel. hold alone crosses the four lowest straps, where it reaches the switches that sit on bp and lp. u1, u2 and u34 run down Metal4 lines right of the transconductors and meet each one's Metal5 select bus.
 
 vss and vdd run on 3 um TopMetal1 trunks at the left and right edges, joined above the band by 2 um TopMetal2 straps. The transconductors' Metal5 buses reach the right trunks through TopVia1, the bias block's supply spines reach them on Metal3, the capacitors' substrate rings reach the left vss trunk on Metal1, and the logic's rings take vss from the left trunk on TopMetal2 and vddl from the power switch through a TopMetal2 strap onto their outer ring. The macro draws about 5 uA, so the trunks, of a few ohms each, drop well under 1 mV. Every leaf taps the substrate to vss, which is the macro's one ground.
 
@@ -246,3 +246,15 @@ The macro measures 551.0 um by 775.0 um, or 0.427 mm2, of which the leaves take 
 `signoff run signoff/nelba_top.toml` runs the kit's DRC deck on the whole macro with no violation (density and antenna rules are not run), matches 1062 devices and 13 ports in netgen, extracts 13,429 fF of wiring with Magic (capacitance only), and passes the abstract's check: every pin on its own net's metal, no metal under no pin or obstruction, and the size of the layout. The routed logic block has its own configuration, signoff/nelba_ctrl.toml, whose DRC runs on the block alone before it is placed (doc/flow.md, section 6).
 
 The planted fault tests/faults/top_vgb_strap.patch leaves out the strap from the vgb line to the top transconductor, and the whole macro's LVS catches it.
+
+### 8.5 Centre frequency of the whole macro
+
+signoff/nelba_top.toml's ac bench (scripts/ac_top.tcl) runs on the whole macro's extraction. A transient first wakes the macro through its own power switch and logic (benches/ac_top_state.sp, en at 67 us, rdy at 127 us, stopped at 150 us with clk low). The operating point alone has no memory, so the ac run (benches/ac_top.sp) holds the logic's nodes at their voltages at the end of that transient. The holding sources carry at most 13.3 pA, which the script checks against 1 nA, so they choose the synchroniser's state and do not set any level, and the run stops unless rdy is high (design failures note, entry 31). The table compares f0 at one unit from that run with the leaves-extracted figure of signoff/nelba.toml's ac bench, both from the clean-clone CI run, and with the schematic of the whole macro (`signoff sim signoff/nelba_top.toml ac --corner tt,slow,fast --schematic`, where every leaf is its schematic and the core's wiring is left out).
+
+| Corner | Whole macro extracted (Hz) | Leaves extracted, wiring estimated (Hz) | Schematic (Hz) | Q, whole macro extracted | Peak gain, whole macro extracted (dB) |
+|---|---|---|---|---|---|
+| tt | 936.4 | 937.6 | 953.7 | 1.006 | -0.13 |
+| slow | 783.9 | 784.8 | 797.2 | 1.002 | -0.14 |
+| fast | 1191.9 | 1193.6 | 1216.7 | 0.952 | -0.63 |
+
+The whole macro reads 0.1 % under the leaves with the estimate at every corner, so the drawn straps and the switch cell load bp and lp a little more than 50 fF a node, and both stay at least 33 Hz inside the window. The gain at 1 kHz from a 4.5 ms transient of the whole extracted macro at tt (benches/thd_top.sp, 200 mVpp) is -0.25 dB, against -0.24 dB on the leaves, with THD of -68.3 dB on both. The configuration took 728 s in the CI run on two jobs.

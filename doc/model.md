@@ -18,7 +18,7 @@ and Vcin is the common mode of the pins less VCM. Each transconductor sees the c
 
 The outputs are outp = VCM + Vcbp + Vbp/2 and outn = VCM + Vcbp - Vbp/2. The output common mode Vcm rises from 0 V towards VCM after en with the time constant TAU_CM, and returns to 0 V at once in power-down, where the core's clamps hold every node at vss.
 
-The logic is the RTL itself (logic/nelba_ctrl.sv), instantiated inside the model, so the model's clk, units and rdy behave exactly as the synthesised logic. The power block is modelled by its function. pd follows en at once, rst_n rises T_RESET after en, and while rst_n is low hold is forced to 1 and u2, u34 and rdy to 0. hold shorts both integrators, so the differential output stays at zero until rdy rises.
+The logic is the RTL itself (logic/nelba_ctrl.sv), instantiated inside the model, so the model's clk, units and rdy behave as the logic's routed netlist, which is written from the same RTL. The power block is modelled by its function. pd follows en at once, rst_n rises T_RESET after en, and while rst_n is low hold is forced to 1 and u2, u34 and rdy to 0. hold shorts both integrators, so the differential output stays at zero until rdy rises.
 
 Each transconductor has its own input-referred noise source when NOISE_W is not zero: white noise of density NOISE_W/sqrt(n) plus flicker noise from five first-order sections with poles a decade apart from 1 Hz to 10 kHz, scaled so that the sum is NOISE_W^2 NOISE_F / f. The generator is an xorshift64* sequence started from SEED, so a record is the same in every simulator.
 

@@ -41,29 +41,29 @@ The following table gives the state of each signal. The synchroniser is describe
 
 ## 4. Reset delay and wake-up
 
-The following table gives D (en to rst_n), the settling of vddl within 1 % of vdd, en to rdy and the wake-up time (en to the output common mode within 10 mV, last exit from the band), with en rising 1 us after a clk rise. The figures come from the wake bench in the clean-clone CI run of this release (`signoff run signoff/nelba.toml`), with the power switch, bias block, transconductors and capacitors simulated from their extracted layouts and the logic from its synthesised netlist.
+The following table gives D (en to rst_n), the settling of vddl within 1 % of vdd, en to rdy and the wake-up time (en to the output common mode within 10 mV, last exit from the band), with en rising 1 us after a clk rise. The figures come from the wake bench in the clean-clone CI run of this release (`signoff run signoff/nelba.toml`), with the power switch, bias block, transconductors, capacitors and the logic's routed block simulated from their extracted layouts.
 
 | Quantity | tt, 1.0 V, 27 C | ss, 0.9 V, 0 C | ff, 1.1 V, 70 C |
 |---|---|---|---|
-| D | 9.58 us | 16.46 us | 7.68 us |
-| vddl within 1 % | 0.036 us | 0.093 us | 0.022 us |
+| D | 9.58 us | 16.46 us | 7.69 us |
+| vddl within 1 % | 0.038 us | 0.099 us | 0.023 us |
 | en to rdy | 60.04 us | 60.04 us | 60.04 us |
-| wake-up, one unit | 7.24 us | 37.91 us | 17.47 us |
-| wake-up, four units | 13.79 us | 28.88 us | 12.47 us |
+| wake-up, one unit | 7.17 us | 37.56 us | 17.42 us |
+| wake-up, four units | 13.77 us | 28.66 us | 12.47 us |
 
-D spreads 2.1:1 over the corners. It is under the 20 us that the wake-up budget allows at ss and about 350 times the settling of vddl at ff. The ramp capacitor is 0.5 pF: with 0.6 pF the drawn cell gave D = 20.69 us at ss, because every fF of wiring on dlyb, the first inverter's output, adds about 0.3 us there (design failures note, entry 25). The power switch's own bench gives the same D on the drawn cell alone, and 8.82, 14.72 and 7.20 us on its schematic (doc/layout.md, section 4). The output common mode settles before rdy, because the hold switches short each integrator across and leave the common mode to its loops. The six fixed-seed mismatch samples of the same run, at tt and four units (the row wake_mismatch), gave a wake-up of 13.71 to 14.24 us and D of 9.49 to 9.93 us.
+D spreads 2.1:1 over the corners. It is under the 20 us that the wake-up budget allows at ss and about 330 times the settling of vddl at ff. The ramp capacitor is 0.5 pF: with 0.6 pF the drawn cell gave D = 20.69 us at ss, because every fF of wiring on dlyb, the first inverter's output, adds about 0.3 us there (design failures note, entry 25). The power switch's own bench gives the same D on the drawn cell alone, and 8.82, 14.72 and 7.20 us on its schematic (doc/layout.md, section 4). The output common mode settles before rdy, because the hold switches short each integrator across and leave the common mode to its loops. The six fixed-seed mismatch samples of the same run, at tt and four units (the row wake_mismatch), gave a wake-up of 13.77 to 17.45 us and D of 9.49 to 9.93 us. They draw differently from the previous release's samples, since the routed logic's transistors now take part in the draw, and two of them settle about 3 us later than the rest.
 
 ## 5. Power-down current
 
-The following table gives the average supply current over three clk periods with en low, clk running, four units selected and the inputs held at 0.45 V, with the power switch, bias block, transconductors and capacitors simulated from their extracted layouts and the logic from its synthesised netlist. The fast column comes from the pd bench in the clean-clone CI run of this release, and the tt and ss columns from `signoff sim signoff/nelba.toml pd --corner tt,slow --samples 0` on the same design. The bench wires a second copy of the macro from its blocks, each on its own ammeter. The power block's share includes the gate current that its hold output drives into the core's thin-oxide hold switches.
+The following table gives the average supply current over three clk periods with en low, clk running, four units selected and the inputs held at 0.45 V, with the power switch, bias block, transconductors, capacitors and the logic's routed block simulated from their extracted layouts. The fast column comes from the pd bench in the clean-clone CI run of this release, and the tt and ss columns from `signoff sim signoff/nelba.toml pd --corner tt,slow --samples 0` on the same design. The bench wires a second copy of the macro from its blocks, each on its own ammeter. The power block's share includes the gate current that its hold output drives into the core's thin-oxide hold switches.
 
 | Share | tt, 1.0 V, 27 C | ss, 0.9 V, 0 C | ff, 1.1 V, 70 C |
 |---|---|---|---|
-| macro from vdd (i_pd_na) | 1.10 nA | 0.46 nA | 8.16 nA |
+| macro from vdd (i_pd_na) | 1.09 nA | 0.46 nA | 8.16 nA |
 | filter core | 0.55 nA | 0.19 nA | 4.99 nA |
 | bias | 0.20 nA | 0.11 nA | 1.16 nA |
-| power block | 0.34 nA | 0.16 nA | 1.90 nA |
-| logic on vddl (i_logic_na) | 0.011 nA | -0.001 nA | 0.121 nA |
+| power block | 0.34 nA | 0.16 nA | 1.89 nA |
+| logic on vddl (i_logic_na) | 0.005 nA | -0.001 nA | 0.124 nA |
 | ibias pin | -0.007 nA | -0.003 nA | -0.014 nA |
 | each input pin | 0.003 nA | 0.002 nA | 0.132 nA |
 | input well margin | 372.6 mV | 368.7 mV | 371.3 mV |
