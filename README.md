@@ -36,7 +36,7 @@ The transconductor, bias block, power switch and integrating capacitor are drawn
 
 ## 2. Results
 
-The tables give the figures of one `.ci/run` in a clean clone of this release (31.6 minutes on eight cores), which runs `signoff run` on every configuration in signoff/; each row names the configuration that made it. signoff/nelba.toml simulates the transconductor, bias block, power switch, integrating capacitors and the logic's routed block from their extracted layouts (Magic, capacitance only), with kit models and junction areas, and estimates the wiring between the core's leaves at 50 fF a node. signoff/nelba_top.toml simulates the whole drawn macro from its own extraction, with its real wiring. The model row compares the real-number model, fitted at each corner, with those transistors. Corners are typical (tt, 1.0 V, 27 C), slow (ss, 0.9 V, 0 C, wcs passives) and fast (ff, 1.1 V, 70 C, bcs passives). Every configuration ends SIGNOFF PASS. The datasheet is doc/datasheet.md.
+The tables give the figures of one `.ci/run` in a clean clone of this release (33.8 minutes on eight cores), which runs `signoff run` on every configuration in signoff/; each row names the configuration that made it. signoff/nelba.toml simulates the transconductor, bias block, power switch, integrating capacitors and the logic's routed block from their extracted layouts (Magic, capacitance only), with kit models and junction areas, and estimates the wiring between the core's leaves at 50 fF a node. signoff/nelba_top.toml simulates the whole drawn macro from its own extraction, with its real wiring. The model row compares the real-number model, fitted at each corner, with those transistors. Corners are typical (tt, 1.0 V, 27 C), slow (ss, 0.9 V, 0 C, wcs passives) and fast (ff, 1.1 V, 70 C, bcs passives). Every configuration ends SIGNOFF PASS. The datasheet is doc/datasheet.md.
 
 | Row | Limit | tt | slow | fast | Configuration | Status |
 |---|---|---|---|---|---|---|
@@ -98,17 +98,17 @@ The times of that CI run on eight cores were as follows. `make check` runs the w
 
 | Step | Wall time |
 |---|---|
-| packages, `make -j 4 build` (the logic's flow included) and `make measure` (22 known-answer tests) | 104 s |
-| signoff/nelba.toml, whole circuit | 1792 s (spec 1500 s, faults 292 s) |
-| signoff/nelba_bias.toml | 42 s |
-| signoff/nelba_cint.toml | 16 s |
-| signoff/nelba_ctrl.toml | 38 s |
-| signoff/nelba_gm.toml | 27 s |
-| signoff/nelba_pwr.toml | 17 s |
-| signoff/nelba_top.toml, whole macro | 728 s |
-| the whole of `.ci/run` | 1896 s |
+| packages, `make -j 4 build` (the logic's flow included) and `make measure` (22 known-answer tests) | 106 s |
+| signoff/nelba.toml, whole circuit | 1924 s (spec 1640 s, faults 284 s) |
+| signoff/nelba_bias.toml | 27 s |
+| signoff/nelba_cint.toml | 14 s |
+| signoff/nelba_ctrl.toml | 43 s |
+| signoff/nelba_gm.toml | 23 s |
+| signoff/nelba_pwr.toml | 24 s |
+| signoff/nelba_top.toml, whole macro | 762 s |
+| the whole of `.ci/run` | 2030 s |
 
-CI passes its 30 minute aim by 96 s. Against the previous release's 1742 s, the whole circuit grew by 122 s (1670 to 1792 s), because every transient bench now simulates the extracted routed logic, with its 16 cells, parasitics and fill nets, where it had six synthesised cells, and because the whole macro's configuration now runs its two jobs beside the whole circuit's eight for 12 minutes of that time. The build and the known-answer tests grew by 32 s, the logic's flow included. Of the macro's 728 s, 716 s are its three ac runs and its 4.5 ms transient at tt on two jobs, each on the whole extracted macro. The three-unit mode and the fourth-order channel will need their runs budgeted against this.
+CI exceeds its 30 minute aim by 230 s. An earlier clean-clone run of the same design, before the model's fix (design failures note, entry 33), took 1896 s with the whole circuit at 1792 s, so the time varies by about 7 % from run to run. Against the previous release's 1742 s, the whole circuit grew by 122 to 254 s (1670 s before), because every transient bench now simulates the extracted routed logic, with its 16 cells, parasitics and fill nets, where it had six synthesised cells, and because the whole macro's configuration now runs its two jobs beside the whole circuit's eight for 13 minutes of that time. The build and the known-answer tests grew by 34 s, the logic's flow included. Of the macro's 762 s, 747 s are its three ac runs and its 4.5 ms transient at tt on two jobs, each on the whole extracted macro. The three-unit mode and the fourth-order channel will need their runs budgeted against this.
 
 
 ## 3. Use

@@ -257,4 +257,4 @@ signoff/nelba_top.toml's ac bench (scripts/ac_top.tcl) runs on the whole macro's
 | slow | 783.9 | 784.8 | 797.2 | 1.002 | -0.14 |
 | fast | 1191.9 | 1193.6 | 1216.7 | 0.952 | -0.63 |
 
-The whole macro reads 0.1 % under the leaves with the estimate at every corner, so the drawn straps and the switch cell load bp and lp a little more than 50 fF a node, and both stay at least 33 Hz inside the window. The gain at 1 kHz from a 4.5 ms transient of the whole extracted macro at tt (benches/thd_top.sp, 200 mVpp) is -0.25 dB, against -0.24 dB on the leaves, with THD of -68.3 dB on both. The configuration took 728 s in the CI run on two jobs.
+The whole macro reads 0.1 % under the leaves with the estimate at every corner, so the drawn straps and the switch cell load bp and lp a little more than 50 fF a node, and both stay at least 33 Hz inside the window. The gain at 1 kHz from a 4.5 ms transient of the whole extracted macro at tt (benches/thd_top.sp, 200 mVpp) is -0.25 dB, against -0.24 dB on the leaves, with THD of -68.3 dB on both. The configuration took 762 s in the CI run on two jobs.
