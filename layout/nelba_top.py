@@ -5,7 +5,7 @@
 import os
 
 from rows import (HALF_VIA, LAYERS, ROOT, TEXT_LAYERS, WIRE, Block, Canvas, Kit, fingers,
-                  join_thick_oxide, join_wells, pya, read_subcircuits, with_taps)
+                  join_thick_oxide, join_wells, pya, read_subcircuits, via_stack, with_taps)
 
 OUTPUT = os.path.join(ROOT, "build/layout/nelba_top.gds")
 LEAF_GDS = os.path.join(ROOT, "build/layout/{}.gds")
@@ -178,8 +178,8 @@ class Straps:
         self.canvas.box("topvia2", x - 450, y - 450, x + 450, y + 450)
         self.canvas.box("topmetal2", x - 1000, y - 1000, x + 1000, y + 1000)
 
-    def down_to_metal3(self, x, y):
-        """Metal3 up to a TopMetal1 trunk."""
+    def up_to_topmetal1(self, x, y):
+        """Metal3 up to TopMetal1, a trunk or a pad."""
         self.canvas.cut("via3", x, y)
         self.canvas.box("metal4", x - 200, y - 200, x + 200, y + 200)
         self.top_via1(x, y)
@@ -340,7 +340,7 @@ def main():
         straps.via("via3", x, y)
         trunk_x = sum(trunk) // 2
         straps.horizontal(net, y, x, trunk_x)
-        straps.down_to_metal3(trunk_x, y)
+        straps.up_to_topmetal1(trunk_x, y)
 
     # ------------------------------------------------------------------
     # Transconductor buses to the right trunks
@@ -385,7 +385,7 @@ def main():
     for net, trunk in (("vss", VSS_LEFT), ("vdd", VDD_LEFT)):
         x = sum(trunk) // 2
         y = PIN_Y[net]
-        straps.down_to_metal3(x, y)
+        straps.up_to_topmetal1(x, y)
         pin(canvas, net, y, x + 200, height=1000)
 
     # capacitors' substrate rings to the left vss trunk
@@ -394,11 +394,8 @@ def main():
         x = sum(VSS_LEFT) // 2
         y = box.center().y
         canvas.box("metal1", x - 200, y - 500, box.left + 1000, y + 500)
-        for cut in ("via1", "via2", "via3"):
-            canvas.cut(cut, x, y)
-        for metal in ("metal2", "metal3", "metal4"):
-            canvas.box(metal, x - 200, y - 200, x + 200, y + 200)
-        straps.top_via1(x, y)
+        via_stack(canvas, x, y, ("via1", "via2"))
+        straps.up_to_topmetal1(x, y)
 
     # logic's vss ring from the left trunk on TopMetal2
     vss_ring = logic.shape("vss", "topmetal1", logic_trans)
@@ -457,9 +454,7 @@ def main():
     # vddl onto the logic's outer ring from above, on TopMetal2
     x = logic_box.left + 30000
     y = track["vddl"]
-    straps.via("via3", x, y)
-    canvas.box("metal4", x - 200, y - 200, x + 200, y + 200)
-    straps.top_via1(x, y)
+    straps.up_to_topmetal1(x, y)
     straps.top_via2(x, y + 3000)
     canvas.box("topmetal1", x - 950, y - 950, x + 950, y + 3950)
     canvas.box("topmetal2", x - 1000, logic_box.top - 6000, x + 1000, y + 4000)
@@ -468,7 +463,7 @@ def main():
     # supplies of the band to the left trunks
     for net, trunk in (("vss", VSS_LEFT), ("vdd", VDD_LEFT)):
         x = sum(trunk) // 2
-        straps.down_to_metal3(x, track[net])
+        straps.up_to_topmetal1(x, track[net])
         ends[net].append(x)
 
     # pins of the logic side

@@ -41,12 +41,9 @@ yosys read_liberty -lib $liberty
 yosys read_verilog $final
 yosys hierarchy -check -top nelba_ctrl
 
-# Fill cells hold no device, only the rails, and the flow leaves them out of
-# 6_final.v already. They are dropped here in case a flow version keeps
-# them. Decap and tap cells hold devices that LVS would have to find in the
-# schematic as well, so the flow places none, and one here stops the build.
-yosys delete t:sg13g2_fill_*
-yosys select -assert-none t:sg13g2_decap_* t:*tap*
+# The flow leaves its fill cells out of 6_final.v and places no decap or
+# tap cell, so a physical-only cell here stops the build.
+yosys select -assert-none t:sg13g2_fill_* t:sg13g2_decap_* t:*tap*
 
 # -----------------------------------------------------------------------------
 # Check
