@@ -108,7 +108,7 @@ The times of that CI run on eight cores were as follows. `make check` runs the w
 | signoff/nelba_top.toml, whole macro | 762 s |
 | the whole of `.ci/run` | 2030 s |
 
-CI exceeds its 30 minute aim by 230 s. An earlier clean-clone run of the same design, before the model's fix (design failures note, entry 33), took 1896 s with the whole circuit at 1792 s, so the time varies by about 7 % from run to run. Against the previous release's 1742 s, the whole circuit grew by 122 to 254 s (1670 s before), because every transient bench now simulates the extracted routed logic, with its 16 cells, parasitics and fill nets, where it had six synthesised cells, and because the whole macro's configuration now runs its two jobs beside the whole circuit's eight for 13 minutes of that time. The build and the known-answer tests grew by 34 s, the logic's flow included. Of the macro's 762 s, 747 s are its three ac runs and its 4.5 ms transient at tt on two jobs, each on the whole extracted macro. The three-unit mode and the fourth-order channel will need their runs budgeted against this.
+CI exceeds its 30 minute aim by 230 s. An earlier clean-clone run of the same design, before the model's fix (design failures note, entry 33), took 1896 s with the whole circuit at 1792 s, and a run after the review clean-up that followed, with the same figures, took 1911 s with the whole circuit at 1810 s and the macro at 715 s, so the time varies by about 7 % from run to run. Against the previous release's 1742 s, the whole circuit grew by 122 to 254 s (1670 s before), because every transient bench now simulates the extracted routed logic, with its 16 cells, parasitics and fill nets, where it had six synthesised cells, and because the whole macro's configuration now runs its two jobs beside the whole circuit's eight for 13 minutes of that time. The build and the known-answer tests grew by 34 s, the logic's flow included. Of the macro's 762 s, 747 s are its three ac runs and its 4.5 ms transient at tt on two jobs, each on the whole extracted macro. The three-unit mode and the fourth-order channel will need their runs budgeted against this.
 
 
 ## 3. Use
