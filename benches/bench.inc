@@ -26,11 +26,20 @@
 .param units_2   = {units}
 .param units_3   = {units}
 .param units_4   = {units}
+.param iref      = 100n
+
+* Unit codes
+* A unit count maps to the pins units1, units0 as 1: 00, 2: 01, 4: 10 and
+* 3: 11, and to the core's selects as the logic decodes them.
+.func pin0(n)  {(n == 2 || n == 3) ? 1 : 0}
+.func pin1(n)  {(n == 3 || n == 4) ? 1 : 0}
+.func sel2(n)  {(n == 2 || n == 4) ? 1 : 0}
+.func sel34(n) {(n >= 3) ? 1 : 0}
 
 * ------------------------------------------------------------------------------
 * Supply and PTAT reference
 * ------------------------------------------------------------------------------
-* 100 nA at 27 C from a kit PMOS mirror on vdd, as the chip's reference
+* iref at 27 C from a kit PMOS mirror on vdd, as the chip's reference
 * delivers it. The mirror gate and the pin carry the capacitance of the lines
 * that reach them on the chip, so that no node of the bench is a bare gate.
 
@@ -45,7 +54,7 @@ Cibias ibias  0      0.5p
 * no mismatch (mm_ok=0): the reference's tolerance is the chip's and moves
 * f0 one to one, so the mismatch rows hold the macro's own share.
 .subckt bench_ref out supply diode_supply
-Bref   pgr    0      I = 100n * (temper + 273.15) / 300.15
+Bref   pgr    0      I = iref * (temper + 273.15) / 300.15
 XPr1   pgr    pgr    diode_supply diode_supply sg13_lv_pmos w=2u l=8u mm_ok=0
 XPr2   out    pgr    supply supply sg13_lv_pmos w=2u l=8u mm_ok=0
 Cpgr   pgr    diode_supply 1p
@@ -91,16 +100,20 @@ Vclk   clkr   0      pulse(0 {vsup} 5u 1n 1n {tclk / 2 - 1n} {tclk})
 Bclk   clks   0      V = v(clkr) * (time < {tclk_stop} ? 1 : 0)
 Ven    ens    0      pwl(0 0 {ten} 0 {ten + 1n} {vsup} {ten_fall} {vsup} {ten_fall + 1n} 0
 +                        {ten_again} 0 {ten_again + 1n} {vsup})
-Vu0    u0s    0      pwl(0 {(units == 2) ? vsup : 0}
-+                        {units_t1} {(units == 2) ? vsup : 0}   {units_t1 + 1n} {(units_1 == 2) ? vsup : 0}
-+                        {units_t2} {(units_1 == 2) ? vsup : 0} {units_t2 + 1n} {(units_2 == 2) ? vsup : 0}
-+                        {units_t3} {(units_2 == 2) ? vsup : 0} {units_t3 + 1n} {(units_3 == 2) ? vsup : 0}
-+                        {units_t4} {(units_3 == 2) ? vsup : 0} {units_t4 + 1n} {(units_4 == 2) ? vsup : 0})
-Vu1    u1s    0      pwl(0 {(units == 4) ? vsup : 0}
-+                        {units_t1} {(units == 4) ? vsup : 0}   {units_t1 + 1n} {(units_1 == 4) ? vsup : 0}
-+                        {units_t2} {(units_1 == 4) ? vsup : 0} {units_t2 + 1n} {(units_2 == 4) ? vsup : 0}
-+                        {units_t3} {(units_2 == 4) ? vsup : 0} {units_t3 + 1n} {(units_3 == 4) ? vsup : 0}
-+                        {units_t4} {(units_3 == 4) ? vsup : 0} {units_t4 + 1n} {(units_4 == 4) ? vsup : 0})
+Vu0    u0s    0      pwl(0 {pin0(units) * vsup}
++                        {units_t1} {pin0(units) * vsup}   {units_t1 + 1n} {pin0(units_1) * vsup}
++                        {units_t2} {pin0(units_1) * vsup} {units_t2 + 1n} {pin0(units_2) * vsup}
++                        {units_t3} {pin0(units_2) * vsup} {units_t3 + 1n} {pin0(units_3) * vsup}
++                        {units_t4} {pin0(units_3) * vsup} {units_t4 + 1n} {pin0(units_4) * vsup})
+Vu1    u1s    0      pwl(0 {pin1(units) * vsup}
++                        {units_t1} {pin1(units) * vsup}   {units_t1 + 1n} {pin1(units_1) * vsup}
++                        {units_t2} {pin1(units_1) * vsup} {units_t2 + 1n} {pin1(units_2) * vsup}
++                        {units_t3} {pin1(units_2) * vsup} {units_t3 + 1n} {pin1(units_3) * vsup}
++                        {units_t4} {pin1(units_3) * vsup} {units_t4 + 1n} {pin1(units_4) * vsup})
+Vcount count  0      pwl(0 {units} {units_t1} {units} {units_t1 + 1n} {units_1}
++                        {units_t2} {units_1} {units_t2 + 1n} {units_2}
++                        {units_t3} {units_2} {units_t3 + 1n} {units_3}
++                        {units_t4} {units_3} {units_t4 + 1n} {units_4})
 Rclk   clks   clk    1k
 Ren    ens    en     1k
 Ru0    u0s    units0 1k
@@ -114,8 +127,8 @@ Ru1    u1s    units1 1k
 Vpd    pds    0      {pd_level * vsup}
 Vhold  holds  0      {hold_level * vsup}
 Vcu1   cu1s   0      {(1 - pd_level) * vsup}
-Vcu2   cu2s   0      {(units > 1) ? vsup : 0}
-Vcu34  cu34s  0      {(units > 2) ? vsup : 0}
+Vcu2   cu2s   0      {sel2(units) * vsup}
+Vcu34  cu34s  0      {sel34(units) * vsup}
 Rpd    pds    pd     1k
 Rhold  holds  hold   1k
 Rcu1   cu1s   u1     1k
