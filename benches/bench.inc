@@ -12,6 +12,7 @@
 .param ten_again = 2
 .param tclk_stop = {5u + 5.75 * tclk}
 .param vin_hold  = 0
+.param vin_shift = 0
 .param vin_ac    = 0
 .param vin_pk    = 0
 .param fin       = 1k
@@ -64,10 +65,11 @@ Cpgr   pgr    diode_supply 1p
 * Driving stage
 * ------------------------------------------------------------------------------
 * The previous stage follows the macro's vcm, or holds vin_hold when that is
-* set (power-down, where vcm is at vss). Each side drives through 10 kohm.
+* set (power-down, where vcm is at vss), and shifts its common mode by
+* vin_shift. Each side drives through 10 kohm.
 * vin_ac and vin_pk are differential, the AC magnitude and the sine's peak.
 
-Vdrv   vhold  0      {vin_hold}
+Vdrv   vhold  0      {vin_hold + vin_shift}
 Ecmi   vcmbuf vhold  vcm    0      {vin_hold > 0 ? 0 : 1}
 Vsp    sp     vcmbuf dc 0 ac {vin_ac / 2}  sin(0 {vin_pk / 2}  {fin} {tin})
 Vsn    sn     vcmbuf dc 0 ac {-vin_ac / 2} sin(0 {-vin_pk / 2} {fin} {tin})

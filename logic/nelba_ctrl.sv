@@ -15,8 +15,8 @@ module nelba_ctrl (
     logic [1:0] sync;
 
     // Unit decode
-    // Code 3 is reserved and runs as code 2.
-    assign u2  = units[0] | units[1];
+    // Codes 0 to 3 select one, two, four and three units (1, 3 and 4).
+    assign u2  = units[0] ^ units[1];
     assign u34 = units[1];
 
     // Enable synchroniser
