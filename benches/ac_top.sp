@@ -37,6 +37,17 @@ if ready < 0.9
   quit
 end
 
+* unit selects against the requested count
+let units_requested = -1
+let units_requested = v(count)
+let units_selected = 0
+let units_selected = 1 + (v(xdut.u2) gt $vsupply / 2) + 2 * (v(xdut.u34) gt $vsupply / 2)
+print units_selected
+if abs(units_selected - units_requested) gt 0.5
+  echo "unit selects do not match the requested count"
+  quit
+end
+
 * one unit
 ac dec 100 100 30k
 let h   = v(outp) - v(outn)

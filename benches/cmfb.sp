@@ -25,6 +25,17 @@ Viln   slpn   lpn    dc 0 ac 0
 set num_threads=1
 op
 
+* unit selects against the requested count
+let units_requested = -1
+let units_requested = v(count)
+let units_selected = 0
+let units_selected = 1 + (v(u2) gt v(vdd) / 2) + 2 * (v(u34) gt v(vdd) / 2)
+print units_selected
+if abs(units_selected - units_requested) gt 0.5
+  echo "unit selects do not match the requested count"
+  quit
+end
+
 * break at bp
 ac dec 50 100 100meg
 let tbp  = -(v(outp) + v(outn)) / (v(sbpp) + v(sbpn))

@@ -18,6 +18,15 @@ Xcore  inp inn outp outn lpp lpn outp outn lpp lpn vcm vbp vbn vgb u1 u2 u34
 
 .control
 set num_threads=1
+* unit selects at their sources, one unit
+let units_selected = 0
+let units_selected = 1 + (@vcu2[dc] gt @vdd[dc] / 2) + 2 * (@vcu34[dc] gt @vdd[dc] / 2)
+print units_selected
+if units_selected ne 1
+  echo "one unit not selected"
+  quit
+end
+
 ac dec 100 300 3k
 let h  = v(outp) - v(outn)
 let ph = 180 / pi * vp(h)

@@ -17,6 +17,15 @@ Xgm    inp inn gop gon gop gon vcm vbp vbn vgb u1 u2 u34 vdd 0    nelba_gm
 
 .control
 set num_threads=1
+* unit selects at their sources, one unit
+let units_selected = 0
+let units_selected = 1 + (@vcu2[dc] gt @vdd[dc] / 2) + 2 * (@vcu34[dc] gt @vdd[dc] / 2)
+print units_selected
+if units_selected ne 1
+  echo "one unit not selected"
+  quit
+end
+
 ac lin 1 1k 1k
 let gm_unit_ns = 1e9 * abs(i(vaop) - i(vaon)) / 2
 print gm_unit_ns

@@ -15,6 +15,17 @@ Xcore  inp inn outp outn lpp lpn outp outn lpp lpn vcm vbp vbn vgb u1 u2 u34
 .control
 set num_threads=1
 op
+
+* unit selects against the requested count
+let units_requested = -1
+let units_requested = v(count)
+let units_selected = 0
+let units_selected = 1 + (v(u2) gt v(vdd) / 2) + 2 * (v(u34) gt v(vdd) / 2)
+print units_selected
+if abs(units_selected - units_requested) gt 0.5
+  echo "unit selects do not match the requested count"
+  quit
+end
 noise v(outp, outn) vsp dec 20 10 20k 1
 setplot noise2
 let vn_uv = 1e6 * onoise_total

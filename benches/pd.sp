@@ -49,8 +49,20 @@ XCn2   outn2  0      cap_cmim w=25.8u l=25.8u
 * core, so this deck runs on the drawn cell and not with --schematic.
 .control
 set num_threads=1
-save i(vdd) i(vdda) i(vddb) i(vddp) i(vml) i(vaib) i(vainp) i(vainn) v(xdut.xcore.xin.x1_src) v(xdut.xcore.xin.x1_d1) v(outp) v(xdut.vddl)
+save i(vdd) i(vdda) i(vddb) i(vddp) i(vml) i(vaib) i(vainp) i(vainn) v(xdut.xcore.xin.x1_src) v(xdut.xcore.xin.x1_d1) v(outp) v(xdut.vddl) v(xdut.u1) v(xdut.u2) v(xdut.u34) v(vdd)
 tran 0.2u 200u 0 0.5u
+
+* unit selects
+* With en low every unit must be open whatever units asks for, so the count
+* of closed units must be zero.
+let last_point = length(v(vdd)) - 1
+let units_selected = -1
+let units_selected = (v(xdut.u1)[last_point] gt v(vdd)[last_point] / 2) + (v(xdut.u2)[last_point] gt v(vdd)[last_point] / 2) + 2 * (v(xdut.u34)[last_point] gt v(vdd)[last_point] / 2)
+print units_selected
+if units_selected ne 0
+  echo "units selected in power-down"
+  quit
+end
 
 * averages over three clock periods after the clamps have settled
 meas tran q_vdd  integ i(vdd)   from=100u to=191.5528u

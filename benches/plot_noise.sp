@@ -18,6 +18,17 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 op
+
+* unit selects against the requested count
+let units_requested = -1
+let units_requested = v(count)
+let units_selected = 0
+let units_selected = 1 + (v(u2) gt v(vdd) / 2) + 2 * (v(u34) gt v(vdd) / 2)
+print units_selected
+if abs(units_selected - units_requested) gt 0.5
+  echo "unit selects do not match the requested count"
+  quit
+end
 noise v(outp, outn) vsp dec 40 10 20k 1
 
 setplot noise2

@@ -43,8 +43,20 @@ let tmax   = v(tmx)
 set tmax = "$&tmax"
 print fin_hz
 
-save v(outp) v(outn) v(c1) v(s1) v(c2) v(s2) v(c3) v(s3) v(c4) v(s4) v(c5) v(s5) v(ci) v(si)
+save v(outp) v(outn) v(c1) v(s1) v(c2) v(s2) v(c3) v(s3) v(c4) v(s4) v(c5) v(s5) v(ci) v(si) v(count) v(xdut.u2) v(xdut.u34) v(vdd)
 tran 1u 3m 0 $tmax
+
+* unit selects at the end against the requested count
+let last_point = length(v(count)) - 1
+let units_requested = -1
+let units_requested = v(count)[last_point]
+let units_selected = 0
+let units_selected = 1 + (v(xdut.u2)[last_point] gt v(vdd)[last_point] / 2) + 2 * (v(xdut.u34)[last_point] gt v(vdd)[last_point] / 2)
+print units_selected
+if abs(units_selected - units_requested) gt 0.5
+  echo "unit selects do not match the requested count"
+  quit
+end
 
 meas tran ic1 integ v(c1) from=2m to=3m
 meas tran is1 integ v(s1) from=2m to=3m

@@ -26,8 +26,38 @@ Bocm   ocm    0      V = (v(outp) + v(outn)) / 2
 
 .control
 set num_threads=1
-save v(ocm) v(xdut.vbp) v(xdut.vbn) v(xdut.vgb) v(xdut.xcore.xdamp.cm)
+save v(ocm) v(xdut.vbp) v(xdut.vbn) v(xdut.vgb) v(xdut.xcore.xdamp.cm) v(count) v(xdut.u2) v(xdut.u34) v(vdd)
 tran 0.2u 1000u 0 0.5u
+
+* unit selects against the requested count before each step and at the end
+let phases_selected = 0
+let vdd_half = v(vdd)[0] / 2
+meas tran count_0 find v(count)     at=299u
+meas tran u2_0    find v(xdut.u2)   at=299u
+meas tran u34_0   find v(xdut.u34)  at=299u
+meas tran count_a find v(count)     at=499u
+meas tran u2_a    find v(xdut.u2)   at=499u
+meas tran u34_a   find v(xdut.u34)  at=499u
+meas tran count_b find v(count)     at=649u
+meas tran u2_b    find v(xdut.u2)   at=649u
+meas tran u34_b   find v(xdut.u34)  at=649u
+meas tran count_c find v(count)     at=799u
+meas tran u2_c    find v(xdut.u2)   at=799u
+meas tran u34_c   find v(xdut.u34)  at=799u
+meas tran count_d find v(count)     at=999u
+meas tran u2_d    find v(xdut.u2)   at=999u
+meas tran u34_d   find v(xdut.u34)  at=999u
+let units_0 = 1 + (u2_0 gt vdd_half) + 2 * (u34_0 gt vdd_half)
+let units_a = 1 + (u2_a gt vdd_half) + 2 * (u34_a gt vdd_half)
+let units_b = 1 + (u2_b gt vdd_half) + 2 * (u34_b gt vdd_half)
+let units_c = 1 + (u2_c gt vdd_half) + 2 * (u34_c gt vdd_half)
+let units_d = 1 + (u2_d gt vdd_half) + 2 * (u34_d gt vdd_half)
+let phases_selected = (abs(units_0 - count_0) lt 0.5) + (abs(units_a - count_a) lt 0.5) + (abs(units_b - count_b) lt 0.5) + (abs(units_c - count_c) lt 0.5) + (abs(units_d - count_d) lt 0.5)
+print units_0 units_a units_b units_c units_d
+if phases_selected ne 5
+  echo "unit selects do not match the requested count"
+  quit
+end
 let vbp = v(xdut.vbp)
 let vbn = v(xdut.vbn)
 

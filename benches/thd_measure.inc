@@ -21,8 +21,20 @@ Bsi    si  0  V = (v(inp) - v(inn)) * sin(2 * pi * 1k * time)
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(c1) v(s1) v(c2) v(s2) v(c3) v(s3) v(c4) v(s4) v(c5) v(s5) v(ci) v(si)
+save v(outp) v(outn) v(c1) v(s1) v(c2) v(s2) v(c3) v(s3) v(c4) v(s4) v(c5) v(s5) v(ci) v(si) v(count) v(xdut.u2) v(xdut.u34) v(vdd)
 tran 1u 4.5m 0 2u
+
+* unit selects at the end against the requested count
+let last_point = length(v(count)) - 1
+let units_requested = -1
+let units_requested = v(count)[last_point]
+let units_selected = 0
+let units_selected = 1 + (v(xdut.u2)[last_point] gt v(vdd)[last_point] / 2) + 2 * (v(xdut.u34)[last_point] gt v(vdd)[last_point] / 2)
+print units_selected
+if abs(units_selected - units_requested) gt 0.5
+  echo "unit selects do not match the requested count"
+  quit
+end
 
 * two whole periods after the filter has settled
 meas tran ic1 integ v(c1) from=2.5m to=4.5m

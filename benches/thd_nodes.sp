@@ -19,8 +19,20 @@ Xcore  inp inn outp outn lpp lpn outp outn lpp lpn vcm vbp vbn vgb u1 u2 u34
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(lpp) v(lpn) v(inp) v(inn)
+save v(outp) v(outn) v(lpp) v(lpn) v(inp) v(inn) v(count) v(u2) v(u34) v(vdd)
 tran 1u 4.5m 0 2u
+
+* unit selects at the end against the requested count
+let last_point = length(v(count)) - 1
+let units_requested = -1
+let units_requested = v(count)[last_point]
+let units_selected = 0
+let units_selected = 1 + (v(u2)[last_point] gt v(vdd)[last_point] / 2) + 2 * (v(u34)[last_point] gt v(vdd)[last_point] / 2)
+print units_selected
+if abs(units_selected - units_requested) gt 0.5
+  echo "unit selects do not match the requested count"
+  quit
+end
 
 * differential and common-mode waveforms
 let bp  = v(outp) - v(outn)

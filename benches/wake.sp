@@ -16,8 +16,20 @@ Bocm   ocm    0      V = (v(outp) + v(outn)) / 2
 
 .control
 set num_threads=1
-save v(ocm) v(rdy) v(vcm) v(xdut.vbp) v(xdut.vbn) v(xdut.vgb) v(en) v(vdd) v(xdut.rst_n) v(xdut.vddl)
+save v(ocm) v(rdy) v(vcm) v(xdut.vbp) v(xdut.vbn) v(xdut.vgb) v(en) v(vdd) v(xdut.rst_n) v(xdut.vddl) v(count) v(xdut.u2) v(xdut.u34)
 tran 0.2u 500u 0 0.5u
+
+* unit selects at the end against the requested count
+let last_point = length(v(count)) - 1
+let units_requested = -1
+let units_requested = v(count)[last_point]
+let units_selected = 0
+let units_selected = 1 + (v(xdut.u2)[last_point] gt v(vdd)[last_point] / 2) + 2 * (v(xdut.u34)[last_point] gt v(vdd)[last_point] / 2)
+print units_selected
+if abs(units_selected - units_requested) gt 0.5
+  echo "unit selects do not match the requested count"
+  quit
+end
 
 * settled levels at the end, then the last exit from a band about each
 let last    = length(ocm) - 1

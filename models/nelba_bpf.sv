@@ -49,18 +49,70 @@ module nelba_bpf #(
     output logic       rdy
 );
 
+    logic pd, rst_n, hold, u2, u34;
+
+    nelba_domain #(.T_RESET(T_RESET), .STEP(STEP)) domain (.*);
+
+    nelba_section #(
+        .GM_1    (GM_1),
+        .GM_4    (GM_4),
+        .GO_1    (GO_1),
+        .GO_4    (GO_4),
+        .GI_1    (GI_1),
+        .GI_4    (GI_4),
+        .K3      (K3),
+        .K5      (K5),
+        .KCI     (KCI),
+        .KCM2    (KCM2),
+        .KCM4    (KCM4),
+        .NOISE_W (NOISE_W),
+        .NOISE_F (NOISE_F),
+        .SEED    (SEED),
+        .C_BP_1  (C_BP_1),
+        .C_BP_4  (C_BP_4),
+        .C_LP_1  (C_LP_1),
+        .C_LP_4  (C_LP_4),
+        .VCM     (VCM),
+        .TAU_CM  (TAU_CM),
+        .STEP    (STEP)
+    ) section (
+        .inp  (inp),
+        .inn  (inn),
+        .outp (outp),
+        .outn (outn),
+        .lp   (lp),
+        .pd   (pd),
+        .hold (hold),
+        .u2   (u2),
+        .u34  (u34)
+    );
+
+endmodule
+
+// =============================================================================
+// Power domain and logic
+// =============================================================================
+// pd follows en at once. rst_n rises T_RESET after en, and until then the
+// isolation holds hold high and u2, u34 and rdy low.
+
+module nelba_domain #(
+    parameter real T_RESET = 9.6e-6,
+    parameter real STEP    = 0.25e-6
+) (
+    input  logic       en,
+    input  logic       clk,
+    input  logic [1:0] units,
+    output logic       pd,
+    output logic       rst_n,
+    output logic       hold,
+    output logic       u2,
+    output logic       u34,
+    output logic       rdy
+);
+
     localparam real STEP_NS = STEP * 1.0e9;
-    localparam real PI      = 3.14159265358979;
 
-    // -------------------------------------------------------------------------
-    // Power domain and logic
-    // -------------------------------------------------------------------------
-    // pd follows en at once. rst_n rises T_RESET after en, and until then the
-    // isolation holds hold high and u2, u34 and rdy low.
-
-    logic pd, rst_n;
     logic logic_hold, logic_u2, logic_u34, logic_rdy;
-    logic hold, u2, u34;
     logic delayed = 1'b0;
     real  elapsed = 0.0;
 
@@ -90,6 +142,50 @@ module nelba_bpf #(
     assign u2   = logic_u2 && rst_n;
     assign u34  = logic_u34 && rst_n;
     assign rdy  = logic_rdy && rst_n;
+
+endmodule
+
+// =============================================================================
+// One band-pass section
+// =============================================================================
+// Every parameter is the macro's, passed down by the level above.
+
+module nelba_section #(
+    parameter real GM_1     = 0.0,
+    parameter real GM_4     = 0.0,
+    parameter real GO_1     = 0.0,
+    parameter real GO_4     = 0.0,
+    parameter real GI_1     = 0.0,
+    parameter real GI_4     = 0.0,
+    parameter real K3       = 0.0,
+    parameter real K5       = 0.0,
+    parameter real KCI      = 0.0,
+    parameter real KCM2     = 0.0,
+    parameter real KCM4     = 0.0,
+    parameter real NOISE_W  = 0.0,
+    parameter real NOISE_F  = 0.0,
+    parameter int  SEED     = 1,
+    parameter real C_BP_1   = 0.0,
+    parameter real C_BP_4   = 0.0,
+    parameter real C_LP_1   = 0.0,
+    parameter real C_LP_4   = 0.0,
+    parameter real VCM      = 0.0,
+    parameter real TAU_CM   = 0.0,
+    parameter real STEP     = 0.0
+) (
+    input  real  inp,
+    input  real  inn,
+    output real  outp,
+    output real  outn,
+    output real  lp,
+    input  logic pd,
+    input  logic hold,
+    input  logic u2,
+    input  logic u34
+);
+
+    localparam real STEP_NS = STEP * 1.0e9;
+    localparam real PI      = 3.14159265358979;
 
     // -------------------------------------------------------------------------
     // Transconductor

@@ -8,7 +8,7 @@ PLOTS_SIM    := signoff sim signoff/plots/nelba_plots.toml
 PLOT_RUNS    := build/plots/runs
 
 .PHONY: records model-thd model-response model-spectrum records-transistor records-compare
-.PHONY: records-corners
+.PHONY: records-corners records-channel
 .PHONY: plots plot-runs
 
 # Steps run in sequence inside one recipe, so that make -j never starts more
@@ -73,6 +73,12 @@ records-corners: build
 
 records: build
 	$(all_records)
+
+# The channel's ac bench at tt, then the channel model against it
+records-channel: build
+	rm -rf build/records/channel
+	signoff sim signoff/nelba_ch4.toml ch4_ac --corner tt --samples 0 -j 1 --out build/records/channel
+	$(RECORDS) channel
 
 # ------------------------------------------------------------------------------
 # Datasheet plots

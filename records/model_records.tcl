@@ -10,6 +10,7 @@ set out  [file join $root build records]
 set work [file join $out model]
 set transistor_runs [file join $out transistor spec]
 set nodes_runs      [file join $out nodes spec]
+set channel_runs    [file join $out channel spec]
 
 # Spectrum record
 set record_s      16.0    ;# s
@@ -34,8 +35,8 @@ proc run_bench {bench arguments minutes {folder ""} {options {}}} {
     global root work
     set folder [file join $work [expr {$folder eq "" ? $bench : $folder}]]
     file mkdir $folder
-    set sources [list [file join $root models nelba_bpf.sv] [file join $root logic nelba_ctrl.sv] \
-        [file join $root benches $bench.sv]]
+    set sources [list [file join $root models nelba_bpf.sv] [file join $root models nelba_ch4.sv] \
+        [file join $root logic nelba_ctrl.sv] [file join $root benches $bench.sv]]
     if {[catch {
         set binary [verilator_build $bench $sources [file join $folder obj] \
             [file join $folder verilator.log] {*}$options]
@@ -430,6 +431,48 @@ proc compare {} {
 }
 
 # ------------------------------------------------------------------------------
+# Fourth-order channel
+# ------------------------------------------------------------------------------
+# The channel model's response at one and four units, noise off and the tt
+# fit, against the channel's ac bench at tt, which `make records-channel`
+# runs into build/records/channel.
+
+proc record_channel {} {
+    global out channel_runs
+    set text [run_bench model_ch4_response_tb {} 10]
+    set figures [bench_rows $text figures]
+    if {[llength $figures] != 2} {
+        fail "channel record has [llength $figures] sets of figures, not 2"
+    }
+    set model [dict create]
+    foreach row $figures {
+        set count [dict get $row units]
+        foreach {name key} {f0 f0_hz gpk peak_db flo flo_hz fhi fhi_hz bw bw_hz} {
+            dict set model ${name}_${count}u [dict get $row $key]
+        }
+    }
+
+    set names {}
+    foreach count {1 4} {
+        lappend names f0_${count}u_hz gpk_${count}u_db flo_${count}u_hz fhi_${count}u_hz bw_${count}u_hz
+    }
+    set ac [transistor_figures ch4_ac tt $names $channel_runs]
+
+    set text "# channel model (tt fit) against the channel's transistor run (extracted leaves, tt)\n"
+    append text [format "# %-8s %-26s %-6s %12s %12s  %-24s %s\n" record figure unit model transistor \
+        difference verdict]
+    foreach count {1 4} {
+        foreach {name unit kind} {f0 Hz ratio bw Hz ratio flo Hz ratio fhi Hz ratio gpk dB gain_db} {
+            set suffix [expr {$unit eq "dB" ? "db" : "hz"}]
+            append text [compare_row channel ${name}_${count}u $unit [dict get $model ${name}_${count}u] \
+                [dict get $ac ${name}_${count}u_$suffix] $kind]
+        }
+    }
+    write_text [file join $out channel.txt] $text
+    puts -nonewline $text
+}
+
+# ------------------------------------------------------------------------------
 # Distortion at every corner
 # ------------------------------------------------------------------------------
 # The model with each corner's fit, from the model bench's run folders that
@@ -486,5 +529,6 @@ switch -- [lindex $argv 0] {
     spectrum { record_spectrum }
     compare  { compare }
     corners  { record_corners }
-    default  { fail "usage: tclsh records/model_records.tcl thd|response|spectrum|compare|corners" }
+    channel  { record_channel }
+    default  { fail "usage: tclsh records/model_records.tcl thd|response|spectrum|compare|corners|channel" }
 }

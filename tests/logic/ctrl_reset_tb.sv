@@ -66,7 +66,7 @@ module ctrl_reset_tb;
 
     // Decode check
     always #700ns
-        if (checking && !$isunknown(units) && (u2 !== (units != 0) || u34 !== units[1])) begin
+        if (checking && !$isunknown(units) && (u2 !== (units[0] ^ units[1]) || u34 !== units[1])) begin
             errors++;
             $display("units=%0d decoded as u2=%b u34=%b", units, u2, u34);
         end

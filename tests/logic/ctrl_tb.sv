@@ -160,10 +160,11 @@ module ctrl_tb;
         end
 
     initial begin
-        automatic real        f0 [3];
+        automatic real        f0 [4];
         automatic real        phase, gain;
-        automatic int         counts [3] = '{1, 2, 4};
-        automatic logic [1:0] codes [3]  = '{2'd0, 2'd1, 2'd2};
+        automatic int         counts [4] = '{1, 2, 4, 3};
+        automatic logic [1:0] codes [4]  = '{2'd0, 2'd1, 2'd2, 2'd3};
+        automatic logic [1:0] changes [8] = '{2'd3, 2'd0, 2'd3, 2'd1, 2'd3, 2'd2, 2'd3, 2'd0};
 
         // en low, clock running, every code
         for (int code = 0; code < 4; code++) begin
@@ -182,13 +183,22 @@ module ctrl_tb;
         if (magnitude(0.5 * (outp + outn) - VCM) > 0.01)
             fail($sformatf("output common mode %0.4f V at rdy", 0.5 * (outp + outn)));
 
-        // every unit code while running, 3 as 2
+        // every unit code while running
         for (int code = 0; code < 4; code++) begin
             units = code[1:0];
             #(1us);
-            expect_units(code == 0 ? 1 : (code == 1 ? 2 : 4));
+            expect_units(counts[code]);
             if (!rdy)
                 fail("rdy fell at a unit change");
+        end
+
+        // changes to and from three units while running
+        foreach (changes[k]) begin
+            units = changes[k];
+            #(1us);
+            expect_units(counts[changes[k]]);
+            if (!rdy || dut.hold)
+                fail($sformatf("rdy or hold changed at the change to units=%0d", changes[k]));
         end
 
         // clk stopped after the release holds rdy and hold
@@ -228,7 +238,7 @@ module ctrl_tb;
             fail("no rdy two clk rises after restart");
 
         // response follows the unit count
-        for (int k = 0; k < 3; k++) begin
+        for (int k = 0; k < 4; k++) begin
             units = codes[k];
             find_f0(f0[k]);
             $display("f0 at %0d unit(s): %0.1f Hz", counts[k], f0[k]);
@@ -239,8 +249,11 @@ module ctrl_tb;
             fail($sformatf("f0 ratio two to one unit %0.3f", f0[1] / f0[0]));
         if (f0[2] / f0[0] < 3.4 || f0[2] / f0[0] > 4.6)
             fail($sformatf("f0 ratio four to one unit %0.3f", f0[2] / f0[0]));
+        if (f0[3] / f0[0] < 2.55 || f0[3] / f0[0] > 3.45)
+            fail($sformatf("f0 ratio three to one unit %0.3f", f0[3] / f0[0]));
 
         // unity gain at f0 at four units
+        units = 2'd2;
         measure(f0[2], phase, gain);
         if (magnitude(20.0 * $log10(gain)) > 1.0)
             fail($sformatf("gain at f0, four units, %0.2f dB", 20.0 * $log10(gain)));

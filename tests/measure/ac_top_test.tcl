@@ -59,8 +59,13 @@ fails "ac_top no holding source" {ac_top::held_current [ac_top::last_row $none]}
 # pins standing in. rdy low must stop the deck before any figure.
 
 set g0 [expr {2 * acos(-1) * 2e3 * 10e-12}]
-proc standin {rdy} {
+proc standin {rdy {selected 1} {requested 1}} {
+    lassign [splice::selects $selected $requested 0] selects count
     return ".param vsup = 1.2
+.subckt selects
+$selects.ends selects
+Xdut selects
+$count
 Vdd    vdd    0      1.2
 Ven    en     0      pwl(0 0 1u 1.2)
 Vrdy   rdy    0      [expr {$rdy * 1.2}]
@@ -82,11 +87,17 @@ splice::near "ac_top ready"     $figures ready 1.0 1e-6
 splice::near "ac_top f0_1u_hz"  $figures f0_1u_hz 2000 2
 splice::near "ac_top gpk_1u_db" $figures gpk_1u_db 20.0 0.01
 splice::near "ac_top q_1u"      $figures q_1u 2.0 0.01
+splice::near "ac_top units_selected" $figures units_selected 1 0
 
 set run [splice::run "* ac_top, rdy low" [standin 0] $control]
 set figures [splice::figures $run]
 splice::missing "ac_top rdy low f0_1u_hz" $figures f0_1u_hz ready
 splice::says "ac_top rdy low message" $run "did not settle"
+
+foreach {selected requested} {4 1  3 1} {
+    set run [splice::run "* ac_top, $selected selected for $requested" [standin 1 $selected $requested] $control]
+    splice::missing "ac_top $selected for $requested f0_1u_hz" [splice::figures $run] f0_1u_hz units_selected
+}
 
 file delete -force $folder
 splice::summary ac_top

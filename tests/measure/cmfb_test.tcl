@@ -17,8 +17,9 @@ set breaks  [splice::elements $bench Vibp Vibn Vilp Viln]
 # inverting two-pole loop {gain f1 f2}, so the common-mode loop gain that
 # the bench reads is gain / ((1 + s / w1) (1 + s / w2)).
 
-proc standin {bp lp} {
-    set netlist ""
+proc standin {bp lp {selected 1} {requested 1}} {
+    lassign [splice::selects $selected $requested 0] selects count
+    set netlist "$selects${count}Vdd vdd 0 1.2\n"
     foreach {sense out} {sbpp outp sbpn outn} {
         append netlist [splice::twopole $out $sense $out {*}$bp]
     }
@@ -49,6 +50,7 @@ foreach {worse bp lp pm_bp fu_bp pm_lp fu_lp} [list \
     splice::near "cmfb $worse worse pm_lp_deg" $figures pm_lp_deg $pm_lp 0.3
     splice::near "cmfb $worse worse pm_deg"    $figures pm_deg [expr {min($pm_bp, $pm_lp)}] 0.3
     splice::says "cmfb $worse worse named" $run "worse node: $worse"
+    splice::near "cmfb $worse worse units_selected" $figures units_selected 1 0
 }
 
 # ------------------------------------------------------------------------------
@@ -66,5 +68,11 @@ set run [splice::run "* cmfb, lp below 0 dB" "[standin $strong $low]$breaks" $co
 set figures [splice::figures $run]
 splice::missing "cmfb lp never crosses pm_lp_deg" $figures pm_lp_deg t0_lp_db
 splice::missing "cmfb lp never crosses pm_deg"    $figures pm_deg pm_bp_deg
+
+# Selects that do not give the requested count
+foreach {selected requested} {4 3  3 4  1 2} {
+    set run [splice::run "* cmfb, $selected selected for $requested" "[standin $weak $strong $selected $requested]$breaks" $control]
+    splice::missing "cmfb $selected for $requested pm_deg" [splice::figures $run] pm_deg units_selected
+}
 
 splice::summary cmfb

@@ -61,6 +61,26 @@ proc splice::elements {text args} {
     return $found
 }
 
+# Every .func line, for stand-ins that take the include's control sources
+proc splice::funcs {text} {
+    set found [join [regexp -all -inline -line {^\.func .*$} $text] \n]
+    if {$found eq ""} {
+        error "no .func line in the deck"
+    }
+    return $found\n
+}
+
+# Select lines of a macro stand-in at a unit count (1 + u2 + 2 u34, so 2
+# gives u2 high and u34 low), and the include's count node at another
+proc splice::selects {selected {requested ""} {ground vss}} {
+    if {$requested eq ""} {
+        set requested $selected
+    }
+    set u2  [expr {$selected in {2 4} ? 1.2 : 0}]
+    set u34 [expr {$selected in {3 4} ? 1.2 : 0}]
+    return [list "Vsel2 u2 $ground $u2\nVsel34 u34 $ground $u34\n" "Vcount count 0 $requested\nRcount count 0 1meg\n"]
+}
+
 # Every B-source line outside the .control block
 proc splice::bsources {text} {
     regsub -lineanchor {^\.control\n.*?^\.endc$} $text "" netlist

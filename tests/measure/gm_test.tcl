@@ -7,6 +7,8 @@ source [file join [file dirname [file normalize [info script]]] deck_splice.tcl]
 set bench   [splice::bench gm]
 set control [splice::control $bench]
 set probes  [splice::elements $bench Xgm Eop Eon Vaop Vaon]
+set include  [splice::bench bench.inc]
+set controls ".param vsup = 1.2\n.param units = 1\n[splice::funcs $include][splice::elements $include Vdd Vcu2 Vcu34]"
 
 # ------------------------------------------------------------------------------
 # Transconductor stand-in
@@ -30,15 +32,21 @@ Rsn    sn     inn    10k
 Vvcm   vcm    0      0.6
 "
 
-set run [splice::run "* gm, pole and unequal halves" "$standin$probes" $control]
+set run [splice::run "* gm, pole and unequal halves" "$standin$controls$probes" $control]
 splice::near "gm halves gm_unit_ns" [splice::figures $run] gm_unit_ns [expr {50 * sqrt(0.5)}] 0.01
+splice::near "gm halves units_selected" [splice::figures $run] units_selected 1 0
+
+# Units 1, 3 and 4 selected where one unit is measured
+set three [string map {".param units = 1" ".param units = 3"} $controls]
+set run [splice::run "* gm, three units" "$standin$three$probes" $control]
+splice::missing "gm three units gm_unit_ns" [splice::figures $run] gm_unit_ns units_selected
 
 # ------------------------------------------------------------------------------
 # Inputs that must fail
 # ------------------------------------------------------------------------------
 
 set renamed [string map {"Vaon " "Vaon2 "} $probes]
-set run [splice::run "* gm, ammeter renamed" "$standin$renamed" $control]
+set run [splice::run "* gm, ammeter renamed" "$standin$controls$renamed" $control]
 splice::refused "gm missing Vaon gm_unit_ns" [splice::figures $run] $run gm_unit_ns "vector i(vaon) is not available"
 
 splice::summary gm

@@ -15,7 +15,8 @@ set control [splice::control $bench]
 # the flat noise of 10 kohm. vsp reaches outp at a gain of 0.1 so that the
 # input-referred noise is defined.
 
-proc standin {{noisy 1} {input Vsp}} {
+proc standin {{noisy 1} {input Vsp} {selected 1} {requested 1}} {
+    lassign [splice::selects $selected $requested 0] selects count
     set high [expr {1 / (2 * acos(-1) * 100 * 1e6)}]
     set low  [expr {1 / (2 * acos(-1) * 3e3 * 1e6)}]
     return "$input sp 0 dc 0 ac 1
@@ -28,7 +29,8 @@ Rl     lin    lout   1meg   noisy=0
 Cl     lout   0      $low
 Bop    outp   0      V = v(lout) + 0.1 * v(sp)
 Rflat  outn   0      10k    noisy=$noisy
-"
+Vdd    vdd    0      1.2
+$selects$count"
 }
 
 # Output noise density squared of the stand-in at 27 C
@@ -62,6 +64,7 @@ set run [splice::run "* noise, shaped" [standin] $control]
 set figures [splice::figures $run]
 splice::near "noise shaped vn_uv" $figures vn_uv [expr {1e6 * $noise}] [expr {0.005e6 * $noise}]
 splice::near "noise shaped dr_db" $figures dr_db [expr {20 * log10(0.0707 / $noise)}] 0.05
+splice::near "noise shaped units_selected" $figures units_selected 1 0
 foreach {name frequency} {vn_10hz_nv 10 vn_100hz_nv 100 vn_1khz_nv 1e3 vn_10khz_nv 1e4} {
     set expected [expr {1e9 * sqrt([density $frequency])}]
     splice::near "noise shaped $name" $figures $name $expected [expr {0.002 * $expected}]
@@ -76,5 +79,10 @@ splice::missing "noise noiseless dr_db" [splice::figures $run] dr_db vn_1khz_nv
 
 set run [splice::run "* noise, input renamed" [standin 1 Vin] $control]
 splice::refused "noise missing vsp vn_uv" [splice::figures $run] $run vn_uv "source vsp not in circuit"
+
+foreach {selected requested} {4 3  3 4} {
+    set run [splice::run "* noise, $selected selected for $requested" [standin 1 Vsp $selected $requested] $control]
+    splice::missing "noise $selected for $requested dr_db" [splice::figures $run] dr_db units_selected
+}
 
 splice::summary noise

@@ -37,7 +37,8 @@ proc peaks {list} {
     return "pwl($points)"
 }
 
-proc standin {probes {drop {}}} {
+proc standin {probes {drop {}} {closed {0 0 0}}} {
+    lassign $closed u1 u2 u34
     set netlist ".subckt nelba_in vss\n"
     foreach node {x1_src x1_d1} {
         if {$node ni $drop} {
@@ -50,6 +51,9 @@ proc standin {probes {drop {}}} {
     append netlist "Xcore vss nelba_core\n"
     append netlist "Voutp outp vss [peaks [dict get $probes outp]]\n"
     append netlist "Vvddl vddl vss [peaks [dict get $probes vddl]]\n"
+    foreach node {u1 u2 u34} {
+        append netlist "Vsel$node $node vss [expr {[set $node] * 1.2}]\n"
+    }
     append netlist ".ends nelba_top\n"
     append netlist "[splice::elements $::bench Xdut]$::supply\n"
 
@@ -91,6 +95,7 @@ foreach {order probes} {
         splice::near "pd highest $order $name" $figures $name $value 1e-4
     }
     splice::near "pd highest $order well_margin_mv" $figures well_margin_mv 70.0 0.1
+    splice::near "pd highest $order units_selected" $figures units_selected 0 0
 }
 
 # ------------------------------------------------------------------------------
@@ -104,5 +109,11 @@ set run [splice::run "* pd, no x1_src" [standin $probes x1_src] $control]
 set figures [splice::figures $run]
 splice::missing "pd missing x1_src v_src_max"      $figures v_src_max q_vdd
 splice::missing "pd missing x1_src well_margin_mv" $figures well_margin_mv q_vdd
+
+# A unit left closed in power-down
+foreach closed {{1 0 0} {0 0 1}} {
+    set run [splice::run "* pd, closed $closed" [standin $probes {} $closed] $control]
+    splice::missing "pd closed $closed i_pd_na" [splice::figures $run] i_pd_na units_selected
+}
 
 splice::summary pd

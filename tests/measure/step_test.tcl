@@ -28,7 +28,29 @@ proc kicks {base list} {
     return [join $terms " + "]
 }
 
-proc standin {ocm vbp vbn {drop {}}} {
+# Unit counts before 300 us and after the steps at 300, 500, 650 and 800 us,
+# as pwl points of u2, u34 and the include's count node
+proc schedule {counts} {
+    set pwl [dict create u2 "" u34 "" count ""]
+    set previous ""
+    foreach n $counts time {0 300e-6 500e-6 650e-6 800e-6} {
+        set levels [dict create u2 [expr {$n in {2 4} ? 1.2 : 0}] u34 [expr {$n in {3 4} ? 1.2 : 0}] count $n]
+        dict for {node level} $levels {
+            if {$previous ne ""} {
+                dict append pwl $node " $time [dict get $previous $node] [expr {$time + 1e-9}]"
+            } else {
+                dict append pwl $node " 0"
+            }
+            dict append pwl $node " $level"
+        }
+        set previous $levels
+    }
+    return [list [dict get $pwl u2] [dict get $pwl u34] [dict get $pwl count]]
+}
+
+proc standin {ocm vbp vbn {drop {}} {selected {1 4 1 2 4}} {requested {1 4 1 2 4}}} {
+    lassign [schedule $selected] pwl2 pwl34
+    lassign [schedule $requested] - - pwlc
     set netlist ".subckt nelba_damp vss\nVcm cm vss 0.3\n.ends nelba_damp\n"
     append netlist ".subckt nelba_core vss\nXdamp vss nelba_damp\n.ends nelba_core\n"
     append netlist ".subckt nelba_top inp inn outp outn vcm ibias en clk units0 units1 rdy vdd vss\n"
@@ -41,7 +63,9 @@ proc standin {ocm vbp vbn {drop {}}} {
             append netlist "B$node $node vss V = [kicks $base $list]\n"
         }
     }
+    append netlist "Vsel2 u2 vss pwl($pwl2)\nVsel34 u34 vss pwl($pwl34)\n"
     append netlist ".ends nelba_top\n"
+    append netlist "Vcount count 0 pwl($pwlc)\nRcount count 0 1meg\nVdd vdd 0 1.2\n"
     return "$netlist$::probes"
 }
 
@@ -72,6 +96,7 @@ foreach {order ocm vbp vbn} {
     splice::near "step largest $order settle_2to4_us" $figures settle_2to4_us [settle $peak_c $tau_c] 0.05
     splice::near "step largest $order vbp_step_mv"    $figures vbp_step_mv 8.0 0.01
     splice::near "step largest $order vbn_step_mv"    $figures vbn_step_mv 6.0 0.01
+    splice::near "step largest $order units_b"        $figures units_b 1 0
 }
 
 # ------------------------------------------------------------------------------
@@ -98,5 +123,11 @@ splice::missing "step never settles settle_4to1_us" [splice::figures $run] settl
 
 set run [splice::run "* step, no vbn" [standin $ocm {} {} vbn] $control]
 splice::missing "step missing vbn vbn_step_mv" [splice::figures $run] vbn_step_mv ocm_a
+
+# A count that the selects do not follow
+foreach {case selected} {"three for four" {1 3 1 2 4}  "four for two" {1 4 1 4 4}} {
+    set run [splice::run "* step, $case" [standin $ocm {} {} {} $selected] $control]
+    splice::missing "step $case settle_1to4_us" [splice::figures $run] settle_1to4_us units_0
+}
 
 splice::summary step

@@ -13,7 +13,8 @@ set control [splice::control [splice::bench thd_nodes]]
 # about its common mode. The common mode of bp carries a 2 kHz term shaped as
 # -bp^2 delayed by lag degrees, and that of lp a plain 2 kHz tone. Before
 # 2.5 ms bp also carries a large 3 kHz tone, which the window must leave out.
-proc standin {lag {sides {outp outn lpp lpn}}} {
+proc standin {lag {sides {outp outn lpp lpn}} {selected 1}} {
+    lassign [splice::selects $selected 1 0] selects count
     set phase 0.4
     set bp "0.2 * sin(2 * pi * 1k * time + $phase) + 0.0002 * sin(2 * pi * 3k * time + 1.1)\
         + (time < 2.5m ? 0.05 * sin(2 * pi * 3k * time) : 0)"
@@ -30,6 +31,7 @@ proc standin {lag {sides {outp outn lpp lpn}}} {
     }
     append netlist "Binp inp 0 V = 0.5 + 0.05 * sin(2 * pi * 1k * time)\n"
     append netlist "Binn inn 0 V = 0.5 - 0.05 * sin(2 * pi * 1k * time)\n"
+    append netlist "$selects${count}Vdd vdd 0 1.2\n"
     return $netlist
 }
 
@@ -57,5 +59,8 @@ foreach {name lag} {lag 10 lead -25} {
 set run [splice::run "* thd_nodes, no lpn" [standin 10 {outp outn lpp}] $control]
 set figures [splice::figures $run]
 splice::refused "thd_nodes missing lpn lp_hd3_db" $figures $run lp_hd3_db "v(lpn)"
+
+set run [splice::run "* thd_nodes, three units" [standin 30 {outp outn lpp lpn} 3] $control]
+splice::missing "thd_nodes three units bp_hd3_db" [splice::figures $run] bp_hd3_db units_selected
 
 splice::summary thd_nodes

@@ -22,7 +22,8 @@ proc tones {list} {
     return [join $terms " + "]
 }
 
-proc standin {output input {sides {outp outn}}} {
+proc standin {output input {sides {outp outn}} {selected 1} {requested 1}} {
+    lassign [splice::selects $selected $requested] selects count
     set early [expr {$output eq "0" ? 0 : "(time < 2.5m ? 0.05 * sin(2 * pi * 2k * time) : 0)"}]
     set netlist ""
     foreach {side sign} {outp + outn -} {
@@ -32,6 +33,8 @@ proc standin {output input {sides {outp outn}}} {
     }
     append netlist "Binp inp 0 V = 0.6 + 0.5 * ([tones $input])\n"
     append netlist "Binn inn 0 V = 0.6 - 0.5 * ([tones $input])\n"
+    append netlist ".subckt selects vss\n$selects.ends selects\nXdut 0 selects\n"
+    append netlist "${count}Vdd vdd 0 1.2\n"
     return $netlist
 }
 
@@ -59,6 +62,7 @@ splice::near "thd harmonics hd2_db"      $figures hd2_db -60.0 0.05
 splice::near "thd harmonics hd3_db"      $figures hd3_db -50.0 0.05
 splice::near "thd harmonics thd_db"      $figures thd_db [expr {10 * log10($power)}] 0.05
 splice::near "thd harmonics gain_db"     $figures gain_db [db 2.0] 0.02
+splice::near "thd harmonics units_selected" $figures units_selected 1 0
 
 # ------------------------------------------------------------------------------
 # Inputs that must fail
@@ -74,5 +78,10 @@ splice::missing "thd flat output gain_db" $figures gain_db ici
 set run [splice::run "* thd, no outn" "[standin [tones $output] {1 0.1 0} outp]$demods" $control]
 set figures [splice::figures $run]
 splice::refused "thd missing outn thd_db" $figures $run thd_db "node outn"
+
+foreach {selected requested} {4 3  3 4  2 1} {
+    set run [splice::run "* thd, $selected selected for $requested" "[standin [tones $output] {1 0.1 0} {outp outn} $selected $requested]$demods" $control]
+    splice::missing "thd $selected for $requested thd_db" [splice::figures $run] thd_db units_selected
+}
 
 splice::summary thd

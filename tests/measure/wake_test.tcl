@@ -38,7 +38,8 @@ set settled [dict create \
     ocm_end_v  0.603 \
     ocm_vcm_mv 3.0]
 
-proc standin {wave {glitches {}} {drop {}}} {
+proc standin {wave {glitches {}} {drop {}} {selected 4} {requested 4}} {
+    lassign [splice::selects $selected $requested] selects count
     set netlist ".subckt nelba_top inp inn outp outn vcm ibias en clk units0 units1 rdy vdd vss\n"
     foreach node {ocm vbp} {
         set glitch [expr {[dict exists $glitches $node] ? [dict get $glitches $node] : "0 0"}]
@@ -58,9 +59,10 @@ proc standin {wave {glitches {}} {drop {}}} {
     append netlist "Bon outn vss V = v(ocm) - 0.05 * sin(2 * pi * 1k * time)\n"
     append netlist "Vrst rst_n vss pwl(0 0 52u 0 52.001u 1.2)\n"
     append netlist "Vrdy rdy vss pwl(0 0 111.04u 0 111.041u 1.2)\n"
+    append netlist $selects
     append netlist ".ends nelba_top\n"
     append netlist "Ven en 0 pwl(0 0 50u 0 50.001u 1.2)\n"
-    return "$netlist$::supply\n$::probes"
+    return "$netlist$count$::supply\n$::probes"
 }
 
 proc check {case figures expected} {
@@ -75,6 +77,7 @@ proc check {case figures expected} {
 
 set run [splice::run "* wake, settling" [standin $wave] $control]
 check settling [splice::figures $run] $settled
+splice::near "wake settling units_selected" [splice::figures $run] units_selected 4 0
 
 # ------------------------------------------------------------------------------
 # Last exit after a glitch
@@ -106,5 +109,10 @@ splice::missing "wake never settles t_wake_us" [splice::figures $run] t_wake_us 
 
 set run [splice::run "* wake, no vddl" [standin $wave {} vddl] $control]
 splice::missing "wake missing vddl t_vddl_us" [splice::figures $run] t_vddl_us t_en
+
+foreach {selected requested} {4 3  3 4  1 2} {
+    set run [splice::run "* wake, $selected selected for $requested" [standin $wave {} {} $selected $requested] $control]
+    splice::missing "wake $selected for $requested t_wake_us" [splice::figures $run] t_wake_us units_selected
+}
 
 splice::summary wake

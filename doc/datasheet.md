@@ -18,7 +18,7 @@ The macro's pins are listed in the following table. Every pin is a Metal3 rectan
 | ibias | in | 181.00 | 100 nA PTAT reference current sunk by the macro |
 | en | in | 759.00 | 1 runs the filter, 0 powers it down; must be 0 while vdd ramps |
 | clk | in | 691.66 | 32.768 kHz always-on clock, used only for the wake-up |
-| units0, units1 | in | 689.98, 761.00 | unit count code: 0 one unit, 1 two, 2 four, 3 reserved (acts as 2) |
+| units0, units1 | in | 689.98, 761.00 | unit count code: 0 one unit, 1 two, 2 four, 3 three (units 1, 3 and 4) |
 | rdy | out | 760.00 | 1 once the integrators are released after a wake-up |
 | vdd, vss | supply | 70.00, 60.00 | 0.9 to 1.1 V |
 

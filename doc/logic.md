@@ -4,7 +4,7 @@
 
 The control logic releases the filter's integrators after a wake-up and decodes the unit count. It is written in SystemVerilog (logic/nelba_ctrl.sv), synthesised onto the kit's sg13g2 standard cells, placed and routed by the OpenROAD flow of the flow notes (doc/flow.md), which `make build` runs. The routed block is the one that the transistor-level benches simulate, extracted from its GDS, and the one that the macro places. It runs on the switched supply vddl of the power block, which is described in the power domain's datasheet, so that its thin-oxide cells hold no supply in power-down.
 
-Two flip-flops form an enable synchroniser whose first stage samples a constant 1. Both are held in asynchronous reset while rst_n is low, and the power block holds rst_n low in power-down and for the reset delay D after en rises, until vddl has settled. rdy is asserted at the second rising clk edge after rst_n rises, and hold is its complement. units[1:0] is decoded by gates alone, so a unit change while running takes effect at once. Code 3 is reserved and acts as code 2.
+Two flip-flops form an enable synchroniser whose first stage samples a constant 1. Both are held in asynchronous reset while rst_n is low, and the power block holds rst_n low in power-down and for the reset delay D after en rises, until vddl has settled. rdy is asserted at the second rising clk edge after rst_n rises, and hold is its complement. units[1:0] is decoded by gates alone, so a unit change while running takes effect at once. Codes 0, 1, 2 and 3 select one, two, four and three units, the last being units 1, 3 and 4, so u2 is units[0] xor units[1] and u34 is units[1].
 
 The first cut's clock gate is gone. With the cells unpowered in power-down it would save nothing, and pd is made from en by the power block.
 
@@ -19,7 +19,7 @@ The subcircuit pins are listed below in the order of the generated .subckt line,
 | units0 | in | unit count code, units[0] | Metal3 | left edge, (0.36, 49.98) |
 | units1 | in | unit count code, units[1] | Metal2 | top edge, (49.44, 99.64) |
 | hold | out | integrator hold, !rdy | Metal3 | right edge, (99.64, 51.66) |
-| u2 | out | unit 2 on, codes 1, 2 and 3 | Metal2 | top edge, (50.40, 99.64) |
+| u2 | out | unit 2 on, codes 1 and 2 | Metal2 | top edge, (50.40, 99.64) |
 | u34 | out | units 3 and 4 on, codes 2 and 3 | Metal2 | top edge, (51.36, 99.64) |
 | rdy | out | 1 once the integrators are released | Metal3 | right edge, (99.64, 50.82) |
 | vdd | supply | vddl of the macro | TopMetal1 and TopMetal2 | outer ring, 5 um wide: TopMetal1 x 3.66 to 8.66 and 91.18 to 96.18, TopMetal2 y 6.18 to 11.18 and 90.88 to 95.88 |
@@ -35,20 +35,19 @@ The reset release can fall anywhere in a clk period, and only the first flip-flo
 
 ## 4. Cells
 
-The routed netlist contains sixteen cells, listed in the following table with the Liberty area at typical, 1.2 V and 25 C, from build/logic/nelba_ctrl.stat. The layout adds 875 fill cells (sg13g2_fill_1 and sg13g2_fill_2), which hold no device and are left out of the netlists.
+The routed netlist contains fifteen cells, listed in the following table with the Liberty area at typical, 1.2 V and 25 C, from build/logic/nelba_ctrl.stat. The layout adds 878 fill cells (sg13g2_fill_1 and sg13g2_fill_2), which hold no device and are left out of the netlists.
 
 | Cell | Count | Area (um2) | Use |
 |---|---|---|---|
 | sg13g2_dfrbpq_1 | 2 | 98.0 | enable synchroniser |
 | sg13g2_inv_1 | 1 | 5.4 | hold |
-| sg13g2_or2_1 | 1 | 9.1 | u2 |
+| sg13g2_xor2_1 | 1 | 14.5 | u2 |
 | sg13g2_tiehi | 1 | 7.3 | first-stage data |
 | sg13g2_buf_2 | 3 | 27.2 | clock tree |
 | sg13g2_buf_1 | 7 | 50.8 | a buffer on every port but clk |
-| sg13g2_dlygate4sd3_1 | 1 | 16.3 | hold repair on units[1] |
-| total | 16 | 214.1 | |
+| total | 15 | 203.2 | |
 
-u34 is units[1] through the delay cell and the input and output buffers, and u2 takes units[1] from the same input buffer.
+u34 is units[1] through its input and output buffers, and u2 is the exclusive or of both input buffers. With the or gate of the reserved code 3, the flow had added a delay cell on units[1] for hold; the present netlist meets hold without one (section 4 of the flow notes gives the slack).
 
 ## 5. Netlist generation
 

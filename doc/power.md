@@ -8,7 +8,7 @@ An inverter makes pd from en, so power-down is asserted within nanoseconds of en
 
 The reset delay D is a 0.5 pF cap_cmim charged from vddl through four sg13_lv_pmos of 0.3 by 40 um in series, whose gates are pd. Its current comes from a long thin-oxide channel, because a thick-oxide device has under 0.1 V of overdrive at ss and 0.9 V and would spread D tenfold over the corners. Because the ramp is fed from vddl, D cannot start before vddl is up. A thick-oxide nMOS empties the ramp in power-down. Three thick-oxide inverters square the ramp's crossing, and a NOR with pd gives rst_n, so rst_n falls at once with pd and rises D after en.
 
-The isolation gates are thick-oxide NAND and NOR gates on vdd. While rst_n is low they hold hold at 1 and u2, u34 and rdy at 0, whatever level the unpowered logic leaves on its outputs.
+The isolation gates are thick-oxide NAND and NOR gates on vdd. While rst_n is low they hold hold at 1 and u2, u34 and rdy at 0, whatever level the unpowered logic leaves on its outputs. Each select is gated on its own, so the three-unit code (u2 low, u34 high) passes the isolation as the other codes do, and the block needed no change for it.
 
 ## 2. Ports
 
@@ -36,6 +36,7 @@ The following table gives the state of each signal. The synchroniser is describe
 | en rises | 0 at once | settles in under 0.1 us | rises after D | 1 | decoded after D | 0 |
 | second clk rise after rst_n | 0 | on | 1 | 0 | decoded | 1 |
 | units change while running | 0 | on | 1 | 0 | at once | 1 |
+| units = 3 | 0 | on | 1 | 0 | u2 0, u34 1 | 1 |
 | en pulse shorter than D | 1 again | off again | stays 0 | 1 | 0 | 0 |
 | clk stopped during wake-up | 0 | on | 1 | stays 1 | decoded | stays 0 |
 
