@@ -38,3 +38,17 @@ The table gives each row's figure at the crossings with the limit that the row a
 | input well margin in power-down (mV) | | 342 | 359 | 373 |
 
 f0 at one unit spans 874 to 1108 Hz at the crossings, inside the 785 to 1194 Hz of the corners, so for this design the corners, not the crossings, are the f0 extremes, as the header of signoff/crossings/nelba_crossings.toml says. The off-unit channel current is largest at ff, 0.9 V and 70 C, where the pair's source sits lowest above its well, and it stays 0.06 % of an on unit's. The first release's run, with the bias block, power switch and capacitors as schematics, gave f0 of 1022, 868 and 1106 Hz and wake-ups of 25.0 to 29.3, 12.5 to 17.1 and 10.0 to 16.3 us; the drawn leaves move f0 by under 0.6 % and lengthen the wake-up at the cold and the hot-slow crossings. The operating points of the AC benches converged by gmin stepping at every crossing, with no transient operating point.
+
+## 3. Three units
+
+The three-unit code was run at the crossings on its own, with the routed logic block and the bias block as drawn in the release that added the code: `signoff sim signoff/crossings/nelba_crossings.toml ac` and `signoff sim signoff/crossings/nelba_crossings.toml cmfb --at units=3`, both with `--samples 0` at the three crossings. The table gives the figures with the limits of the project's three-unit rows.
+
+| Figure | Limit | hot_slow | cold_fast | hot_fast_low |
+|---|---|---|---|---|
+| f0 at three units (Hz) | | 3078.9 | 2608.1 | 3311.7 |
+| f0 ratio, three to one unit | 2.55 to 3.45 | 2.997 | 2.984 | 2.989 |
+| Q at three units | 0.9 to 1.1 | 0.990 | 1.008 | 0.988 |
+| peak gain at three units (dB) | -1 to 1 | -0.28 | -0.10 | -0.32 |
+| CMFB phase margin at three units (deg) | at least 55 | 65.5 | 66.6 | 65.8 |
+
+The one- and four-unit figures of the same ac run were within 0.2 % of section 2's (f0 874.0 to 1107.9 Hz, ratio 3.968 to 3.989). The other benches of section 2 were not run again.

@@ -153,3 +153,15 @@ The first clean-clone run with the macro drawn ended SIGNOFF FAIL on the fault b
 ## 33. The model lost the core's wiring estimate
 
 With the wire-load estimates moved out of spice/nelba_bpf.spice, the model bench, which reads the core's capacitors and wiring from that file, fitted bp and lp 0.03 pF smaller than the transistor benches simulate, and the clean-clone run gave model_f0 errors of 0.205, 0.582 and 0.489 % where the previous release gave 0.295, 0.530 and 0.129 %. The rows held, but the model no longer described the simulated core. scripts/model_fit.tcl now also reads benches/wires.inc, whose estimates stand outside every subcircuit and go to ground, and `signoff sim signoff/nelba.toml model --corner tt,slow,fast` gave the previous release's figures to the last digit.
+
+## 34. A select check passed on a source it could not read
+
+The first select check of the ac bench counted the units from the select sources' values (`@vcu2[dc]`) and stopped the run when the count differed from the block's. In the known-answer test with the u34 source renamed, the vector could not be made, the `let` failed, and ngspice's `if` on the missing vector was false, so the deck went on and printed figures at two units as four. Every select check now sets its count to 0 (and the requested count to -1) before computing it, so that a check that cannot read a level stops the run (tests/measure/ac_test.tcl, case "control renamed").
+
+## 35. The requested unit count was 3 plus 4e-16
+
+The macro and core decks compare the selected count with the bench's count node, a pwl source at the requested count. At three units cmfb stopped with "unit selects do not match the requested count" although both read 3: v(count) was 3.000000000000000444, and `ne` compares exactly. The checks now stop only when the two differ by more than 0.5.
+
+## 36. The logic bench checked the four-unit gain at three units
+
+After the three-unit code was added to the f0 sweep of tests/logic/ctrl_tb.sv, the unity-gain check at the four-unit f0 ran with the code left at 3 and failed at -1.35 dB. The check now sets the code to four units first; with it the bench gives 0 failures, with f0 of 940.7, 1876.6, 3740.0 and 2808.4 Hz at one, two, four and three units.
