@@ -14,6 +14,7 @@ all: build
 include logic/Makefile.inc
 include layout/Makefile.inc
 include records/Makefile.inc
+include records/curves.mk
 
 # ------------------------------------------------------------------------------
 # Build

@@ -25,7 +25,7 @@ The run is a make target outside the sign-off, `make f0-variance`, which calls `
 
 ## 2. The benches' reference
 
-The specification has the bench supply the PTAT reference current. The benches (benches/bench.inc) take it from an ideal source through a PMOS mirror (XPr1, XPr2), which stands for the chip's own reference and its line. That mirror is the bench's and not the macro's, and f0 moves one to one with the current that it delivers. In the released benches it carried the kit's mismatch, which added 0.89 % to sigma(f0) at slow. The benches now give its two devices mm_ok=0, so the mismatch rows measure the macro alone, and the datasheet states that f0 follows ibias one to one: a chip whose reference is 1 % off moves f0 by 1 %, on top of the figures below.
+The specification has the bench supply the PTAT reference current. The benches (benches/bench.inc) take it from an ideal source through a PMOS mirror (XPr1, XPr2), which stands for the chip's own reference and its line. That mirror is the bench's and not the macro's, and f0 moves with the current that it delivers, by about 0.7 % for each 1 % (a sweep from 80 to 120 nA in the typical curves' record, section 3). In the released benches it carried the kit's mismatch, which added 0.89 % to sigma(f0) at slow. The benches now give its two devices mm_ok=0, so the mismatch rows measure the macro alone, and the datasheet states how f0 follows ibias: a chip whose reference is 1 % off moves f0 by about 0.7 %, on top of the figures below. The pair's moderate inversion, where gm/ID falls as the current rises, would give a power under one; that cause was not separated by a run.
 
 ## 3. Before the change
 
