@@ -63,4 +63,4 @@ The bias block, changed for the fourth-order channel, was run on the channel's l
 | `--corner fast --at temp=0` (ff, 1.1 V, 0 C, bcs) | cold_fast, with bcs passives | 24.1 | 87.0 |
 | `--corner fast --at vdd=0.9` (ff, 0.9 V, 70 C, bcs) | hot_fast_low | 24.9 | 92.0 |
 
-Every run holds the rows of the channel's configuration (at most 40 us, at least 55 degrees). The hot and slow run is the longest, 35.4 us against 20.8 us at the slow corner, and leaves 11 % of the budget. Its wake helper is weakest there, and the string bypass, whose gate sits only 0.02 V above vbn at ss, does not help.
+Every run holds the rows of the channel's configuration (at most 40 us, at least 55 degrees). The hot and slow run is the longest, 35.4 us against 20.8 us at the slow corner, and leaves 11 % of the budget. The string bypass, whose gate sits only 0.02 V above vbn at ss, does not conduct there; the run was not analysed further.
