@@ -15,6 +15,7 @@ include logic/Makefile.inc
 include layout/Makefile.inc
 include records/Makefile.inc
 include records/curves.mk
+include records/channel.mk
 
 # ------------------------------------------------------------------------------
 # Build

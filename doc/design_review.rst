@@ -123,7 +123,7 @@ The plan was reviewed before design work, and the review's cases were worked thr
 Review of the first release
 ===========================
 
-The first release was reviewed as built, with its plan for the second release. The table below keeps the findings that the drawn leaves, the mismatch work and the drawn macro cover. Its numbers are the review's own, so its 20 is not the row 20 above. The other findings of that review (three units never simulated, the bias settling with eight transconductors) belong to the three-unit mode and the fourth-order channel, which signoff/pending lists as not built. Finding 22 has grown with this work: with the bias block's arrays and its drawn wiring, vgb settles within 1 % in up to 28.2 us with four transconductors, against 18.9 us before (doc/bias.md, section 5).
+The first release was reviewed as built, with its plan for the second release. The table below keeps the findings that the drawn leaves, the mismatch work, the drawn macro, the three-unit mode and the fourth-order channel cover. Its numbers are the review's own, so its 20 is not the row 20 above.
 
 .. list-table::
    :header-rows: 1
@@ -139,6 +139,16 @@ The first release was reviewed as built, with its plan for the second release. T
      - high
      - The f0_groups bench found the shared bias path behind it. The ibias diode's and the vbp branch's n-finger bottoms and the vbp diode's p-fingers are now arrays of sixteen of the core's units, and the capacitor unit is 54.2 um a side to centre f0. The bench's reference mirror carries no mismatch, because the reference's tolerance is the chip's. Sigma is now 0.82, 0.87 and 0.82 % at tt, slow and fast on the drawn leaves, with every sample at least 3.1 % inside the window.
      - Locked row f0_1u_mismatch_corners, twenty samples at slow and at fast in every sign-off run; rows f0_1u_mismatch and f0_ratio_mismatch at tt. `make f0-variance` records the share of each device group at the three corners (doc/mismatch.md). Design failures note, entries 23 and 24.
+   * - 21
+     - Three units are never simulated: the bench include drove a core at units = 3 with four units and a macro with one, and only ac checked its selects.
+     - high
+     - The logic decodes code 3 as units 1, 3 and 4 (u2 = units[0] xor units[1], u34 = units[1]). The bench include maps three units to the pins 11 and to u2 low, u34 high, and gives the requested count on a node of its own. Every bench that runs a unit count checks u2 and u34 against that count before it measures, prints the count it checked, and stops otherwise.
+     - Rows f0_ratio_3u, q_3u, peak_gain_3u (ac), cmfb_pm_3u and wake_3u (the whole macro through the routed logic) at every corner in signoff/nelba.toml; the known-answer tests give each check a mismatched count (tests/measure); ctrl_tb checks every code and changes to and from 3 while running; the Icarus reset test checks the decode on the routed gates. doc/crossings.md, section 3. Design failures note, entries 34 to 36.
+   * - 22
+     - vgb misses its 40 us settling with eight transconductors: 46.2 us at slow and 35.7 us at fast on the channel's lines, from the released bias block.
+     - medium
+     - The cause was mostly vbn, which vgb follows through vbp: at ss the short vbn string let the wake helper stop early, and at ff the vbp helper's charge could drain only through the string. The string is now 6 Mohm with an NMOS bypass gated by vgb, and the replica OTA's tail is doubled to eight fingers (doc/bias.md).
+     - Rows ch4_bias_settle and ch4_replica_pm (benches/bias_ch4.sp, eight transconductors) in signoff/nelba_ch4.toml, and bias_settle and replica_pm with four in signoff/nelba.toml, at every corner; the bias lines near the crossings in doc/crossings.md, section 4.
    * - 23
      - The drawn logic is not the simulated logic: the flow inserts clock buffers, port buffers and a hold-fix cell (16 cells against the synthesis's 6), and the kit's DRC deck had never run on the routed block, whose router skipped the LEF58_ENCLOSURE rules.
      - high
