@@ -4,7 +4,7 @@
 
 Every bench in benches/ computes its figures in its own .control block with meas, let and print. The tests in tests/measure check that code against known answers. Each test reads the committed deck when it runs and takes its .control block unchanged, together with the deck's own measurement elements, selected by name: the demodulator and probe B-sources, the loop-break and line-copy sources, the ammeters and the macro instance. Where the sign of a figure depends on a source in benches/bench.inc (Vdd, Viref, Vcu2, Vcu34), that line is taken from the include as well. The macro, its blocks and the kit devices are replaced by ideal sources, VCVS and RC poles whose figures are known in closed form, and inner nodes such as xdut.vbp or xdut.xcore.xin.x1_src are given by small stand-in subcircuits of the same names. The synthetic decks need no PDK. They are written to a temporary folder and run with `ngspice -b`, one thread each and one at a time, under a 60 s time-out.
 
-A figure counts as produced only when ngspice prints it as `name = number` with a finite number. A case with a bad input passes only when its figure is not produced and a witness figure of the same run shows that the script got that far, or, where the netlist itself cannot run, when ngspice's error names the cause. Every test prints one line a case and a summary, and exits non-zero on a failure. `make measure`, part of `make test`, runs every tests/measure/*_test.tcl. The shared code is in tests/measure/deck_splice.tcl. Four bench measurements that gave a figure from a bad input were changed after their tests found it (doc/failures.md, entry 21), and thd_nodes.sp clears its integrals before each harmonic for the same reason. The model fit has its own known-answer test, tests/measure/model_fit_test.tcl, described in doc/model.md, section 8. tests/measure/f0_groups_test.tcl checks the netlists that the f0_groups bench writes for each device group (doc/mismatch.md) on a small netlist of the benches' shape: which devices keep their mismatch in each group, which subcircuit copy each instance calls, and that the group all leaves the benches' reference exact (design failures note, entry 27).
+A figure counts as produced only when ngspice prints it as `name = number` with a finite number. A case with a bad input passes only when its figure is not produced and a witness figure of the same run shows that the script got that far, or, where the netlist itself cannot run, when ngspice's error names the cause. Every test prints one line a case and a summary, and exits non-zero on a failure. `make measure`, part of `make test`, runs every tests/measure/*_test.tcl. The shared code is in tests/measure/deck_splice.tcl. Four bench measurements that gave a figure from a bad input were changed after their tests found it (doc/failures.md, entry 21), and thd_nodes.sp clears its integrals before each harmonic for the same reason. The model fit has its own known-answer test, tests/measure/model_fit_test.tcl, described in doc/model.md, section 9. tests/measure/f0_groups_test.tcl checks the netlists that the f0_groups bench writes for each device group (doc/mismatch.md) on a small netlist of the benches' shape: which devices keep their mismatch in each group, which subcircuit copy each instance calls, and that the group all leaves the benches' reference exact (design failures note, entry 27).
 
 ## 2. Cases
 
@@ -28,6 +28,8 @@ The following table lists, for each bench, the inputs with known answers and the
 | cint.sp | plates of unequal capacitance to vss in both orders, each seen only from its own port through a VCVS copy | no plate capacitance, ammeter renamed |
 | wake_cases.sp, wake_cases_pulse.sp, wake_cases_stop.sp | reset delay, en to rdy and the rdy clock edge with rst_n just after and just before a clock rise, start and reset states, pulse and stop maxima and minima against larger values outside their windows | rdy never rising, no second en, wake_hold missing |
 | thd_nodes.sp | bp of 200 mV with -60 dB of third harmonic and a 3 kHz tone before the window, lp of 150 mV with -46.02 dB, common modes of bp and lp with 5 and 3 mV at 2 kHz, bp's shaped as -bp^2 delayed by 10 deg and then advanced by 25 deg, from a 100 mV input | lpn missing |
+
+Every bench that runs a unit count now checks the select lines against the requested count before it measures (review finding 21): the macro decks read xdut.u2 and xdut.u34 at the end of the run (step.sp before each step and at the end, pd.sp that every unit is open), the core decks read u2 and u34 from their operating point or their sources, and each prints the count it checked. Their tests (ac, ac_top, cmfb, noise, thd, wake, power, step, pd, gm and thd_nodes) add the count to the known answers and give the deck selects that differ from the requested count, three for four, four for three and others, which must stop it before the figure. ac.sp's cases gained three units (f0 = 6 kHz, Q = 54/19, 23.05 dB). The channel's decks (benches/ch4_*.sp) have no tests yet, which signoff/pending lists.
 
 The probe-device figures of device.sp (id_na, gmb_id, n_slope, i_offsw_pa, i_off_pa and off_on_ppm) are read from kit model instances and are not covered. That part of its script fails in the synthetic decks, and its transient part still runs. The plain prints of operating-point voltages in ac.sp and the noise dump noise2.txt of noise.sp are not checked here.
 

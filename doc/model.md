@@ -109,7 +109,11 @@ The model needs a simulator with real ports and timing controls: Verilator 5 wit
 
 The model leaves out the following, which the transistor benches cover: the dependence on the supply voltage other than through the fitted corner, the input common-mode range and the input wells' limits, the current that the pins' wells draw from the driver (Gi and the input capacitance load only bp and lp in the model), even-order distortion and offset from mismatch, the supply current, the bias lines' disturbance at a unit change, the common-mode loop's own dynamics, and any behaviour with en high while vdd ramps. The large-signal terms are fitted at one unit and used at every count. Inputs beyond 200 mV peak differential at a transconductor's input are extrapolated by the fitted polynomial, which was fitted to 250 mV, and swings beyond 250 mV by the common-mode polynomial.
 
-## 7. Logic bench
+## 7. Fourth-order channel
+
+models/nelba_bpf.sv holds the macro as three modules: nelba_bpf, the macro with its pins and parameters; nelba_domain, the power domain with the logic's RTL inside; and nelba_section, one band-pass section with its transconductors, capacitors, noise and common mode. models/nelba_ch4.sv builds the fourth-order channel from one nelba_domain and two nelba_section instances in cascade, the second section's inputs on the first section's outputs. It has the macro's pins without lp, and the macro's parameters, which both sections share because they are the same cells on the same bias lines. The second section's noise seed is SEED + 1. Compile both files with logic/nelba_ctrl.sv and set the top module to nelba_ch4. Its agreement with the channel's transistors at tt is in the model records (doc/records.md, section 6).
+
+## 8. Logic bench
 
 tests/logic/ctrl_tb.sv is a self-checking testbench of the model with the logic's RTL inside, run in Verilator by scripts/ctrl_tb.tcl as the command bench ctrl_tb. It prints each failure and the count as ctrl_tb.failures. It checks the following.
 
@@ -127,6 +131,6 @@ tests/logic/ctrl_tb.sv is a self-checking testbench of the model with the logic'
 
 `signoff sim signoff/nelba.toml ctrl_tb` gave 0 failures, with f0 of 929.9, 1855.3 and 3692.6 Hz at one, two and four units from the tt parameters. The planted fault tests/faults/ctrl_one_stage_sync.patch, which takes rdy from the synchroniser's first stage, gives 3 failures (rdy at the first clk rise after rst_n, twice, and a release at the first rise).
 
-## 8. Tests
+## 9. Tests
 
 tests/measure/model_fit_test.tcl tests the fit's procedures on hand-written netlists in tests/cases/model and on synthetic block logs: value parsing, capacitor counting with mixed sizes and a missing node refused, the odd fit of a known fifth-order curve with offset and even terms added, the large-signal fit of a grid made with unequal known KCI, KCO and KOD plus an offset and common-mode to differential terms, the common-mode fit of a grid with a known shift and a slope that falls with the swing (refused where the zero-swing curve is missing, a curve bends back or no zero lies in range), the noise fit in both orders of its two densities, the node capacitances and input conductances with unequal values so that a swapped count shows, and the error figure above and below. It also builds the model in Verilator with four linear parameter sets, one with input conductance, and compares its f0 with the phase zero of the loop equations' transfer function, computed in Tcl. The last `make measure` gave 69 passed and 0 failed, with the model within 0.1 % of the equations.
