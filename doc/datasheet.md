@@ -68,6 +68,39 @@ The mismatch samples hold f0 at least 3.1 % inside the window at slow and at fas
 
 The stretch dynamic range of 62 dB is not met. Four recorded attempts and the analysis behind them are in the design failures note, entry 11.
 
+### 4.1 Three units
+
+Code 3 on units1, units0 selects units 1, 3 and 4, so the centre frequency steps over 1, 2, 3 and 4 kHz nominal. The project's rows at three units are given below, from the same run.
+
+| Characteristic | Conditions | Limit | tt | slow | fast |
+|---|---|---|---|---|---|
+| Centre frequency (Hz) | three units | | 2800.4 | 2346.0 | 3557.2 |
+| Centre frequency ratio | three to one unit | 2.55 to 3.45 | 2.987 | 2.989 | 2.980 |
+| Q | three units | 0.9 to 1.1 | 1.008 | 1.004 | 0.976 |
+| Peak gain (dB) | three units | -1 to 1 | -0.11 | -0.12 | -0.42 |
+| CMFB phase margin (deg) | three units, worse of bp and lp | at least 55 | 66.2 | 66.1 | 67.2 |
+| Wake-up (us) | three units, through the logic's decode | at most 200 | 13.7 | 28.6 | 13.3 |
+
+### 4.2 Fourth-order channel
+
+Two filter cores in cascade on one bias block, power switch and logic form the fourth-order channel (spice/nelba_ch4.spice, doc/channel.md), with the macro's pins. Its figures come from signoff/nelba_ch4.toml on the same extracted leaves, and the transient rows from the long runs of doc/channel.md (marked b), made on an intermediate state of the bias block. The rows are the project's own.
+
+| Characteristic | Conditions | Limit | tt | slow | fast |
+|---|---|---|---|---|---|
+| Centre frequency (Hz) | one unit | 750 to 1250 | 937.0 | 784.7 | 1193.6 |
+| Centre frequency ratio | four to one unit | 3.4 to 4.6 | 3.967 | 3.975 | 3.942 |
+| Peak gain (dB) | one and four units | -1 to 1 | -0.26, -0.20 | -0.28, -0.23 | -1.39 (missed), -0.86 |
+| -3 dB bandwidth over f0 | one and four units | 0.58 to 0.71 | 0.640, 0.638 | 0.643, 0.641 | 0.682, 0.660 |
+| Dynamic range (dB) | one unit, .noise, 10 Hz to 20 kHz | at least 55 | not measured | 56.19 | 56.72 |
+| CMFB phase margin (deg) | both cores, one and four units | at least 55 | 70.8, 61.1 | 71.4, 61.7 | 71.4, 61.8 |
+| vgb within 1 % (us) | eight transconductors on the lines | at most 40 | 28.2 | 20.8 | 8.2 |
+| Power-down current (nA) | fast, inputs at 0.45 V | at most 40 | | | 15.5 |
+| THD (dB), b | 1 kHz, 200 mVpp, one unit | at most -40 | -73.9 | -63.1 | -58.1 |
+| Wake-up (us), b | one and four units | at most 200 | 16.4, 14.5 | 22.9, 39.2 | 18.9, 14.1 |
+| Active power (uW), b | four units, 1.0 V, 27 C | at most 12 | 8.71 | | |
+
+The peak gain at one unit misses at fast, because each core alone is 0.63 dB down there, and the dynamic range is not measured at tt, where the solver finds no operating point for .noise; both stand in signoff/pending.
+
 ## 5. Typical curves
 
 ### 5.1 From the drawn leaves
