@@ -99,7 +99,7 @@ Each drawn block and the whole macro have their own configuration, which ends SI
 
 Every rule that the specification names for a project check (LU.b, M1.e to M5.e and the TopMetal2 wide-line rule TM2.bR) runs in the kit's DRC deck, as doc/layout.md shows from the transconductor's logs.
 
-The times of that CI run on eight cores are given in the table above this release's changes. The clean-clone run of this release's commit (three-unit mode and channel) was started and gave the following times for the configurations that had ended when this table was written; the whole circuit and the whole macro were still running, so no wall time of the whole of `.ci/run` is given here.
+The previous release's clean-clone run took 2030 s on eight cores (whole circuit 1924 s, whole macro 762 s beside it). The clean-clone run of this release's commit (three-unit mode and channel) was started and gave the following times for the configurations that had ended when this table was written; the whole circuit and the whole macro were still running, so no wall time of the whole of `.ci/run` is given here.
 
 | Step | Wall time |
 |---|---|
