@@ -36,7 +36,7 @@ The transconductor, bias block, power switch and integrating capacitor are drawn
 
 ## 2. Results
 
-The tables give the figures of one `.ci/run` in a clean clone of this release (33.8 minutes on eight cores), which runs `signoff run` on every configuration in signoff/; each row names the configuration that made it. signoff/nelba.toml simulates the transconductor, bias block, power switch, integrating capacitors and the logic's routed block from their extracted layouts (Magic, capacitance only), with kit models and junction areas, and estimates the wiring between the core's leaves at 50 fF a node. signoff/nelba_top.toml simulates the whole drawn macro from its own extraction, with its real wiring. The model row compares the real-number model, fitted at each corner, with those transistors. Corners are typical (tt, 1.0 V, 27 C), slow (ss, 0.9 V, 0 C, wcs passives) and fast (ff, 1.1 V, 70 C, bcs passives). Every configuration ends SIGNOFF PASS. The datasheet is doc/datasheet.md.
+The tables give the figures of one `.ci/run` in a clean clone of the previous release (33.8 minutes on eight cores), which runs `signoff run` on every configuration in signoff/; each row names the configuration that made it. This release changed the bias block for the fourth-order channel (doc/bias.md), which moves the replica loop's margin, vgb's settling (now 19.4, 21.9 and 15.4 us with four transconductors in `signoff sim` runs), the active power (4.92 uW in a power bench run) and the wake-up; this release's clean-clone figures had not all come in when these tables were written, and the three-unit and channel figures below come from `signoff sim` and `signoff run` on this release's design. signoff/nelba.toml simulates the transconductor, bias block, power switch, integrating capacitors and the logic's routed block from their extracted layouts (Magic, capacitance only), with kit models and junction areas, and estimates the wiring between the core's leaves at 50 fF a node. signoff/nelba_top.toml simulates the whole drawn macro from its own extraction, with its real wiring. The model row compares the real-number model, fitted at each corner, with those transistors. Corners are typical (tt, 1.0 V, 27 C), slow (ss, 0.9 V, 0 C, wcs passives) and fast (ff, 1.1 V, 70 C, bcs passives). Every configuration ends SIGNOFF PASS. The datasheet is doc/datasheet.md.
 
 | Row | Limit | tt | slow | fast | Configuration | Status |
 |---|---|---|---|---|---|---|
