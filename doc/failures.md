@@ -165,3 +165,27 @@ The macro and core decks compare the selected count with the bench's count node,
 ## 36. The logic bench checked the four-unit gain at three units
 
 After the three-unit code was added to the f0 sweep of tests/logic/ctrl_tb.sv, the unity-gain check at the four-unit f0 ran with the code left at 3 and failed at -1.35 dB. The check now sets the code to four units first; with it the bench gives 0 failures, with f0 of 940.7, 1876.6, 3740.0 and 2808.4 Hz at one, two, four and three units.
+
+## 37. vgb missed its 40 us with eight transconductors
+
+On the channel's lines (benches/bias_ch4.sp, two cores) the released bias block settled vgb within 1 % in 15.9, 46.2 and 35.7 us at tt, slow and fast, and about 52 to 54 us at slow against a reference level taken at 120 to 130 us, so the bench's first reference, 60 to 65 us after power-down, had understated it. vgb follows vbp, which follows vbn, and vbn was the slow line: at ss the 2 Mohm string kept dn under the threshold of the wake follower XMH, so only ibias charged the 16 pF of vbn, and at ff the vbp helper's charge overshot vbn by 33 % and drained only through the string. No single string length passed both corners (schematic runs at slow and fast: 58.7 and 20.9 us at 1 Mohm, 51.9 and 38.6 us at 2 Mohm, 44.0 and 48.4 us at 3 Mohm), and doubling the replica OTA's tail alone took slow from 31.7 to 26.7 us. A string bypass gated by vdd or by vbp failed at slow (44 to 79 us), because both gates are high while vbn starts low and the bypass cut the follower short. The fix is a 6 Mohm string, an NMOS bypass of it gated by vgb, which starts at vss and sits 0.45 V above vbn only at ff, and the doubled tail: 28.2, 20.8 and 8.2 us. A first bypass of 16 um by 2 um raised f0 at fast by 0.3 %, its gate leakage from vgb adding to the ibias diode's current, and a quarter of that gate area brought it to 0.08 %.
+
+## 38. The taller bias block stopped the floorplan
+
+The bias block grew 8.7 um for the channel's fix (four more tail bottoms split a row), and layout/nelba_top.py stopped on its check that the bias block clears the lowest transconductor. The block is placed 8.7 um lower (BIAS_Y 11.3 um); its top edge and pins stay where they were, and the macro's DRC and LVS pass (1071 devices).
+
+## 39. The channel's operating point
+
+With the logic in the netlist, the whole channel's operating point did not converge at two or more units (gmin stepping, source stepping and the transient start failed; the single macro behaves the same at four units), and at one unit both flip-flops settled in their reset state. Node sets on the latches, the selects or the analog nodes did not help. The channel's AC and noise decks therefore run its bias block and two cores with the bench include's control levels, as the macro's own ac, noise and cmfb decks run one core, and the decode is checked in the channel's transients. After the string bypass of entry 37 was added, even that netlist found no operating point at tt with the sparse solver, which stopped on a singular matrix at the floating drain of an off unit in the second core; at slow it needed the ac deck's node sets. ch4_ac and ch4_cmfb take KLU, which converged at tt and gave the sparse solver's figures at slow. ngspice's .noise refuses KLU, a transient start of 300 us had not ended after ten minutes, and the default one of 10 us ended 0.2 V off vcm, so ch4_noise now stops unless both cores sit within 10 mV of vcm, and the dynamic range at tt stands in signoff/pending.
+
+## 40. The channel's start transient entered its distortion window
+
+The two equal sections make the channel's start transient decay as t exp(-pi f0 t). Integrated over 2.5 to 4.5 ms, as the macro's thd bench does, the channel's THD read -53.4 dB at slow against -63.1 dB over 4.5 to 6.5 ms. benches/ch4_thd.sp integrates over the later window and prints the earlier one beside it.
+
+## 41. The channel's power-down run stopped at the seventh clock rise
+
+benches/ch4_pd.sp wakes the channel and takes en low at 250 us. With the clock running on, it stopped with "timestep too small" at the seventh clk rise (218.6 us) at fast, the stop that the bench include records at slow. The clock now stops after its sixth rise, as in the include, because in power-down the logic's supply is off and the clock reaches only unpowered gates.
+
+## 42. The channel's peak gain misses at fast
+
+The channel's peak gain at one unit is -1.39 dB at fast against -1 to 1 dB. One core alone peaks at -0.63 dB there (Q 0.95), so two cores give -1.26 dB before the second core's input wells load the first, which peaks at -0.78 dB. Meeting the row needs a core that holds its peak gain within 0.5 dB at ff and 70 C. No attempt was made, and the row stands in signoff/pending.
