@@ -70,6 +70,7 @@ endef
 
 curve-thd: build
 	$(thd_runs)
+	$(RECORDS) thd
 	$(CURVES_TCL) model
 	$(CURVES_TCL) thd
 	$(thd_plot)
@@ -91,6 +92,7 @@ curves: build
 	$(offset_runs)
 	$(thd_runs)
 	$(cm_runs)
+	$(RECORDS) thd
 	$(MAKE) --no-print-directory curve-figures
 
 # Figures and the plot again from the existing runs, each step run even when

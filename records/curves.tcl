@@ -135,34 +135,36 @@ proc write_summary {path pairs} {
 # ------------------------------------------------------------------------------
 # Model THD against amplitude
 # ------------------------------------------------------------------------------
-# The model records' testbench with its tt fit, built and run here so that its
-# data stays beside the sweeps. Only the one-unit points are kept.
+# The one-unit points of the model records' THD record (build/records, made by
+# `make model-thd` with the model's tt fit).
 
 proc model_thd {} {
     global root out
-    set folder [file join $out model]
-    file mkdir $folder
-    set sources [list [file join $root models nelba_bpf.sv] [file join $root logic nelba_ctrl.sv] \
-        [file join $root benches model_thd_tb.sv]]
-    if {[catch {
-        set binary [verilator_build model_thd_tb $sources [file join $folder obj] \
-            [file join $folder verilator.log]]
-        set text [verilator_run $binary [file join $folder run.log] 600]
-    } message]} {
-        fail $message
+    set record [file join $root build records model_thd.dat]
+    if {![file exists $record]} {
+        fail "no $record, run make model-thd"
     }
+    set lines [split [read_text $record] \n]
+    if {![regexp {^# (units .*)$} [lindex $lines 1] -> header]} {
+        fail "no column names in $record"
+    }
+    set names [regexp -all -inline {\S+} $header]
     set data "# model, tt fit, one unit, 1 kHz: vpp_mv thd_db gain_db\n"
     set count 0
-    foreach line [split $text \n] {
-        if {![string match "thd *" $line]} {
+    foreach line [lrange $lines 2 end] {
+        if {[string trim $line] eq ""} {
             continue
         }
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != [llength $names]} {
+            fail "unparsed line in $record: $line"
+        }
         set row [dict create]
-        foreach field [lrange [regexp -all -inline {\S+} $line] 1 end] {
-            if {![regexp {^(\w+)=(\S+)$} $field -> name value] || ![string is double -strict $value]} {
-                fail "unparsed model line: $line"
+        foreach name $names word $words {
+            if {![string is double -strict $word]} {
+                fail "unparsed line in $record: $line"
             }
-            dict set row $name $value
+            dict set row $name $word
         }
         if {[dict get $row units] == 1} {
             append data [format "%g %.3f %.4f\n" [dict get $row vpp_mv] [dict get $row thd_db] \
@@ -171,7 +173,7 @@ proc model_thd {} {
         }
     }
     if {$count != 6} {
-        fail "the model printed $count one-unit points, not 6"
+        fail "the model record holds $count one-unit points, not 6"
     }
     write_text [file join $out model_thd.dat] $data
     puts -nonewline $data

@@ -8,7 +8,7 @@ The make targets of records/curves.mk run the sweeps into build/curves on two co
 
 | Target | Runs | Time |
 |---|---|---|
-| `make curve-thd` | 16 thd runs (tt and fast), the model testbench, the plot | 42 min |
+| `make curve-thd` | 16 thd runs (tt and fast), the model records' THD record, the plot | 42 min |
 | `make curve-iref` | 9 ac runs (tt, slow and fast) | 2 min |
 | `make curve-cm` | 19 thd runs (tt, slow and fast) | 51 min |
 | `make curve-offset` | 60 offset runs (20 samples at tt, slow and fast) and 3 with no mismatch | 5 min |
@@ -54,7 +54,7 @@ The figures at fast, from the same bench on the extracted leaves, are given belo
 
 The 200 mVpp points are the sign-off's (-68.3 and -54.0 dB). The THD reaches -40 dB at 854 mVpp at tt and at 428 mVpp at fast. Both amplitudes are interpolated linearly in dB against the logarithm of the amplitude between the two points that bracket -40 dB (800 and 1000 mVpp at tt, 400 and 500 mVpp at fast). The third harmonic is the whole of the THD from 200 mVpp up at tt and over the whole sweep at fast, and from 100 mVpp up it rises by 11 to 16 dB for each doubling of the input. At 50 mVpp at tt the second harmonic (-86.5 dB) sets the THD. The second harmonic stays between -72 and -94 dB over both sweeps and does not follow the amplitude as a second-order term would, so the tt points at 50 and 100 mVpp, near -80 dB, stand close to the bench's floor. The gain at 1 kHz leaves the typical row's -1 to 1 dB at 800 mVpp at tt and the row's -2 to 1 dB at 700 mVpp at fast, both far beyond the 200 mVpp at which the rows apply.
 
-The model curve is the one-unit record of the model records' distortion testbench (benches/model_thd_tb.sv, 20 to 400 mVpp), built and run in Verilator 5 by `tclsh records/curves.tcl model` with the model's tt fit. It gave -79.93, -67.46, -59.74 and -53.88 dB at 100, 200, 300 and 400 mVpp, within 1.1 dB of the transistors at tt. The model records (section 2) give -66.8 dB at 200 mVpp from an earlier run of the model, 0.7 dB above this run. No model curve is drawn at fast, whose fit the model records leave to `make records-corners`.
+The model curve is the one-unit record of the model records' distortion testbench (benches/model_thd_tb.sv, 20 to 400 mVpp), run in Verilator 5 by `make model-thd` with the model's tt fit, whose one-unit points `tclsh records/curves.tcl model` takes from build/records. It gave -79.93, -67.46, -59.74 and -53.88 dB at 100, 200, 300 and 400 mVpp, within 1.1 dB of the transistors at tt. The model records (section 2) give -66.8 dB at 200 mVpp from an earlier run of the model, 0.7 dB above this run. No model curve is drawn at fast, whose fit the model records leave to `make records-corners`.
 
 ![THD against input amplitude at tt and fast, transistors on the extracted leaves and the model's tt fit](plots/thd_amplitude.png)
 
