@@ -49,11 +49,6 @@ V2lpn  s2lpn  lp2n   dc 0 ac 0
 .nodeset v(lp1n)={vsup/2} v(outp)={vsup/2} v(outn)={vsup/2} v(lp2p)={vsup/2}
 .nodeset v(lp2n)={vsup/2}
 
-* The sparse solver stops on a singular matrix at the floating drain of an
-* off unit in the second core at tt (xcore2.xint.x2_d1), and gmin and source
-* stepping then fail. KLU orders the matrix differently and converges.
-.option klu
-
 .control
 set num_threads=1
 let vsupply = @vdd[dc]

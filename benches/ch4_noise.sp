@@ -35,7 +35,6 @@ Cw2lpn lp2n   0      50f
 
 .control
 set num_threads=1
-optran 1 1 1 10n 100n 0
 let vsupply = @vdd[dc]
 set vsupply = "$&vsupply"
 
@@ -51,10 +50,9 @@ let count_checked = v(count)
 print count_checked
 
 * Where Newton, gmin and source stepping fail, ngspice falls back on a
-* transient start. With its default 10 us it ended away from the operating
-* point at tt (both cores' outputs 0.2 V under vcm), and over 300 us it had
-* not ended after 10 minutes, so the fallback is cut to 100 ns and the bench
-* stops unless both cores sit at vcm.
+* transient start, which has ended away from the operating point (both
+* cores' outputs 0.2 V under vcm), so the bench stops unless both cores sit
+* at vcm.
 let mid_error = abs((v(midp) + v(midn)) / 2 - v(vcm))
 let out_error = abs((v(outp) + v(outn)) / 2 - v(vcm))
 let op_cm_error_mv = 1000

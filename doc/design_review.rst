@@ -147,8 +147,8 @@ The first release was reviewed as built, with its plan for the second release. T
    * - 22
      - vgb misses its 40 us settling with eight transconductors: 46.2 us at slow and 35.7 us at fast on the channel's lines, from the released bias block.
      - medium
-     - The cause was mostly vbn, which vgb follows through vbp: at ss the short vbn string let the wake helper stop early, and at ff the vbp helper's charge could drain only through the string. The string is now 6 Mohm with an NMOS bypass gated by vgb, and the replica OTA's tail is doubled to eight fingers (doc/bias.md).
-     - Rows ch4_bias_settle and ch4_replica_pm (benches/bias_ch4.sp, eight transconductors) in signoff/nelba_ch4.toml, and bias_settle and replica_pm with four in signoff/nelba.toml, at every corner; the bias lines near the crossings in doc/crossings.md, section 4.
+     - Not fixed. The cause was mostly vbn, which vgb follows through vbp: at ss the short vbn string let the wake helper stop early, and at ff the vbp helper's charge could drain only through the string. Three string lengths, a doubled replica OTA tail and string bypasses gated by vdd, vbp and vgb were tried; the last met 40 us at every corner but broke the operating point of two mismatch samples and of the model's block run at slow, so the bias block stayed as released.
+     - Rows ch4_bias_settle and ch4_replica_pm (benches/bias_ch4.sp, eight transconductors) in signoff/nelba_ch4.toml, which stand in signoff/pending where missed; bias_settle and replica_pm with four in signoff/nelba.toml. Design failures note, entries 37 and 38.
    * - 23
      - The drawn logic is not the simulated logic: the flow inserts clock buffers, port buffers and a hold-fix cell (16 cells against the synthesis's 6), and the kit's DRC deck had never run on the routed block, whose router skipped the LEF58_ENCLOSURE rules.
      - high

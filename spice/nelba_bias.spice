@@ -36,17 +36,10 @@ XD4B  d4 vbn vss nelba_nbottom                        $ n-finger 4 of 4 (bottom 
 * vbn. At wake-up the pin's charge from power-down lifts dn, which turns on
 * two followers: XMH charges the load gates on vbn from a current-limited
 * branch, and XMHP pulls vbp down into vbn. Both turn off as dn falls to vbn.
-* A long string keeps dn high for longer, so that XMH still charges vbn at
-* ss and 0.9 V, where its threshold stops it early. At ff the same string
-* held a vbn overshoot for 40 us, so XMHB bypasses it there: its gate sits
-* on vgb, which at ff is 0.45 V above vbn and at ss only 0.02 V.
-XRHA dn rh1 vss rhigh w=0.5u l=154u b=1              $ 1 of 6 units, 6 Mohm total; 2 Mohm left vbn 20 % short at ss with eight transconductors
-XRHB rh1 rh2 vss rhigh w=0.5u l=154u b=1             $ 2 of 6
-XRHC rh2 rh3 vss rhigh w=0.5u l=154u b=1             $ 3 of 6
-XRHD rh3 rh4 vss rhigh w=0.5u l=154u b=1             $ 4 of 6
-XRHE rh4 rh5 vss rhigh w=0.5u l=154u b=1             $ 5 of 6
-XRHF rh5 vbn vss rhigh w=0.5u l=154u b=1             $ 6 of 6
-XMHB dn vgb vbn vss sg13_lv_nmos w=8u l=1u ng=2      $ string bypass, no DC current; on at ff, off at ss; small gate, as its leak adds to ibias (f0 +0.08 % at ff, 70 C)
+* The string is kept short because an overshoot of vbn can only drain
+* through it: at 8 Mohm one took 40 us at ff, 70 C.
+XRHA dn rh1 vss rhigh w=0.5u l=154u b=1              $ 1 of 2 units, 2 Mohm total
+XRHB rh1 vbn vss rhigh w=0.5u l=154u b=1             $ 2 of 2
 XMHE hd pd vdd vdd sg13_lv_pmos w=0.3u l=4u          $ helper enable and current limit, 1 uA at ss to 2.2 uA at ff; off in pd, blocks the helper's leak
 XMH hd dn vbn vss sg13_lv_nmos w=0.3u l=0.13u        $ wake helper, follower dn -> vbn, off at DC; min L and narrow: 0.27 nA leak at ff (0.2 % of ibias)
 XMHS hp pd vbp vbp sg13_lv_pmos w=0.3u l=1u          $ off in pd: an off NMOS alone from vbp to vbn leaked 3 nA at ff 70 C
@@ -89,28 +82,20 @@ XMRB rm vgb rsrc vcm sg13_lv_pmos w=6u l=12u          $ replica pair half, botto
 XMRT vss vgb rm vcm sg13_lv_pmos w=16u l=1u          $ replica pair half, top; drain straight to vss: 0 V or 0.4 V drain moves vgb by 20 uV
 
 * replica OTA, symmetric, 1:4 output
-XMOH vddo pd vdd vdd sg13_lv_pmos w=1u l=1u          $ OTA header, off in pd so the input and tail NMOS see no supply; 11 mV drop at 700 nA (tt)
-XMT1A tail vbn t1 vss sg13_lv_nmos w=8u l=0.5u       $ tail n-finger 1 of 8 (top), 200 nA tail: 14 to 16 pF of pair gates on vgb with two cores
-XMT1B t1 vbn vss vss sg13_lv_nmos w=0.3u l=16u       $ tail n-finger 1 of 8 (bottom)
-XMT2A tail vbn t2 vss sg13_lv_nmos w=8u l=0.5u       $ tail n-finger 2 of 8 (top)
-XMT2B t2 vbn vss vss sg13_lv_nmos w=0.3u l=16u       $ tail n-finger 2 of 8 (bottom)
-XMT3A tail vbn t3 vss sg13_lv_nmos w=8u l=0.5u       $ tail n-finger 3 of 8 (top)
-XMT3B t3 vbn vss vss sg13_lv_nmos w=0.3u l=16u       $ tail n-finger 3 of 8 (bottom)
-XMT4A tail vbn t4 vss sg13_lv_nmos w=8u l=0.5u       $ tail n-finger 4 of 8 (top)
-XMT4B t4 vbn vss vss sg13_lv_nmos w=0.3u l=16u       $ tail n-finger 4 of 8 (bottom)
-XMT5A tail vbn t5 vss sg13_lv_nmos w=8u l=0.5u       $ tail n-finger 5 of 8 (top)
-XMT5B t5 vbn vss vss sg13_lv_nmos w=0.3u l=16u       $ tail n-finger 5 of 8 (bottom)
-XMT6A tail vbn t6 vss sg13_lv_nmos w=8u l=0.5u       $ tail n-finger 6 of 8 (top)
-XMT6B t6 vbn vss vss sg13_lv_nmos w=0.3u l=16u       $ tail n-finger 6 of 8 (bottom)
-XMT7A tail vbn t7 vss sg13_lv_nmos w=8u l=0.5u       $ tail n-finger 7 of 8 (top)
-XMT7B t7 vbn vss vss sg13_lv_nmos w=0.3u l=16u       $ tail n-finger 7 of 8 (bottom)
-XMT8A tail vbn t8 vss sg13_lv_nmos w=8u l=0.5u       $ tail n-finger 8 of 8 (top)
-XMT8B t8 vbn vss vss sg13_lv_nmos w=0.3u l=16u       $ tail n-finger 8 of 8 (bottom)
+XMOH vddo pd vdd vdd sg13_lv_pmos w=1u l=1u          $ OTA header, off in pd so the input and tail NMOS see no supply; 3 mV drop at 175 nA
+XMT1A tail vbn t1 vss sg13_lv_nmos w=8u l=0.5u       $ tail n-finger 1 of 4 (top), 100 nA tail: 9 pF of pair gates on vgb
+XMT1B t1 vbn vss vss sg13_lv_nmos w=0.3u l=16u       $ tail n-finger 1 of 4 (bottom)
+XMT2A tail vbn t2 vss sg13_lv_nmos w=8u l=0.5u       $ tail n-finger 2 of 4 (top)
+XMT2B t2 vbn vss vss sg13_lv_nmos w=0.3u l=16u       $ tail n-finger 2 of 4 (bottom)
+XMT3A tail vbn t3 vss sg13_lv_nmos w=8u l=0.5u       $ tail n-finger 3 of 4 (top)
+XMT3B t3 vbn vss vss sg13_lv_nmos w=0.3u l=16u       $ tail n-finger 3 of 4 (bottom)
+XMT4A tail vbn t4 vss sg13_lv_nmos w=8u l=0.5u       $ tail n-finger 4 of 4 (top)
+XMT4B t4 vbn vss vss sg13_lv_nmos w=0.3u l=16u       $ tail n-finger 4 of 4 (bottom)
 XMIA xa vref tail vss sg13_lv_nmos w=1u l=4u         $ input +, moderate inversion, 4 um2 for offset; NMOS because the inputs sit at 0.8 vdd; W/L 0.25 lowers the tail so the pair stays out of triode at 0.9 V
 XMIB xb rsen tail vss sg13_lv_nmos w=1u l=4u         $ input -, matched to XMIA
 XMLA xa xa vddo vdd sg13_lv_pmos w=1u l=4u           $ load diode +, p-finger geometry to match the output fingers
 XMLB xb xb vddo vdd sg13_lv_pmos w=1u l=4u           $ load diode -, p-finger geometry
-XMOA vgb xa vddo vdd sg13_lv_pmos w=4u l=4u ng=4     $ output source, 4 fingers of 1u/4u: 400 nA quiescent, 800 nA slew
+XMOA vgb xa vddo vdd sg13_lv_pmos w=4u l=4u ng=4     $ output source, 4 fingers of 1u/4u: 200 nA quiescent, 400 nA slew
 XMCB y xb vddo vdd sg13_lv_pmos w=1u l=4u            $ copy of side - into the NMOS mirror, 1 finger
 XMYA y y ya vss sg13_lv_nmos w=8u l=0.5u             $ NMOS mirror diode, n-finger geometry (top)
 XMYB ya y vss vss sg13_lv_nmos w=0.3u l=16u          $ NMOS mirror diode, n-finger geometry (bottom)

@@ -1,15 +1,15 @@
 # ==============================================================================
-# bias_test.tcl : known answers for the bias block figures of bias.sp
+# bias_test.tcl : known answers for the bias block figures of bias_lines.inc
 # ==============================================================================
 
 source [file join [file dirname [file normalize [info script]]] deck_splice.tcl]
 
-set bench   [splice::bench bias]
+set bench   [splice::bench bias_lines.inc]
 set control [splice::control $bench]
 set include [splice::bench bench.inc]
 set probes  [splice::elements $bench XDUT Vinj Vpwr Rpwr Vpdn Vpdp Vpsg \
-    Vddc Vco Vcc Vcp Vcn Vcg Xcap]
-set supply  ".param vsup = 1.2\n[splice::elements $include Vdd Viref]"
+    Vddc Vco Vcc Vcp Vcn Vcg Xcap Vloads]
+set supply  ".param vsup = 1.2\n.param loads = 4\n[splice::elements $include Vdd Viref]"
 
 # ------------------------------------------------------------------------------
 # Bias block stand-in

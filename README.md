@@ -36,7 +36,7 @@ The transconductor, bias block, power switch and integrating capacitor are drawn
 
 ## 2. Results
 
-The tables give the figures of one `.ci/run` in a clean clone of the previous release (33.8 minutes on eight cores), which runs `signoff run` on every configuration in signoff/; each row names the configuration that made it. This release changed the bias block for the fourth-order channel (doc/bias.md), which moves the replica loop's margin, vgb's settling (now 19.4, 21.9 and 15.4 us with four transconductors in `signoff sim` runs), the active power (4.92 uW in a power bench run) and the wake-up; this release's clean-clone figures had not all come in when these tables were written, and the three-unit and channel figures below come from `signoff sim` and `signoff run` on this release's design. signoff/nelba.toml simulates the transconductor, bias block, power switch, integrating capacitors and the logic's routed block from their extracted layouts (Magic, capacitance only), with kit models and junction areas, and estimates the wiring between the core's leaves at 50 fF a node. signoff/nelba_top.toml simulates the whole drawn macro from its own extraction, with its real wiring. The model row compares the real-number model, fitted at each corner, with those transistors. Corners are typical (tt, 1.0 V, 27 C), slow (ss, 0.9 V, 0 C, wcs passives) and fast (ff, 1.1 V, 70 C, bcs passives). Every configuration ends SIGNOFF PASS. The datasheet is doc/datasheet.md.
+The tables give the figures of one `.ci/run` in a clean clone of the previous release (33.8 minutes on eight cores), which runs `signoff run` on every configuration in signoff/; each row names the configuration that made it. The three-unit and channel figures below come from `signoff sim` and `signoff run` on this release's design. signoff/nelba.toml simulates the transconductor, bias block, power switch, integrating capacitors and the logic's routed block from their extracted layouts (Magic, capacitance only), with kit models and junction areas, and estimates the wiring between the core's leaves at 50 fF a node. signoff/nelba_top.toml simulates the whole drawn macro from its own extraction, with its real wiring. The model row compares the real-number model, fitted at each corner, with those transistors. Corners are typical (tt, 1.0 V, 27 C), slow (ss, 0.9 V, 0 C, wcs passives) and fast (ff, 1.1 V, 70 C, bcs passives). Every configuration ends SIGNOFF PASS. The datasheet is doc/datasheet.md.
 
 | Row | Limit | tt | slow | fast | Configuration | Status |
 |---|---|---|---|---|---|---|
@@ -90,12 +90,12 @@ Each drawn block and the whole macro have their own configuration, which ends SI
 | Configuration | Block | LVS match | Row on the extracted block | tt | slow | fast |
 |---|---|---|---|---|---|---|
 | signoff/nelba_gm.toml | transconductor, 221.3 by 130.9 um | 162 devices, 15 ports | Gm of one unit, 168 to 280 nS | 217.71 | 199.88 | 250.62 |
-| signoff/nelba_bias.toml | bias block, 199.7 by 168.5 um | 229 devices, 10 ports | vcm error, -5 to 5 mV | -0.462 | -0.400 | -0.144 |
+| signoff/nelba_bias.toml | bias block, 207.6 by 159.8 um | 216 devices, 10 ports | vcm error, -5 to 5 mV | -0.461 | -0.400 | -0.143 |
 | signoff/nelba_pwr.toml | power switch, 41.9 by 68.8 um | 48 devices, 16 ports | reset delay, at most 20 us | 9.58 | 16.48 | 7.68 |
 | signoff/nelba_cint.toml | integrating capacitor, 238.1 by 146.5 um | 8 devices, 3 ports | plate mismatch to vss, at most 2 % | 0 | 0 | 0 |
 | signoff/nelba_ch4.toml | fourth-order channel, from the drawn leaves | | rows of doc/datasheet.md, section 4.2 | | | |
 | signoff/nelba_ctrl.toml | logic's routed block, 100.0 by 100.0 um | 120 devices, 10 ports | clk rises from reset release to rdy, exactly 2 | 2 | 2 | 2 |
-| signoff/nelba_top.toml | whole macro, 551.0 by 775.0 um, with its abstract LEF | 1071 devices, 13 ports | f0 at one unit, 750 to 1250 Hz (locked) | 936.4 | 783.9 | 1191.9 |
+| signoff/nelba_top.toml | whole macro, 551.0 by 775.0 um, with its abstract LEF | 1062 devices, 13 ports | f0 at one unit, 750 to 1250 Hz (locked) | 936.4 | 783.9 | 1191.9 |
 
 Every rule that the specification names for a project check (LU.b, M1.e to M5.e and the TopMetal2 wide-line rule TM2.bR) runs in the kit's DRC deck, as doc/layout.md shows from the transconductor's logs.
 

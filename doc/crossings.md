@@ -53,14 +53,3 @@ The three-unit code was run at the crossings on its own, with the routed logic b
 
 The one- and four-unit figures of the same ac run were within 0.2 % of section 2's (f0 874.0 to 1107.9 Hz, ratio 3.968 to 3.989). The other benches of section 2 were not run again.
 
-## 4. Bias lines with eight transconductors
-
-The bias block, changed for the fourth-order channel, was run on the channel's line loads (benches/bias_ch4.sp, two cores' transconductors) near the crossings. signoff/nelba_ch4.toml defines only the three corners, so each run took a corner and moved its supply or temperature with `--at`, which leaves the passives at that corner's. Only the hot_fast_low run matches its crossing exactly.
-
-| Run | Stands for | vgb within 1 % (us) | Replica loop margin (deg) |
-|---|---|---|---|
-| `--corner slow --at temp=70` (ss, 0.9 V, 70 C, wcs) | hot_slow, with wcs passives | 35.4 | 93.4 |
-| `--corner fast --at temp=0` (ff, 1.1 V, 0 C, bcs) | cold_fast, with bcs passives | 24.1 | 87.0 |
-| `--corner fast --at vdd=0.9` (ff, 0.9 V, 70 C, bcs) | hot_fast_low | 24.9 | 92.0 |
-
-Every run holds the rows of the channel's configuration (at most 40 us, at least 55 degrees). The hot and slow run is the longest, 35.4 us against 20.8 us at the slow corner, and leaves 11 % of the budget. The string bypass, whose gate sits only 0.02 V above vbn at ss, does not conduct there; the run was not analysed further.

@@ -168,15 +168,15 @@ After the three-unit code was added to the f0 sweep of tests/logic/ctrl_tb.sv, t
 
 ## 37. vgb missed its 40 us with eight transconductors
 
-On the channel's lines (benches/bias_ch4.sp, two cores) the released bias block settled vgb within 1 % in 15.9, 46.2 and 35.7 us at tt, slow and fast, and about 52 to 54 us at slow against a reference level taken at 120 to 130 us, so the bench's first reference, 60 to 65 us after power-down, had understated it. vgb follows vbp, which follows vbn, and vbn was the slow line: at ss the 2 Mohm string kept dn under the threshold of the wake follower XMH, so only ibias charged the 16 pF of vbn, and at ff the vbp helper's charge overshot vbn by 33 % and drained only through the string. No single string length passed both corners (schematic runs at slow and fast: 58.7 and 20.9 us at 1 Mohm, 51.9 and 38.6 us at 2 Mohm, 44.0 and 48.4 us at 3 Mohm), and doubling the replica OTA's tail alone took slow from 31.7 to 26.7 us. A string bypass gated by vdd or by vbp failed at slow (44 to 79 us), because both gates are high while vbn starts low and the bypass cut the follower short. The fix is a 6 Mohm string, an NMOS bypass of it gated by vgb, which starts at vss and sits 0.45 V above vbn only at ff, and the doubled tail: 28.2, 20.8 and 8.2 us. A first bypass of 16 um by 2 um raised f0 at fast by 0.3 %, its gate leakage from vgb adding to the ibias diode's current, and a quarter of that gate area brought it to 0.08 %.
+On the channel's lines (benches/bias_ch4.sp, two cores) the released bias block settled vgb within 1 % in 15.9, 46.2 and 35.7 us at tt, slow and fast, and about 52 to 54 us at slow against a reference level taken at 120 to 130 us, so the bench's first reference, 60 to 65 us after power-down, had understated it. vgb follows vbp, which follows vbn, and vbn was the slow line: at ss the 2 Mohm string kept dn under the threshold of the wake follower XMH, so only ibias charged the 16 pF of vbn, and at ff the vbp helper's charge overshot vbn by 33 % and drained only through the string. No single string length passed both corners (schematic runs at slow and fast: 58.7 and 20.9 us at 1 Mohm, 51.9 and 38.6 us at 2 Mohm, 44.0 and 48.4 us at 3 Mohm), and doubling the replica OTA's tail alone took slow from 31.7 to 26.7 us. A string bypass gated by vdd or by vbp failed at slow (44 to 79 us), because both gates are high while vbn starts low and the bypass cut the follower short. The fourth attempt was a 6 Mohm string, an NMOS bypass of it gated by vgb, which starts at vss and sits 0.45 V above vbn only at ff, and the doubled tail: 28.2, 20.8 and 8.2 us with eight transconductors, and 19.4, 21.9 and 15.4 us with four. A first bypass of 16 um by 2 um raised f0 at fast by 0.3 %, its gate leakage from vgb adding to the ibias diode's current, and a quarter of that gate area brought it to 0.08 %. The clean-clone run of that design then failed: at slow two of the forty mismatch samples of the ac bench and the model bench's one-unit block run found no operating point (gmin stepping, source stepping and the transient start failed, with singular matrices at a bias node and at an off unit's floating drain), so the locked row f0_1u_mismatch_corners and the rows model_f0 and model_gm_unit had no value there, and the bias-diode fault could catch nothing. A run with the bypass's gate tied off converged at once, which points at the bypass. The bias block was returned to its released design, and the channel's vgb settling stands in signoff/pending with these four attempts.
 
 ## 38. The taller bias block stopped the floorplan
 
-The bias block grew 8.7 um for the channel's fix (four more tail bottoms split a row), and layout/nelba_top.py stopped on its check that the bias block clears the lowest transconductor. The block is placed 8.7 um lower (BIAS_Y 11.3 um); its top edge and pins stay where they were, and the macro's DRC and LVS pass (1071 devices).
+The bias block of entry 37's fourth attempt grew 8.7 um (four more tail bottoms split a row), and layout/nelba_top.py stopped on its check that the bias block clears the lowest transconductor. The block was placed 8.7 um lower, and the macro's DRC and LVS passed (1071 devices). With the bias block returned to its released design, the placement went back too.
 
 ## 39. The channel's operating point
 
-With the logic in the netlist, the whole channel's operating point did not converge at two or more units (gmin stepping, source stepping and the transient start failed; the single macro behaves the same at four units), and at one unit both flip-flops settled in their reset state. Node sets on the latches, the selects or the analog nodes did not help. The channel's AC and noise decks therefore run its bias block and two cores with the bench include's control levels, as the macro's own ac, noise and cmfb decks run one core, and the decode is checked in the channel's transients. After the string bypass of entry 37 was added, even that netlist found no operating point at tt with the sparse solver, which stopped on a singular matrix at the floating drain of an off unit in the second core; at slow it needed the ac deck's node sets. ch4_ac and ch4_cmfb take KLU, which converged at tt and gave the sparse solver's figures at slow. ngspice's .noise refuses KLU, a transient start of 300 us had not ended after ten minutes, and the default one of 10 us ended 0.2 V off vcm, so ch4_noise now stops unless both cores sit within 10 mV of vcm, and the dynamic range at tt stands in signoff/pending.
+With the logic in the netlist, the whole channel's operating point did not converge at two or more units (gmin stepping, source stepping and the transient start failed; the single macro behaves the same at four units), and at one unit both flip-flops settled in their reset state. Node sets on the latches, the selects or the analog nodes did not help. The channel's AC and noise decks therefore run its bias block and two cores with the bench include's control levels, as the macro's own ac, noise and cmfb decks run one core, and the decode is checked in the channel's transients. At slow that netlist needed the ac deck's node sets. With the string bypass of entry 37 it found no operating point at tt with the sparse solver (a singular matrix at the floating drain of an off unit in the second core), and the fallback transient start of 10 us ended 0.2 V off vcm without an error. KLU converged there, but ngspice's .noise refuses it. With the bias block returned to its released design the sparse solver converges again, and ch4_noise now stops unless both cores sit within 10 mV of vcm, so that a fallback that ends off the operating point gives no figure.
 
 ## 40. The channel's start transient entered its distortion window
 

@@ -110,18 +110,18 @@ The matching follows section 9.2 of the plan. Every n-finger and p-finger of the
 
 ### 3.3 Area and verification
 
-The cell measures 199.7 um by 168.5 um, or 33,642 um2, with 2,027 fF of wiring capacitance from Magic. `signoff run signoff/nelba_bias.toml` ends SIGNOFF PASS: the kit's DRC deck finds no violation, and netgen matches 229 devices and 10 ports. The block grew for the fourth-order channel (doc/bias.md): four more tail fingers of the replica OTA, a string bypass and four more string units split a row, so the block now has 26 rows, one more than the table of section 3.1, which gives the rows before that change.
+The cell measures 207.6 um by 159.8 um, or 33,190 um2, with 1,793 fF of wiring capacitance from Magic. `signoff run signoff/nelba_bias.toml` ends SIGNOFF PASS: the kit's DRC deck finds no violation, and netgen matches 216 devices and 10 ports.
 
-The configuration's row is vcm's error from half the supply, run by benches/bias_block.sp on the block alone with the four transconductors' line loads (their schematic, as the configuration lists the bias block alone), every unit on. The same bench gives the replica loop's margin and vcm's source resistance and noise. The table gives the extracted block of `signoff run signoff/nelba_bias.toml -j 2` after the change, and the schematic columns of the first drawn block, which were not run again.
+The configuration's row is vcm's error from half the supply, run by benches/bias_block.sp on the block alone with the four transconductors' line loads (their schematic, as the configuration lists the bias block alone), every unit on. The same bench gives the replica loop's margin and vcm's source resistance and noise. The table compares the extracted block with its schematic in that bench.
 
 | Figure | Limit | tt extracted | tt schematic | slow extracted | slow schematic | fast extracted | fast schematic |
 |---|---|---|---|---|---|---|---|
-| vcm error (mV) | -5 to 5 | -0.462 | -0.460 | -0.400 | -0.399 | -0.144 | -0.142 |
-| replica loop phase margin (deg) | | 85.5 | 95.0 | 86.6 | 95.1 | 89.4 | 94.2 |
-| replica loop crossover (kHz) | | 172.0 | 117.7 | 154.7 | 114.6 | 186.0 | 99.4 |
+| vcm error (mV) | -5 to 5 | -0.461 | -0.460 | -0.400 | -0.399 | -0.143 | -0.142 |
+| replica loop phase margin (deg) | | 88.2 | 95.0 | 86.7 | 95.1 | 89.7 | 94.2 |
+| replica loop crossover (kHz) | | 112.8 | 117.7 | 112.6 | 114.6 | 96.5 | 99.4 |
 | vcm source resistance at 10 Hz (Mohm) | | 2.501 | 2.501 | 3.325 | 3.325 | 1.689 | 1.689 |
-| vcm noise, 10 Hz to 20 kHz (uV rms) | | 28.78 | 28.77 | 31.60 | 31.59 | 25.39 | 25.39 |
-| noise against 4kT Re(Z) of that resistance | | 1.004 | 1.003 | 1.005 | 1.003 | 1.006 | 1.006 |
+| vcm noise, 10 Hz to 20 kHz (uV rms) | | 28.76 | 28.77 | 31.57 | 31.59 | 25.38 | 25.39 |
+| noise against 4kT Re(Z) of that resistance | | 1.004 | 1.003 | 1.004 | 1.003 | 1.006 | 1.006 |
 
 The extracted rhigh units give the schematic's resistance to four digits, and their noise is that of a passive network of vcm's source impedance within 0.6 %, so the drawn resistors carry their thermal noise into the benches. The wiring on the replica loop's nodes costs 4 to 8 degrees of margin, which stays above the specification's 55 degrees. The bench's figures have known-answer tests (tests/measure/bias_block_test.tcl), including a noiseless resistor, whose ratio reads 0.
 
@@ -192,7 +192,7 @@ layout/nelba_top.py places the drawn leaves and the logic's routed block into ne
 
 | Block | Lower left | Upper right | Placement |
 |---|---|---|---|
-| nelba_bias | (250.0, 11.3) | (449.7, 179.8) | mirrored about x, pins up into the channel |
+| nelba_bias | (250.0, 20.0) | (457.6, 179.8) | mirrored about x, pins up into the channel |
 | nelba_gm, Xin | (311.0, 185.0) | (532.3, 315.9) | as drawn, stubs on its left edge |
 | nelba_gm, Xdamp | (311.0, 325.0) | (532.3, 455.9) | as drawn |
 | nelba_gm, Xfb | (311.0, 465.0) | (532.3, 595.9) | as drawn |
@@ -243,7 +243,7 @@ Every pin is a Metal3 rectangle on the left edge, 1 um deep, with its label on M
 
 The macro measures 551.0 um by 775.0 um, or 0.427 mm2, of which the leaves take 0.23 mm2. The left column below the bp capacitor and between the lp capacitor and the logic is empty; it keeps the capacitors beside the transconductors that they load.
 
-`signoff run signoff/nelba_top.toml` runs the kit's DRC deck on the whole macro with no violation (density and antenna rules are not run), matches 1071 devices and 13 ports in netgen, extracts 13,429 fF of wiring with Magic (capacitance only), and passes the abstract's check: every pin on its own net's metal, no metal under no pin or obstruction, and the size of the layout. The routed logic block has its own configuration, signoff/nelba_ctrl.toml, whose DRC runs on the block alone before it is placed (doc/flow.md, section 6).
+`signoff run signoff/nelba_top.toml` runs the kit's DRC deck on the whole macro with no violation (density and antenna rules are not run), matches 1062 devices and 13 ports in netgen, extracts 13,429 fF of wiring with Magic (capacitance only), and passes the abstract's check: every pin on its own net's metal, no metal under no pin or obstruction, and the size of the layout. The routed logic block has its own configuration, signoff/nelba_ctrl.toml, whose DRC runs on the block alone before it is placed (doc/flow.md, section 6).
 
 The planted fault tests/faults/top_vgb_strap.patch leaves out the strap from the vgb line to the top transconductor, and the whole macro's LVS catches it.
 
