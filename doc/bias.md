@@ -72,7 +72,9 @@ The figures below come from the bias bench in the clean-clone CI run of this rel
 | p-finger current over ibias/2 | 0.991 | 0.989 | 1.015 |
 | line capacitance vbn, vbp, vgb (pF) | 7.98, 1.72, 7.21 | 7.76, 1.68, 6.84 | 8.24, 1.75, 7.82 |
 
-The first release, with single bottoms in the diodes and the block as its schematic, settled vgb in 17.3, 18.9 and 20.7 us and vbn in 16.2, 12.7 and 22.8 us. The arrays of section 1 put sixteen times the gate area of each diode finger on vbn and vbp, which the diode's own current must charge; that is the likely cause of the later settling, though no run has separated it from the drawn block's wiring. vgb within 1 % now takes up to 28.2 us at slow against the 40 us of the bias_settle row. The fourth-order channel doubles the transconductors' share of that load, which its own rows must cover.
+The first release, with single bottoms in the diodes and the block as its schematic, settled vgb in 17.3, 18.9 and 20.7 us and vbn in 16.2, 12.7 and 22.8 us. The arrays of section 1 put sixteen times the gate area of each diode finger on vbn and vbp, which the diode's own current must charge; that is the likely cause of the later settling, though no run has separated it from the drawn block's wiring. vgb within 1 % now takes up to 28.2 us at slow against the 40 us of the bias_settle row. The fourth-order channel doubles the transconductors' share of that load. On its eight transconductors (benches/bias_ch4.sp, `signoff sim signoff/nelba_ch4.toml bias_ch4 --corner tt,slow,fast` on the extracted leaves) vgb settles within 1 % in 15.9, 46.2 and 35.7 us, and the replica loop keeps 89.4, 89.0 and 89.5 degrees. The slow corner misses the channel's 40 us row. vbn is the slow line there: the 2 Mohm string keeps dn under the wake follower's threshold at ss, so ibias alone charges the 16 pF of vbn, and at ff the vbp helper's charge overshoots vbn and drains only through the string. A design that met the row (a 6 Mohm string with a bypass gated by vgb and a doubled replica OTA tail) left operating points at slow unsolved and was not kept; the design failures note, entry 37, gives the four attempts, and the row stands in signoff/pending.
+
+benches/bias.sp and benches/bias_ch4.sp share every line but their loads from benches/bias_lines.inc, and each sets the number of transconductors that it places.
 
 A 5 nA step into vgb moves it by 1.2 to 1.5 mV with no overshoot at any corner.
 
