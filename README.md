@@ -53,7 +53,7 @@ The tables give the figures of one `.ci/run` in a clean clone of the previous re
 | dynamic range (dB) | at least 55 (62 stretch) | 57.7 | 57.7 | 58.1 | nelba | met, extracted leaves; stretch missed (signoff/pending) |
 | CMFB phase margin, worst of 1, 2, 4 units (deg) | at least 55 | 62.5 | 62.8 | 63.4 | nelba | met, extracted leaves |
 | replica loop phase margin (deg) | at least 55 | 83.4 | 81.8 | 86.5 | nelba | met, extracted leaves |
-| wake-up, worst of 1 and 4 units (us) | at most 200 | 13.8 | 37.6 | 17.4 | nelba | met, extracted leaves |
+| wake-up, worst of 1 and 4 units, reference of the datasheet's section 6 (us) | at most 200 | 13.8 | 37.6 | 17.4 | nelba | met, extracted leaves |
 | active power, four units (uW) | at most 6 | 4.57 | | | nelba | met, extracted leaves |
 | power-down current (nA) | at most 20, fast | | | 8.16 | nelba | met, extracted leaves |
 | logic reset test, unknown outputs | 0 | 0 | | | nelba | met, RTL and routed gates in Icarus |
@@ -76,9 +76,9 @@ The project adds rows from the design review, all met in signoff/nelba.toml in t
 | pair source-drain voltage at peak swing (V) | at least 0.18 | 0.245 | 0.209 | 0.275 |
 | third harmonic of one unit (%) | at most 0.6 | 0.286 | 0.305 | 0.296 |
 | unit steps 1 to 4, 4 to 1, 2 to 4, worst settling (us) | at most 200 | 14.4 | 14.3 | 6.3 |
-| vgb within 1 % after power-down (us) | at most 40 | 19.8 | 28.2 | 27.1 |
+| vgb within 1 % after power-down, reference of the datasheet's section 6 (us) | at most 40 | 19.8 | 28.2 | 27.1 |
 | logic share of the power-down current (nA) | at most 6, fast | | | 0.12 |
-| wake-up, six mismatch samples at four units (us) | at most 200 | 13.8 to 17.5 | | |
+| wake-up, six mismatch samples at four units, reference of the datasheet's section 6 (us) | at most 200 | 13.8 to 17.5 | | |
 | fitted Gm of one unit in the model (nS) | 168 to 280 | 217.71 | 199.88 | 250.60 |
 
 Three units (code 3 on units1, units0, units 1, 3 and 4) have their own rows in signoff/nelba.toml, all met in the same run: the ratio of three- to one-unit f0 (2.55 to 3.45), Q, peak gain, the common-mode margin and the whole macro's wake-up through the logic's decode, at every corner (doc/datasheet.md, section 4.1). Every bench that runs a unit count checks the decoded selects against the count before it measures.

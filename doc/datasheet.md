@@ -59,12 +59,12 @@ The following table gives the specification's rows, with their limits and the fi
 | Dynamic range (dB) | one unit, 70.7 mVrms over noise 10 Hz to 20 kHz from .noise | at least 55 (stretch 62) | 57.7 | 57.7 | 58.1 |
 | CMFB phase margin (deg) | worst of 1, 2, 4 units and of bp, lp | at least 55 | 62.5 | 62.8 | 63.4 |
 | Replica loop phase margin (deg) | | at least 55 | 83.4 | 81.8 | 86.5 |
-| Wake-up (us) | en to output common mode within 10 mV, worst of 1 and 4 units | at most 200 | 13.8 | 37.6 | 17.4 |
+| Wake-up (us) | en to output common mode within 10 mV, worst of 1 and 4 units, reference of section 6 | at most 200 | 13.8 | 37.6 | 17.4 |
 | Active power (uW) | four units, 1.0 V, 27 C, reference counted | at most 6 | 4.57 | | |
 | Power-down current (nA) | fast, 70 C, inputs at 0.45 V | at most 20 | | | 8.16 |
 | Model against transistor f0 (%) | one unit, model fitted at the same corner | at most 5 | 0.30 | 0.53 | 0.13 |
 
-The mismatch samples hold f0 at least 3.1 % inside the window at slow and at fast. f0 follows the reference current with a power of about 0.7 (0.68 to 0.71 over the corners from 80 to 120 nA, section 5.1): the benches supply ibias from an exact source, so a chip whose reference is 1 % off moves f0 by a further 0.7 %.
+The centre frequency is read where the phase of the response crosses zero. At fast the gain peaks above that frequency, nearer to 1250 Hz. The mismatch samples hold f0 at least 3.1 % inside the window at slow and at fast, read at the phase zero crossing. f0 follows the reference current with a power of about 0.7 (0.68 to 0.71 over the corners from 80 to 120 nA, section 5.1): the benches supply ibias from an exact PTAT source through the mirror of section 6, so a chip whose reference is 1 % off moves f0 by a further 0.7 %.
 
 The stretch dynamic range of 62 dB is not met. Four recorded attempts and the analysis behind them are in the design failures note, entry 11.
 
@@ -79,7 +79,7 @@ Code 3 on units1, units0 selects units 1, 3 and 4, so the centre frequency steps
 | Q | three units | 0.9 to 1.1 | 1.008 | 1.004 | 0.976 |
 | Peak gain (dB) | three units | -1 to 1 | -0.11 | -0.12 | -0.42 |
 | CMFB phase margin (deg) | three units, worse of bp and lp | at least 55 | 66.2 | 66.1 | 67.2 |
-| Wake-up (us) | three units, through the logic's decode | at most 200 | 13.7 | 28.6 | 13.3 |
+| Wake-up (us) | three units, through the logic's decode, reference of section 6 | at most 200 | 13.7 | 28.6 | 13.3 |
 
 ### 4.2 Fourth-order channel
 
@@ -96,7 +96,7 @@ Two filter cores in cascade on one bias block, power switch and logic form the f
 | vgb within 1 % (us) | eight transconductors on the lines | at most 40 | 28.2 | 20.8 | 8.2 |
 | Power-down current (nA) | fast, inputs at 0.45 V | at most 40 | | | 15.5 |
 | THD (dB), b | 1 kHz, 200 mVpp, one unit | at most -40 | -73.9 | -63.1 | -58.1 |
-| Wake-up (us), b | one and four units | at most 200 | 16.4, 14.5 | 22.9, 39.2 | 18.9, 14.1 |
+| Wake-up (us), b | one and four units, reference of section 6 | at most 200 | 16.4, 14.5 | 22.9, 39.2 | 18.9, 14.1 |
 | Active power (uW), b | four units, 1.0 V, 27 C | at most 12 | 8.71 | | |
 
 The peak gain at one unit misses at fast, because each core alone is 0.63 dB down there, and the dynamic range is not measured at tt, where the solver finds no operating point for .noise; both stand in signoff/pending.
@@ -116,7 +116,7 @@ The figures and the plot below come from the transistor sweeps of the typical cu
 | Output offset, 20 mismatch samples (mV) | one unit, inputs at vcm, mean, sigma, worst | -0.85, 4.68, -10.93 | -1.22, 5.01, -11.15 | -0.55, 4.08, -9.88 |
 | Output common mode less vcm, 20 samples (mV) | mean, sigma, worst | -2.82, 3.52, -8.35 | 0.02, 3.61, 6.68 | -4.46, 3.50, -10.11 |
 
-Every corner holds the gain and THD rows for input common modes from 0.320 to 0.638 V, or shifts of -183 to +119 mV from vcm. The lower edge is set by the gain row at tt and by THD at fast, and the upper edge by the gain rows. At 80 nA the slow corner and at 120 nA the fast corner leave the f0 window, so a reference error of about -6 % at slow or +7 % at fast would reach the window's edge. The specification gives no limit for the offset.
+Every corner holds the gain and THD rows for input common modes from 0.320 to 0.638 V, or shifts of -183 to +119 mV from vcm. The lower edge is set by the gain row at tt and by THD at fast, and the upper edge by the gain rows. At 80 nA the slow corner and at 120 nA the fast corner leave the f0 window, so a reference error of about -6 % at slow or +7 % at fast (less for the gain peak) would reach the window's edge. The specification gives no limit for the offset.
 
 ![THD against input amplitude at tt and fast, transistors on the extracted leaves and the model's tt fit](plots/thd_amplitude.png)
 
@@ -146,7 +146,7 @@ The model's THD in the third plot is within 0.8 dB of the transistors' at 200 mV
 
 ## 6. Power-down and wake-up
 
-With en low, pd is high at once, every unit's switches are open, every core node is held at vss, the reference pin is tied to vdd, and the logic's supply is off. When en rises, the bias starts, the logic's supply comes up, and rst_n is released after the reset delay of 7.7 to 16.5 us over the corners (the power switch's own bench on its drawn cell, doc/layout.md, section 4). hold keeps both integrators shorted until the second clk rise after rst_n, when rdy rises. The output common mode is within 10 mV of its final level 7.2 to 37.9 us after en over the corners and one and four units, before rdy, which follows 30.5 to 61 us after rst_n. A unit change while running takes effect at once, and the output common mode settles within 14.5 us in the worst step. en must be low while vdd ramps.
+With en low, pd is high at once, every unit's switches are open, every core node is held at vss, the reference pin is tied to vdd, and the logic's supply is off. When en rises, the bias starts, the logic's supply comes up, and rst_n is released after the reset delay of 7.7 to 16.5 us over the corners (the power switch's own bench on its drawn cell, doc/layout.md, section 4). hold keeps both integrators shorted until the second clk rise after rst_n, when rdy rises. The output common mode is within 10 mV of its final level 7.2 to 37.9 us after en over the corners and one and four units, before rdy, which follows 30.5 to 61 us after rst_n. These times are for a reference from a PMOS mirror of 2 um by 8 um with 1 pF on its gate and 0.5 pF on the ibias line. A reference with less capacitance on its gate and line wakes the macro more slowly. A unit change while running takes effect at once, and the output common mode settles within 14.5 us in the worst step. en must be low while vdd ramps.
 
 ## 7. Model for chip simulation
 

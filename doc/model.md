@@ -33,7 +33,7 @@ The ports are listed in the following table.
 | lp | output real | differential low-pass state (V), an internal node of the macro, for observation |
 | en | input logic | enable, power-down when low |
 | clk | input logic | 32.768 kHz clock |
-| units[1:0] | input logic | unit count code, 0 for one unit, 1 for two, 2 and 3 for four |
+| units[1:0] | input logic | unit count code, 0 for one unit, 1 for two, 2 for four, 3 for three (units 1, 3 and 4) |
 | rdy | output logic | 1 once the integrators are released |
 
 ## 3. Parameters
