@@ -4,13 +4,22 @@
 
 import os
 import re
+import shutil
 import sys
+import tempfile
 
 PDK_PYTHON = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/python")
 sys.path[:0] = [PDK_PYTHON, os.path.join(PDK_PYTHON, "pycell4klayout-api/source/python")]
 
 import pya
+
+# The kit's PCell library writes its preprocessed modules under fixed names in
+# the temporary directory and deletes them, so layout scripts running side by
+# side each import it from a directory of their own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="nelba_pycells_")
 import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
+shutil.rmtree(tempfile.tempdir, ignore_errors=True)
+tempfile.tempdir = None
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
