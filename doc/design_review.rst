@@ -163,7 +163,7 @@ The first release was reviewed as built, with its plan for the second release. T
      - CI will pass its 30 minute aim with four more configurations and forty more ac runs, while the Makefile runs the configurations one after another.
      - medium
      - `make check` runs the whole-circuit configuration on all cores and, beside it on two more, the drawn blocks' configurations and the whole macro's one after another. The ac deck, which the mismatch rows use, drops its own operating point and more than half of its frequency points (28 s a run at tt before, about 21 s on the drawn leaves). With the whole macro drawn, CI no longer fits: the macro's configuration holds its two jobs for 13 minutes (three ac runs and a 4.5 ms transient on the whole extracted macro), and the whole circuit grew by 122 to 254 s with the extracted routed logic in every transient bench.
-     - The clean-clone CI time, with each configuration's time, in the README: 2030 s with the macro drawn (1896 s in an earlier run of the same design), 230 s over the aim, with the runs that grew and by how much.
+     - The clean-clone CI time, with each configuration's time, in the README: 2030 s with the macro drawn (1896 s in an earlier run of the same design), 230 s over the aim, and 2242 s with the three-unit mode and the channel, with the runs that grew and by how much.
    * - 26
      - Wake-up and vgb figures hold only for the benches' reference, f0's margin at fast only at the phase zero crossing, and the model's code 3 was documented as four units.
      - low

@@ -36,7 +36,7 @@ The transconductor, bias block, power switch and integrating capacitor are drawn
 
 ## 2. Results
 
-The tables give the figures of one `.ci/run` in a clean clone of the previous release (33.8 minutes on eight cores), which runs `signoff run` on every configuration in signoff/; each row names the configuration that made it. The three-unit and channel figures below come from `signoff sim` and `signoff run` on this release's design. signoff/nelba.toml simulates the transconductor, bias block, power switch, integrating capacitors and the logic's routed block from their extracted layouts (Magic, capacitance only), with kit models and junction areas, and estimates the wiring between the core's leaves at 50 fF a node. signoff/nelba_top.toml simulates the whole drawn macro from its own extraction, with its real wiring. The model row compares the real-number model, fitted at each corner, with those transistors. Corners are typical (tt, 1.0 V, 27 C), slow (ss, 0.9 V, 0 C, wcs passives) and fast (ff, 1.1 V, 70 C, bcs passives). Every configuration ends SIGNOFF PASS. The datasheet is doc/datasheet.md.
+The tables give the figures of one `.ci/run` in a clean clone of this release (37.4 minutes on eight cores), which runs `signoff run` on every configuration in signoff/; each row names the configuration that made it. signoff/nelba.toml simulates the transconductor, bias block, power switch, integrating capacitors and the logic's routed block from their extracted layouts (Magic, capacitance only), with kit models and junction areas, and estimates the wiring between the core's leaves at 50 fF a node. signoff/nelba_top.toml simulates the whole drawn macro from its own extraction, with its real wiring. The model row compares the real-number model, fitted at each corner, with those transistors. Corners are typical (tt, 1.0 V, 27 C), slow (ss, 0.9 V, 0 C, wcs passives) and fast (ff, 1.1 V, 70 C, bcs passives). Every configuration but the fourth-order channel's ends SIGNOFF PASS. The datasheet is doc/datasheet.md.
 
 | Row | Limit | tt | slow | fast | Configuration | Status |
 |---|---|---|---|---|---|---|
@@ -49,7 +49,7 @@ The tables give the figures of one `.ci/run` in a clean clone of the previous re
 | gain at 1 kHz, one unit (dB) | -1 to 1 (tt), -2 to 1 | -0.24 | -1.13 | -1.20 | nelba | met, extracted leaves |
 | gain at 1 kHz, one unit, whole macro, transient (dB) | -1 to 1, tt | -0.25 | | | nelba_top | met, extracted macro |
 | THD, 1 kHz, 200 mVpp (dB) | at most -40 | -68.3 | -61.2 | -54.0 | nelba | met, extracted leaves |
-| THD, six mismatch samples (dB) | at most -40 | -67.1 to -59.5 | | | nelba | met, extracted leaves |
+| THD, six mismatch samples (dB) | at most -40 | -65.0 to -53.8 | | | nelba | met, extracted leaves |
 | dynamic range (dB) | at least 55 (62 stretch) | 57.7 | 57.7 | 58.1 | nelba | met, extracted leaves; stretch missed (signoff/pending) |
 | CMFB phase margin, worst of 1, 2, 4 units (deg) | at least 55 | 62.5 | 62.8 | 63.4 | nelba | met, extracted leaves |
 | replica loop phase margin (deg) | at least 55 | 83.4 | 81.8 | 86.5 | nelba | met, extracted leaves |
@@ -60,10 +60,10 @@ The tables give the figures of one `.ci/run` in a clean clone of the previous re
 | model against transistor f0 (%) | at most 5 | 0.295 | 0.530 | 0.129 | nelba | met, model |
 | logic bench around the model, failures | 0 | 0 | | | nelba | met, model and RTL |
 | logic flow, route violations | 0 | 0 | | | nelba | met, routed layout |
-| logic flow, worst setup slack (ns) | at least 0 | 18309.5 | | | nelba | met, slow and fast Liberty, 5 % derate |
-| logic flow, worst hold slack (ns) | at least 0 | 0.116 | | | nelba | met, slow and fast Liberty, 5 % derate |
+| logic flow, worst setup slack (ns) | at least 0 | 18310.1 | | | nelba | met, slow and fast Liberty, 5 % derate |
+| logic flow, worst hold slack (ns) | at least 0 | 0.100 | | | nelba | met, slow and fast Liberty, 5 % derate |
 
-"Extracted leaves" means every drawn block from its own extraction with the core's wiring estimated; "extracted macro" means the whole macro from one extraction. The macro's f0 is 0.1 % under the leaves' at every corner, its drawn wiring and hold switches loading bp and lp a little more than the estimate. Its ac run starts from the macro's own wake-up: a transient wakes the extracted macro through its power switch and logic, and the logic's nodes are then held at their voltages by sources that carry at most 13.3 pA, which only choose the synchroniser's state (doc/layout.md, section 8.5). The sigma of f0 over the 20 mismatch samples is 0.82, 0.87 and 0.82 % at tt, slow and fast (doc/mismatch.md). With the routed logic's transistors now in every netlist, the mismatch samples draw differently, so the THD and wake-up samples are not the previous release's samples one by one.
+"Extracted leaves" means every drawn block from its own extraction with the core's wiring estimated; "extracted macro" means the whole macro from one extraction. The macro's f0 is 0.1 % under the leaves' at every corner, its drawn wiring and hold switches loading bp and lp a little more than the estimate. Its ac run starts from the macro's own wake-up: a transient wakes the extracted macro through its power switch and logic, and the logic's nodes are then held at their voltages by sources that carry at most 13.3 pA, which only choose the synchroniser's state (doc/layout.md, section 8.5). The sigma of f0 over the 20 mismatch samples is 0.82, 0.87 and 0.82 % at tt, slow and fast (doc/mismatch.md). The routed logic's transistors take part in the mismatch draw, and its cells changed with the three-unit decode, so the THD and wake-up samples are not the previous release's samples one by one.
 
 The project adds rows from the design review, all met in signoff/nelba.toml in the same run on the extracted blocks (the fitted Gm comes from the model bench's block runs on them) and listed below.
 
@@ -78,12 +78,12 @@ The project adds rows from the design review, all met in signoff/nelba.toml in t
 | unit steps 1 to 4, 4 to 1, 2 to 4, worst settling (us) | at most 200 | 14.4 | 14.3 | 6.3 |
 | vgb within 1 % after power-down, reference of the datasheet's section 6 (us) | at most 40 | 19.8 | 28.2 | 27.1 |
 | logic share of the power-down current (nA) | at most 6, fast | | | 0.12 |
-| wake-up, six mismatch samples at four units, reference of the datasheet's section 6 (us) | at most 200 | 13.8 to 17.5 | | |
+| wake-up, six mismatch samples at four units, reference of the datasheet's section 6 (us) | at most 200 | 13.7 to 14.2 | | |
 | fitted Gm of one unit in the model (nS) | 168 to 280 | 217.71 | 199.88 | 250.60 |
 
 Three units (code 3 on units1, units0, units 1, 3 and 4) have their own rows in signoff/nelba.toml, all met in the same run: the ratio of three- to one-unit f0 (2.55 to 3.45), Q, peak gain, the common-mode margin and the whole macro's wake-up through the logic's decode, at every corner (doc/datasheet.md, section 4.1). Every bench that runs a unit count checks the decoded selects against the count before it measures.
 
-The fourth-order channel, two cores in cascade on one bias block, power switch and logic (spice/nelba_ch4.spice), has its own configuration, signoff/nelba_ch4.toml, with the project's rows for f0, peak gain, bandwidth, the second core's input common mode, dynamic range, common-mode margin, the bias lines with eight transconductors and power-down current; its distortion, wake-up and active power are make targets outside CI (doc/channel.md, doc/datasheet.md, section 4.2). That configuration ends SIGNOFF OPEN with two rows in signoff/pending: the peak gain at one unit is -1.39 dB at fast against -1 to 1 dB, because each core alone is 0.63 dB down there, and the dynamic range is not measured at tt, where ngspice finds no operating point for .noise.
+The fourth-order channel, two cores in cascade on one bias block, power switch and logic (spice/nelba_ch4.spice), has its own configuration, signoff/nelba_ch4.toml, with the project's rows for f0, peak gain, bandwidth, the second core's input common mode, dynamic range, common-mode margin, the bias lines with eight transconductors and power-down current; its distortion, wake-up and active power are make targets outside CI (doc/channel.md, doc/datasheet.md, section 4.2). That configuration ends SIGNOFF OPEN with two rows in signoff/pending: the peak gain at one unit is -1.40 dB at fast against -1 to 1 dB, because each core alone is 0.63 dB down there, and vgb with eight transconductors settles within 1 % in 46.2 us at slow against 40 us (doc/bias.md, section 5).
 
 Each drawn block and the whole macro have their own configuration, which ends SIGNOFF PASS in the same CI run: the kit's DRC deck finds no violation, netgen matches the layout to the schematic, Magic extracts it, and the rows judge the extracted block alone (doc/layout.md, doc/flow.md).
 
@@ -99,18 +99,21 @@ Each drawn block and the whole macro have their own configuration, which ends SI
 
 Every rule that the specification names for a project check (LU.b, M1.e to M5.e and the TopMetal2 wide-line rule TM2.bR) runs in the kit's DRC deck, as doc/layout.md shows from the transconductor's logs.
 
-The previous release's clean-clone run took 2030 s on eight cores (whole circuit 1924 s, whole macro 762 s beside it). The clean-clone run of this release's commit (three-unit mode and channel) was started and gave the following times for the configurations that had ended when this table was written; the whole circuit and the whole macro were still running, so no wall time of the whole of `.ci/run` is given here.
+The clean-clone run of this release took 2242 s on eight cores, 442 s over the 30 minute aim, where the previous release's took 2030 s. The following table gives each configuration's time. The whole circuit runs on eight jobs, and the others one after another on two jobs beside it.
 
 | Step | Wall time |
 |---|---|
-| signoff/nelba_bias.toml | 35 s |
-| signoff/nelba_ch4.toml, fourth-order channel | 2142 s |
-| signoff/nelba_cint.toml | 20 s |
-| signoff/nelba_ctrl.toml | 59 s |
-| signoff/nelba_gm.toml | 29 s |
-| signoff/nelba_pwr.toml | 24 s |
+| signoff/nelba.toml, whole circuit | 2088 s |
+| signoff/nelba_bias.toml | 34 s |
+| signoff/nelba_ch4.toml, fourth-order channel | 1457 s |
+| signoff/nelba_cint.toml | 15 s |
+| signoff/nelba_ctrl.toml | 39 s |
+| signoff/nelba_gm.toml | 23 s |
+| signoff/nelba_pwr.toml | 16 s |
+| signoff/nelba_top.toml, whole macro | 534 s |
+| `.ci/run`, whole | 2242 s |
 
-CI no longer fits its 30 minute aim. The channel's configuration alone took 36 minutes on its two jobs beside the whole circuit's eight, where it had taken 20 minutes on an idle machine: its power-down transient of the whole channel at fast (8 minutes alone), the bias bench with eight transconductors at three corners, and a noise run at tt that searches for 12 minutes for an operating point that it does not find (signoff/pending, nelba_ch4:spec:ch4_dr). The whole circuit gained the three-unit block of the ac bench in each of its 63 runs, the three-unit wake-up at three corners and the three-unit common-mode margin, and the macro's configuration now starts after the channel's. Moving the channel's power-down run and its noise run at tt out of CI, or the channel's configuration into the make targets, would bring CI back near its previous 32 to 34 minutes.
+The whole circuit grew from 1924 s with the three-unit block of the ac bench in each of its 63 runs, the three-unit wake-up at three corners and the three-unit common-mode margin. The channel's configuration, which the previous release did not have, holds its two jobs for 24 minutes, its longest run being the power-down transient of the whole channel at fast (8 minutes alone), so the whole macro's configuration now ends after the whole circuit's. Moving the channel's power-down run, or the channel's configuration, into the make targets would bring CI near the previous release's 34 minutes.
 
 ## 3. Use
 

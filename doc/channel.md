@@ -45,51 +45,51 @@ The power-down bench wakes the channel at four units, checks the selects, and ta
 
 ## 4. Results
 
-The rows of signoff/nelba_ch4.toml below come from `signoff run signoff/nelba_ch4.toml -j 2` on the final bias block (doc/bias.md), except the dynamic range, whose slow and fast figures come from `signoff sim signoff/nelba_ch4.toml ch4_noise --corner tt,slow,fast` on the same design after the bench lost KLU (section 6). The transient rows of the long configuration (THD, wake-up, active power and the common-mode margin at two and three units) come from `signoff sim signoff/channel/nelba_ch4_long.toml BENCH --corner tt,slow,fast -j 2` runs made while the bias block was being changed, on the block as built at 08:26 UTC that day, with the replica OTA's eight tail fingers but before its string bypass took its final size. They were not run again on the final block. Every leaf comes from its extracted layout.
+The rows of signoff/nelba_ch4.toml below come from `signoff run signoff/nelba_ch4.toml -j 2` in the clean-clone CI run of this release, on the bias block as released (doc/bias.md). The transient rows of the long configuration (THD, wake-up, active power and the common-mode margin at two and three units) come from `signoff sim signoff/channel/nelba_ch4_long.toml BENCH --corner tt,slow,fast -j 2` runs made while the bias block was being changed, on an intermediate block with the replica OTA's eight tail fingers and a string bypass that was not kept (design failures note, entry 37). They were not run again on the released block. Every leaf comes from its extracted layout.
 
 The following table gives every row of the channel with its limit and the figures at each corner.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| f0 at one unit (Hz) | 750 to 1250 | 937.0 | 784.7 | 1193.6 | met |
-| f0 ratio, four to one unit | 3.4 to 4.6 | 3.967 | 3.975 | 3.942 | met |
-| peak gain at one unit (dB) | -1 to 1 | -0.26 | -0.28 | -1.39 | missed at fast |
-| peak gain at four units (dB) | -1 to 1 | -0.20 | -0.23 | -0.86 | met |
+| f0 at one unit (Hz) | 750 to 1250 | 937.0 | 784.6 | 1192.8 | met |
+| f0 ratio, four to one unit | 3.4 to 4.6 | 3.967 | 3.975 | 3.943 | met |
+| peak gain at one unit (dB) | -1 to 1 | -0.26 | -0.28 | -1.40 | missed at fast |
+| peak gain at four units (dB) | -1 to 1 | -0.20 | -0.24 | -0.86 | met |
 | -3 dB bandwidth over f0, one unit | 0.58 to 0.71 | 0.640 | 0.643 | 0.682 | met |
 | -3 dB bandwidth over f0, four units | 0.58 to 0.71 | 0.638 | 0.641 | 0.660 | met |
-| second core's input common mode less vcm, worse of one and four units (mV) | -10 to 10 | -1.58 | 1.39 | -2.71 | met |
-| dynamic range, one unit (dB) | at least 55 | not measured | 56.19 | 56.72 | open at tt (section 6) |
-| common-mode margin, worst node of both cores, one and four units (deg) | at least 55 | 70.8, 61.1 | 71.4, 61.7 | 71.4, 61.8 | met |
-| vgb within 1 % after power-down, eight transconductors (us) | at most 40 | 28.2 | 20.8 | 8.2 | met |
-| replica loop phase margin, eight transconductors (deg) | at least 55 | 88.7 | 89.3 | 90.0 | met |
-| power-down current (nA) | at most 40, fast | | | 15.49 | met |
+| second core's input common mode less vcm, worse of one and four units (mV) | -10 to 10 | -1.58 | 1.39 | -2.64 | met |
+| dynamic range, one unit (dB) | at least 55 | 56.19 | 56.19 | 56.72 | met |
+| common-mode margin, worst node of both cores, one and four units (deg) | at least 55 | 70.9, 61.0 | 71.4, 61.6 | 71.6, 61.5 | met |
+| vgb within 1 % after power-down, eight transconductors (us) | at most 40 | 15.9 | 46.2 | 35.7 | missed at slow |
+| replica loop phase margin, eight transconductors (deg) | at least 55 | 89.4 | 89.0 | 89.5 | met |
+| power-down current (nA) | at most 40, fast | | | 15.50 | met |
 | common-mode margin, two and three units (deg) | at least 55 | 64.21 (b) | 64.84 (b) | 65.05 (b) | met |
 | active power, four units (uW) | at most 12, tt | 8.71 (b) | | | met |
 | THD, 1 kHz, 200 mVpp, one unit (dB) | at most -40 | -73.9 (b) | -63.1 (b) | -58.1 (b) | met |
 | wake-up, one and four units (us) | at most 200 | 16.4, 14.5 (b) | 22.9, 39.2 (b) | 18.9, 14.1 (b) | met |
 
-(b) marks the long configuration's runs on the intermediate bias block. The AC figures at tt come from the whole run above, in which ch4_ac found its operating point with KLU; at slow, where both solvers converge, KLU and the sparse solver gave the same figures to the digits printed.
+(b) marks the long configuration's runs on the intermediate bias block.
 
 The bandwidth row bounds 0.644 f0 within 10 %, which two equal sections reach with Q = 0.91 to 1.11 each, the design review's bounds on one core's Q. The peak gain row keeps one core's bounds of -1 to 1 dB for the channel.
 
-The following table gives the figures that no row holds.
+The following table gives the figures that no row holds. Those marked b come from the long runs on the intermediate bias block.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| f0 at four units (Hz) | 3716.6 | 3119.1 | 4705.3 |
-| first core's peak gain, at bp, one and four units (dB) | -0.13, -0.11 | -0.14, -0.11 | -0.78, -0.49 |
-| output noise, 10 Hz to 20 kHz, one unit (uV rms) | not measured | 109.6 | 103.1 |
-| common-mode margin at one, two, three and four units (deg) | 70.76, 67.49 (b), 64.21 (b), 61.14 | 71.41, 68.07 (b), 64.84 (b), 61.67 | 71.35, 68.36 (b), 65.05 (b), 61.77 |
-| gain at 1 kHz, 200 mVpp, one unit (dB) | -0.45 | -2.23 | -2.52 |
-| THD over 2.5 to 4.5 ms (dB) | -69.7 | -53.4 | -57.9 |
-| second core's input common mode less vcm under the 1 kHz tone (mV) | -4.3 | -0.9 | -4.2 |
-| output common mode less vcm after wake-up, one and four units (mV) | -1.5, -1.6 | 1.4, 1.3 | -3.1, -3.0 |
-| first core's output common mode within 10 mV after en, one and four units (us) | 18.9, 13.6 | 19.2, 39.3 | 20.2, 14.3 |
-| vgb within 1 % of its final level after en in the wake-up, one and four units (us) | 32.7, 35.6 | 35.4, 52.5 | 30.8, 17.1 |
-| rdy after en (us) | 60.0 | 60.0 | 60.0 |
+| f0 at four units (Hz) | 3716.9 | 3119.0 | 4703.5 |
+| first core's peak gain, at bp, one and four units (dB) | -0.13, -0.11 | -0.14, -0.11 | -0.78, -0.48 |
+| output noise, 10 Hz to 20 kHz, one unit (uV rms) | 109.6 | 109.6 | 103.1 |
+| common-mode margin at one, two, three and four units (deg) | 70.86, 67.49 (b), 64.21 (b), 60.95 | 71.40, 68.07 (b), 64.84 (b), 61.56 | 71.61, 68.36 (b), 65.05 (b), 61.51 |
+| gain at 1 kHz, 200 mVpp, one unit (dB), b | -0.45 | -2.23 | -2.52 |
+| THD over 2.5 to 4.5 ms (dB), b | -69.7 | -53.4 | -57.9 |
+| second core's input common mode less vcm under the 1 kHz tone (mV), b | -4.3 | -0.9 | -4.2 |
+| output common mode less vcm after wake-up, one and four units (mV), b | -1.5, -1.6 | 1.4, 1.3 | -3.1, -3.0 |
+| first core's output common mode within 10 mV after en, one and four units (us), b | 18.9, 13.6 | 19.2, 39.3 | 20.2, 14.3 |
+| vgb within 1 % of its final level after en in the wake-up, one and four units (us), b | 32.7, 35.6 | 35.4, 52.5 | 30.8, 17.1 |
+| rdy after en (us), b | 60.0 | 60.0 | 60.0 |
 | input well current in power-down, each side (nA) | | | 0.13 |
 
-The channel's f0 is that of one core within 0.1 %, although the first core's bp drives the second core's input wells instead of the bench's 1 pF. At the slow and fast corners 1 kHz lies off the channel's centre, so the gain at 1 kHz is 2.2 and 2.5 dB down, and the distortion rises from -73.9 dB at tt to -58.1 dB at fast, where the third harmonic dominates. Over the earlier window the start transient still adds 10 dB at slow, which is why the bench integrates from 4.5 ms. Active power at four units is under twice one macro's, because the bias block and the logic are shared. In the wake-up transient vgb reaches 1 % of its final level 52.5 us after en at slow with four units, over the 40 us that the bias row allows on its own bench (20.8 us), which counts from pd falling on loaded lines; the wake bench counts from en and takes the final level at the end of the run. The output common mode settled well within its 200 us row in that run, and the difference between the two measures was not analysed further.
+The channel's f0 is that of one core within 0.1 %, although the first core's bp drives the second core's input wells instead of the bench's 1 pF. At the slow and fast corners 1 kHz lies off the channel's centre, so the gain at 1 kHz is 2.2 and 2.5 dB down, and the distortion rises from -73.9 dB at tt to -58.1 dB at fast, where the third harmonic dominates. Over the earlier window the start transient still adds 10 dB at slow, which is why the bench integrates from 4.5 ms. Active power at four units is under twice one macro's, because the bias block and the logic are shared. In the wake-up transient on the intermediate bias block, vgb reached 1 % of its final level 52.5 us after en at slow with four units. The bias row's bench counts from pd falling on loaded lines, while the wake bench counts from en and takes the final level at the end of the run. The output common mode settled well within its 200 us row in that run.
 
 The peak gain at one unit misses its row at the fast corner. The first core peaks at -0.78 dB and the second at -0.61 dB, where one core alone peaks at -0.63 dB in signoff/nelba.toml. Each core loses its share at ff and 70 C, with Q falling to 0.95, and the first core a further 0.15 dB, which the second core's input wells on its outputs would explain; that was not separated by a run. Two cores at one core's own figure already give -1.26 dB. Meeting the row needs a core that holds its peak gain within 0.5 dB at fast, a change to the core that is not made here, so the row stands as missed.
 
@@ -106,10 +106,8 @@ The long runs are make targets in records/channel.mk, which the Makefile include
 | signoff/nelba_ch4.toml, ch4_ac, ch4_noise and ch4_cmfb at one and four units | slow, fast | 366 s | met but the peak gain at one unit at fast |
 | signoff/nelba_ch4.toml, ch4_pd | fast, on one job | 484 s | met |
 
-The CI configuration's benches took 366 s on two jobs at slow and fast, and the same benches at tt took 127 s for ch4_ac and ch4_noise and about 216 s for ch4_cmfb at one and four units before the bias block changed. With the power-down run of 484 s beside them, the configuration needs about 10 minutes on two jobs, against about 12 minutes for the channel beside the main configuration. The power-down bench is its longest run at 8 minutes, so the configuration cannot finish in less. The bias lines' own bench (bias_ch4) is not included in that time. A failure of the long runs is recorded here as it is met. None of these runs failed a row.
+The CI configuration's benches took 366 s on two jobs at slow and fast, and the same benches at tt took 127 s for ch4_ac and ch4_noise and about 216 s for ch4_cmfb at one and four units before the bias block changed. With the power-down run of 484 s beside them, the configuration needs about 10 minutes on two idle jobs, without the bias lines' own bench (bias_ch4). The power-down bench is its longest run at 8 minutes, so the configuration cannot finish in less. In the clean-clone CI run of this release, beside the whole circuit's eight jobs and with bias_ch4, it took 1457 s. A failure of the long runs is recorded here as it is met. None of these runs failed a row.
 
 ## 6. Open items
 
-The dynamic range is not measured at tt. Since the bias block gained its string bypass, the sparse solver meets a singular matrix at the floating drain of an off unit in the second core (xcore2.xint.x2_d1) at tt, and gmin stepping, source stepping and the transient start all fail. ch4_ac and ch4_cmfb take the KLU solver, which converges to the same point as the sparse solver wherever both converge, but ngspice's .noise refuses KLU ("Noise simulation is not (yet) supported with 'option KLU'"). A transient start of 300 us had not ended after ten minutes, and the default 10 us one ended away from the operating point (both cores' outputs 0.2 V under vcm), which the bench now rejects. The tt figure on the bias block before the bypass was 56.19 dB, and slow and fast are 56.19 and 56.72 dB. The row stands in signoff/pending, and the failed tt run costs about 12 minutes of one job in CI.
-
-The peak gain at one unit misses its row at fast by 0.39 dB (section 4), and stands in signoff/pending. No attempt at the core was made.
+Two rows stand in signoff/pending. The peak gain at one unit misses its row at fast by 0.40 dB (section 4), and no attempt at the core was made. vgb with eight transconductors settles within 1 % in 46.2 us at slow against 40 us. doc/bias.md, section 5, gives the cause, and the design failures note, entry 37, the four attempts at it. The channel's measurements have no known-answer tests yet, which signoff/pending lists too.

@@ -55,7 +55,7 @@ The following table gives the specification's rows, with their limits and the fi
 | Gain (dB) | 1 kHz, one unit, whole macro | -1 to 1 (tt), -2 to 1 | -0.24 | -1.13 | -1.20 |
 | Gain, whole macro extracted (dB) | 1 kHz, 200 mVpp, one unit, transient (signoff/nelba_top.toml) | -1 to 1 | -0.25 | | |
 | THD (dB) | 1 kHz, 200 mVpp differential, one unit | at most -40 | -68.3 | -61.2 | -54.0 |
-| THD, mismatch (dB) | as above, 6 samples | at most -40 | -67.1 to -59.5 | | |
+| THD, mismatch (dB) | as above, 6 samples | at most -40 | -65.0 to -53.8 | | |
 | Dynamic range (dB) | one unit, 70.7 mVrms over noise 10 Hz to 20 kHz from .noise | at least 55 (stretch 62) | 57.7 | 57.7 | 58.1 |
 | CMFB phase margin (deg) | worst of 1, 2, 4 units and of bp, lp | at least 55 | 62.5 | 62.8 | 63.4 |
 | Replica loop phase margin (deg) | | at least 55 | 83.4 | 81.8 | 86.5 |
@@ -83,23 +83,23 @@ Code 3 on units1, units0 selects units 1, 3 and 4, so the centre frequency steps
 
 ### 4.2 Fourth-order channel
 
-Two filter cores in cascade on one bias block, power switch and logic form the fourth-order channel (spice/nelba_ch4.spice, doc/channel.md), with the macro's pins. Its figures come from signoff/nelba_ch4.toml on the same extracted leaves, and the transient rows from the long runs of doc/channel.md (marked b), made on an intermediate state of the bias block. The rows are the project's own.
+Two filter cores in cascade on one bias block, power switch and logic form the fourth-order channel (spice/nelba_ch4.spice, doc/channel.md), with the macro's pins. Its figures come from signoff/nelba_ch4.toml in the same run on the same extracted leaves, and the transient rows from the long runs of doc/channel.md (marked b), made on an intermediate state of the bias block that was not kept. The rows are the project's own.
 
 | Characteristic | Conditions | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| Centre frequency (Hz) | one unit | 750 to 1250 | 937.0 | 784.7 | 1193.6 |
-| Centre frequency ratio | four to one unit | 3.4 to 4.6 | 3.967 | 3.975 | 3.942 |
-| Peak gain (dB) | one and four units | -1 to 1 | -0.26, -0.20 | -0.28, -0.23 | -1.39 (missed), -0.86 |
+| Centre frequency (Hz) | one unit | 750 to 1250 | 937.0 | 784.6 | 1192.8 |
+| Centre frequency ratio | four to one unit | 3.4 to 4.6 | 3.967 | 3.975 | 3.943 |
+| Peak gain (dB) | one and four units | -1 to 1 | -0.26, -0.20 | -0.28, -0.24 | -1.40 (missed), -0.86 |
 | -3 dB bandwidth over f0 | one and four units | 0.58 to 0.71 | 0.640, 0.638 | 0.643, 0.641 | 0.682, 0.660 |
-| Dynamic range (dB) | one unit, .noise, 10 Hz to 20 kHz | at least 55 | not measured | 56.19 | 56.72 |
-| CMFB phase margin (deg) | both cores, one and four units | at least 55 | 70.8, 61.1 | 71.4, 61.7 | 71.4, 61.8 |
-| vgb within 1 % (us) | eight transconductors on the lines | at most 40 | 28.2 | 20.8 | 8.2 |
+| Dynamic range (dB) | one unit, .noise, 10 Hz to 20 kHz | at least 55 | 56.19 | 56.19 | 56.72 |
+| CMFB phase margin (deg) | both cores, one and four units | at least 55 | 70.9, 61.0 | 71.4, 61.6 | 71.6, 61.5 |
+| vgb within 1 % (us) | eight transconductors on the lines, reference of section 6 | at most 40 | 15.9 | 46.2 (missed) | 35.7 |
 | Power-down current (nA) | fast, inputs at 0.45 V | at most 40 | | | 15.5 |
 | THD (dB), b | 1 kHz, 200 mVpp, one unit | at most -40 | -73.9 | -63.1 | -58.1 |
 | Wake-up (us), b | one and four units, reference of section 6 | at most 200 | 16.4, 14.5 | 22.9, 39.2 | 18.9, 14.1 |
 | Active power (uW), b | four units, 1.0 V, 27 C | at most 12 | 8.71 | | |
 
-The peak gain at one unit misses at fast, because each core alone is 0.63 dB down there, and the dynamic range is not measured at tt, where the solver finds no operating point for .noise; both stand in signoff/pending.
+The peak gain at one unit misses at fast, because each core alone is 0.63 dB down there, and vgb with eight transconductors settles too late at slow (doc/bias.md, section 5). Both stand in signoff/pending.
 
 ## 5. Typical curves
 
@@ -146,7 +146,7 @@ The model's THD in the third plot is within 0.8 dB of the transistors' at 200 mV
 
 ## 6. Power-down and wake-up
 
-With en low, pd is high at once, every unit's switches are open, every core node is held at vss, the reference pin is tied to vdd, and the logic's supply is off. When en rises, the bias starts, the logic's supply comes up, and rst_n is released after the reset delay of 7.7 to 16.5 us over the corners (the power switch's own bench on its drawn cell, doc/layout.md, section 4). hold keeps both integrators shorted until the second clk rise after rst_n, when rdy rises. The output common mode is within 10 mV of its final level 7.2 to 37.9 us after en over the corners and one and four units, before rdy, which follows 30.5 to 61 us after rst_n. These times are for a reference from a PMOS mirror of 2 um by 8 um with 1 pF on its gate and 0.5 pF on the ibias line. A reference with less capacitance on its gate and line wakes the macro more slowly. A unit change while running takes effect at once, and the output common mode settles within 14.5 us in the worst step. en must be low while vdd ramps.
+With en low, pd is high at once, every unit's switches are open, every core node is held at vss, the reference pin is tied to vdd, and the logic's supply is off. When en rises, the bias starts, the logic's supply comes up, and rst_n is released after the reset delay of 7.7 to 16.5 us over the corners (the power switch's own bench on its drawn cell, doc/layout.md, section 4). hold keeps both integrators shorted until the second clk rise after rst_n, when rdy rises. The output common mode is within 10 mV of its final level 7.2 to 37.6 us after en over the corners and one and four units, before rdy, which follows 30.5 to 61 us after rst_n. These times are for a reference from a PMOS mirror of 2 um by 8 um with 1 pF on its gate and 0.5 pF on the ibias line. A reference with less capacitance on its gate and line wakes the macro more slowly. A unit change while running takes effect at once, and the output common mode settles within 14.5 us in the worst step. en must be low while vdd ramps.
 
 ## 7. Model for chip simulation
 

@@ -61,7 +61,7 @@ The parameters come from block runs of the model bench (section 4) at the same c
 | T_RESET (us) | en to rst_n | 9.6 | | |
 | TAU_CM (us) | output common-mode time constant after en | 3.5 | | |
 
-T_RESET and TAU_CM are not fitted. They are set from the wake bench at tt in the clean-clone CI run of this release (reset delay 9.58 us, output common mode within 10 mV 13.8 us after en at four units), so that the model's wake-up takes the same time at tt. The slow and fast runs give a reset delay of 16.5 and 7.7 us and a wake-up of 37.9 and 17.5 us.
+T_RESET and TAU_CM are not fitted. They are set from the wake bench at tt in the clean-clone CI run of this release (reset delay 9.58 us, output common mode within 10 mV 13.8 us after en at four units), so that the model's wake-up takes the same time at tt. The slow and fast runs give a reset delay of 16.5 and 7.7 us and a wake-up at four units of 28.7 and 12.5 us.
 
 The capacitances are read from the core's schematic: the cap_cmim units of nelba_cint, simulated at the corner, and the 50 fF wire estimates of nelba_bpf. The drawn capacitor adds 77 fF of wiring across its ports and 144 fF from each plate to vss (doc/layout.md, section 5), which the transistor benches carry and the model does not, so the model's f0 sits 0.1 to 0.5 % above theirs.
 

@@ -48,11 +48,11 @@ The following table gives D (en to rst_n), the settling of vddl within 1 % of vd
 |---|---|---|---|
 | D | 9.58 us | 16.46 us | 7.69 us |
 | vddl within 1 % | 0.038 us | 0.099 us | 0.023 us |
-| en to rdy | 60.04 us | 60.04 us | 60.04 us |
+| en to rdy | 60.04 us | 60.05 us | 60.04 us |
 | wake-up, one unit | 7.17 us | 37.56 us | 17.42 us |
 | wake-up, four units | 13.77 us | 28.66 us | 12.47 us |
 
-D spreads 2.1:1 over the corners. It is under the 20 us that the wake-up budget allows at ss and about 330 times the settling of vddl at ff. The ramp capacitor is 0.5 pF: with 0.6 pF the drawn cell gave D = 20.69 us at ss, because every fF of wiring on dlyb, the first inverter's output, adds about 0.3 us there (design failures note, entry 25). The power switch's own bench gives the same D on the drawn cell alone, and 8.82, 14.72 and 7.20 us on its schematic (doc/layout.md, section 4). The output common mode settles before rdy, because the hold switches short each integrator across and leave the common mode to its loops. The six fixed-seed mismatch samples of the same run, at tt and four units (the row wake_mismatch), gave a wake-up of 13.77 to 17.45 us and D of 9.49 to 9.93 us. They draw differently from the previous release's samples, since the routed logic's transistors now take part in the draw, and two of them settle about 3 us later than the rest.
+D spreads 2.1:1 over the corners. It is under the 20 us that the wake-up budget allows at ss and about 330 times the settling of vddl at ff. The ramp capacitor is 0.5 pF: with 0.6 pF the drawn cell gave D = 20.69 us at ss, because every fF of wiring on dlyb, the first inverter's output, adds about 0.3 us there (design failures note, entry 25). The power switch's own bench gives the same D on the drawn cell alone, and 8.82, 14.72 and 7.20 us on its schematic (doc/layout.md, section 4). The output common mode settles before rdy, because the hold switches short each integrator across and leave the common mode to its loops. The six fixed-seed mismatch samples of the same run, at tt and four units (the row wake_mismatch), gave a wake-up of 13.67 to 14.17 us and D of 9.49 to 9.93 us. They draw differently from the previous release's samples, since the routed logic's transistors take part in the draw and its cells changed with the three-unit decode.
 
 ## 5. Power-down current
 
