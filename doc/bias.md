@@ -52,7 +52,7 @@ With pd high the series switch opens the ibias diode and a PMOS ties the pin to 
 
 The bias bench (benches/bias.sp) loads the lines with the core's four transconductors, every unit on, inputs, outputs and sense inputs at vcm. The units close their switches as pd falls, as in the macro. Line currents are read on probe fingers that copy each line through a follower, and the line capacitance on a fifth transconductor held at the running levels. pd is released at 10 us, and a settling time is the last entry into a 1 % band about the level at 60 to 65 us.
 
-The figures below come from the bias bench in the clean-clone CI run of this release, which runs `signoff run signoff/nelba.toml` with the bias block and the transconductors simulated from their extracted layouts (Magic, capacitance only), as signoff/nelba.toml names them. The line capacitances are those of the fifth, extracted transconductor alone. ibias comes from the benches' reference, a PMOS mirror of 2 um by 8 um with 1 pF on its gate and 0.5 pF on the ibias line, and the settling times hold for that reference. With less capacitance on the reference's gate and line, the lines settle later.
+The figures below come from the bias bench in the clean-clone CI run of this release, which runs `signoff run signoff/nelba.toml` with the bias block and the transconductors simulated from their extracted layouts (Magic, capacitance only), as signoff/nelba.toml names them. The line capacitances are those of the fifth, extracted transconductor alone. ibias comes from the benches' reference (the datasheet, section 6), and the settling times hold for that reference. With less capacitance on the reference's gate and line, the lines settle later.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|

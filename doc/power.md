@@ -42,7 +42,7 @@ The following table gives the state of each signal. The synchroniser is describe
 
 ## 4. Reset delay and wake-up
 
-The following table gives D (en to rst_n), the settling of vddl within 1 % of vdd, en to rdy and the wake-up time (en to the output common mode within 10 mV, last exit from the band), with en rising 1 us after a clk rise and ibias from the benches' reference, a PMOS mirror of 2 um by 8 um with 1 pF on its gate and 0.5 pF on the ibias line (the datasheet, section 6). The figures come from the wake bench in the clean-clone CI run of this release (`signoff run signoff/nelba.toml`), with the power switch, bias block, transconductors, capacitors and the logic's routed block simulated from their extracted layouts.
+The following table gives D (en to rst_n), the settling of vddl within 1 % of vdd, en to rdy and the wake-up time (en to the output common mode within 10 mV, last exit from the band), with en rising 1 us after a clk rise and ibias from the benches' reference (the datasheet, section 6). The figures come from the wake bench in the clean-clone CI run of this release (`signoff run signoff/nelba.toml`), with the power switch, bias block, transconductors, capacitors and the logic's routed block simulated from their extracted layouts.
 
 | Quantity | tt, 1.0 V, 27 C | ss, 0.9 V, 0 C | ff, 1.1 V, 70 C |
 |---|---|---|---|
