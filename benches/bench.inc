@@ -53,7 +53,7 @@ Cibias ibias  0      0.5p
 * The mirror's diode sits on a supply of its own, so that only the output
 * current is drawn from the supply that the deck measures. Its devices carry
 * no mismatch (mm_ok=0): the reference's tolerance is the chip's and moves
-* f0 one to one, so the mismatch rows hold the macro's own share.
+* f0 by about 0.7 % a percent, so the mismatch rows hold the macro's own share.
 .subckt bench_ref out supply diode_supply
 Bref   pgr    0      I = iref * (temper + 273.15) / 300.15
 XPr1   pgr    pgr    diode_supply diode_supply sg13_lv_pmos w=2u l=8u mm_ok=0
