@@ -113,6 +113,8 @@ The clean-clone run of this release took 2242 s on eight cores, 442 s over the 3
 | signoff/nelba_top.toml, whole macro | 534 s |
 | `.ci/run`, whole | 2242 s |
 
+A second clean-clone run of the same design, after changes to documents and to one comment of the bench include, gave the same figures and took 2609 s (whole circuit 2454 s, channel 1629 s, whole macro 713 s).
+
 The whole circuit grew from 1924 s with the three-unit block of the ac bench in each of its 63 runs, the three-unit wake-up at three corners and the three-unit common-mode margin. The channel's configuration, which the previous release did not have, holds its two jobs for 24 minutes, its longest run being the power-down transient of the whole channel at fast (8 minutes alone), so the whole macro's configuration now ends after the whole circuit's. Moving the channel's power-down run, or the channel's configuration, into the make targets would bring CI near the previous release's 34 minutes.
 
 ## 3. Use
