@@ -72,7 +72,7 @@ MEASURE_TESTS := $(wildcard tests/measure/*_test.tcl)
 measure:
 	@for test in $(MEASURE_TESTS); do tclsh $$test || exit 1; done
 
-test: measure check
+test: measure latchup check
 
 # ------------------------------------------------------------------------------
 # Crossings of supply, temperature and passives, run outside the sign-off

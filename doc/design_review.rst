@@ -169,3 +169,8 @@ The first release was reviewed as built, with its plan for the second release. T
      - low
      - The documents now say so.
      - None, documents only.
+   * - 27
+     - Part of the transconductor's N+ Activ lies beyond 20 um of a substrate tie (LU.b), in the cell and in each of its four places in the macro, though the kit's deck passes it.
+     - high
+     - Rows 1 to 5 of the transconductor, which have no end dummies, start with a ptap left of the first slice. A script of the project's own measures LU.b at every point of N+ Activ.
+     - `make latchup` (layout/latchup.py) on the drawn leaves, the routed logic and the whole macro, run by `make test`; tests/measure/latchup_test.tcl with its planted fault tests/faults/gm_left_taps.patch. doc/layout.md, section 6. Design failures note, entry 43.

@@ -7,7 +7,7 @@ PYTHON_EXE ?= python3
 LEAVES     := nelba_gm nelba_bias nelba_pwr nelba_cint
 LAYOUT_GDS := $(LEAVES:%=build/layout/%.gds)
 
-.PHONY: layout layout-plot
+.PHONY: layout layout-plot latchup
 
 layout: $(LAYOUT_GDS) build/layout/nelba_top.gds build/layout/nelba_top.lef
 
@@ -28,6 +28,15 @@ build/layout/nelba_top.gds: $(LAYOUT_GDS) build/layout/nelba_ctrl.gds spice/nelb
 
 build/layout/nelba_top.lef: build/layout/nelba_top.gds layout/abstract.py spice/nelba_top.spice
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/abstract.py $< nelba_top $@
+
+# ------------------------------------------------------------------------------
+# LU.b on every point of N+ Activ, which the kit's deck checks per shape
+# ------------------------------------------------------------------------------
+
+LATCHUP_CELLS := $(LEAVES) nelba_ctrl nelba_top
+
+latchup: $(LAYOUT_GDS) build/layout/nelba_ctrl.gds build/layout/nelba_top.gds
+	$(PYTHON_EXE) layout/latchup.py $(foreach cell,$(LATCHUP_CELLS),build/layout/$(cell).gds $(cell))
 
 # ------------------------------------------------------------------------------
 # Pictures for the datasheet, not part of the build

@@ -4,7 +4,7 @@
 
 import os
 
-from rows import (GAP, HALF_VIA, ROOT, TAP, WELL_ENCLOSURE, WIRE, Block, Canvas, Kit, draw_mos, draw_tap,
+from rows import (GAP, GAP_HV, HALF_VIA, ROOT, TAP, WELL_ENCLOSURE, WIRE, Block, Canvas, Kit, draw_mos, draw_tap,
                   fingers, pya, read_subcircuits, short_dummy, tap, via_stack)
 
 SCHEMATIC = os.path.join(ROOT, "spice/nelba_gm.spice")
@@ -138,6 +138,18 @@ def main():
                 canvas.box("nwell", extent[0] - WELL_ENCLOSURE, well[0], extent[1] + WELL_ENCLOSURE, well[1])
             else:
                 ring_taps.append((tap_x, y, tie))
+
+    # ptap left of the first slice in the substrate rows without end dummies,
+    # so that their first devices have a tie within 20 um at every point (LU.b)
+    for row in unit.rows:
+        if "items" not in row or row.get("well") or row.get("load"):
+            continue
+        first, first_x = row["placed"][0]
+        tie = kit.tap("ptap1")
+        tap_x = first_x - (GAP_HV if first["hv"] else GAP) - tie["width"]
+        draw_tap(canvas, tie, tap_x, row["y"])
+        left_edge = min(left_edge, tap_x)
+        ring_taps.append((tap_x, row["y"], tie))
 
     # ptap ring round the substrate devices
     ring_left = left_edge - 1500 - 1000

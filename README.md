@@ -97,7 +97,7 @@ Each drawn block and the whole macro have their own configuration, which ends SI
 | signoff/nelba_ctrl.toml | logic's routed block, 100.0 by 100.0 um | 120 devices, 10 ports | clk rises from reset release to rdy, exactly 2 | 2 | 2 | 2 |
 | signoff/nelba_top.toml | whole macro, 551.0 by 775.0 um, with its abstract LEF | 1062 devices, 13 ports | f0 at one unit, 750 to 1250 Hz (locked) | 936.4 | 783.9 | 1191.9 |
 
-Every rule that the specification names for a project check (LU.b, M1.e to M5.e and the TopMetal2 wide-line rule TM2.bR) runs in the kit's DRC deck, as doc/layout.md shows from the transconductor's logs.
+Every rule that the specification names for a project check (LU.b, M1.e to M5.e and the TopMetal2 wide-line rule TM2.bR) runs in the kit's DRC deck, as doc/layout.md shows from the transconductor's logs. The kit's LU.b passes a shape of N+ Activ when any part of it is near a tie, so `make latchup` (layout/latchup.py, run by `make test`) measures every point of N+ Activ on every drawn cell and the whole macro, and found none beyond 20 um of a tie in this release's clean-clone run. The wide-line rules have no script of the project's own yet (signoff/pending).
 
 The clean-clone run of this release took 2242 s on eight cores, 442 s over the 30 minute aim, where the previous release's took 2030 s. The following table gives each configuration's time. The whole circuit runs on eight jobs, and the others one after another on two jobs beside it.
 
@@ -126,11 +126,11 @@ make main
 make test
 ```
 
-`make test` runs the known-answer tests of the project's own measurements (tests/measure), then `signoff run` on each configuration in signoff/, and prints signoff/pending. signoff is a tool that the project needs. It is installed on the machine and is the project's sign-off: its last line is SIGNOFF PASS, SIGNOFF OPEN, SIGNOFF PARTIAL, SIGNOFF FAIL or SIGNOFF ERROR, and only SIGNOFF PASS is signed off. A row that is not met yet, and every part of the specification not built yet, stands in signoff/pending with its reason.
+`make test` runs the known-answer tests of the project's own measurements (tests/measure), then the project's LU.b script on the drawn cells (`make latchup`), then `signoff run` on each configuration in signoff/, and prints signoff/pending. signoff is a tool that the project needs. It is installed on the machine and is the project's sign-off: its last line is SIGNOFF PASS, SIGNOFF OPEN, SIGNOFF PARTIAL, SIGNOFF FAIL or SIGNOFF ERROR, and only SIGNOFF PASS is signed off. A row that is not met yet, and every part of the specification not built yet, stands in signoff/pending with its reason.
 
 Runs outside the sign-off are make targets: `make crossings` runs the shortest bench of each block at the crossings of supply, temperature and passives (doc/crossings.md), `make wake-cases` the wake-up cases of the power switch and logic (doc/logic.md), `make ctrl-flow` the logic's OpenROAD flow (doc/flow.md), `make records` the model's long records and their comparison with transistor runs, `make records-corners` the model's distortion against the thd bench at every corner (doc/records.md), `make plots` the datasheet's curves (doc/plots), `make layout-plot` the layout pictures doc/layout.png, layout_bias.png, layout_pwr.png, layout_cint.png and layout_top.png, `make f0-variance` the share of each device group in f0's mismatch at tt, slow and fast (doc/mismatch.md), `make curves` the transistor sweeps of THD against amplitude, f0 against the reference current, the input common-mode range and the output offset (doc/curves.md), `make channel-long` the channel's distortion, wake-up, active power and common-mode margin at two and three units (doc/channel.md), and `make records-channel` the channel model against the channel's transistors (doc/records.md, section 6).
 
-The machine must provide ngspice 45, Yosys with read_slang, Icarus Verilog, Verilator 5, OpenROAD with the OpenROAD flow scripts under FLOW_HOME, KLayout with its Python module, Magic, netgen, tclsh with tcllib and the IHP SG13G2 kit under PDK_ROOT. `make plots` also needs gnuplot, which CI does not run, and `make curve-thd` installs matplotlib into PYTHON_EXE from PyPI for its plot when it is missing. `.ci/run` installs the Debian packages that the project uses, installs the klayout module from PyPI when PYTHON_EXE lacks it, and then calls `make test`.
+The machine must provide ngspice 45, Yosys with read_slang, Icarus Verilog, Verilator 5, OpenROAD with the OpenROAD flow scripts under FLOW_HOME, KLayout with its Python module, Magic, netgen, tclsh with tcllib, GNU patch and the IHP SG13G2 kit under PDK_ROOT. `make plots` also needs gnuplot, which CI does not run, and `make curve-thd` installs matplotlib into PYTHON_EXE from PyPI for its plot when it is missing. `.ci/run` installs the Debian packages that the project uses, installs the klayout module from PyPI when PYTHON_EXE lacks it, and then calls `make test`.
 
 ## 4. Documents
 

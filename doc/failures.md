@@ -189,3 +189,7 @@ benches/ch4_pd.sp wakes the channel and takes en low at 250 us. With the clock r
 ## 42. The channel's peak gain misses at fast
 
 The channel's peak gain at one unit is -1.39 dB at fast against -1 to 1 dB. One core alone peaks at -0.63 dB there (Q 0.95), so two cores give -1.26 dB before the second core's input wells load the first, which peaks at -0.78 dB. Meeting the row needs a core that holds its peak gain within 0.5 dB at ff and 70 C. No attempt was made, and the row stands in signoff/pending.
+
+## 43. A corner of the transconductor's first slice lay beyond a substrate tie
+
+Rows 3 to 5 of a unit slice hold two 16.7 um devices with one ptap at the right end. In the inner slices the neighbouring slice's ptap sits 8 um to the left, but the first slice had only the ring's side bar and the dummy column, about 20 um away, and a strip of N+ Activ 0.6 um wide in row 4 lay up to 20.26 um from its nearest tie (LU.b). The kit's deck did not flag it, since other parts of the same shape lie near a tie. Each substrate row without end dummies now starts with a ptap left of the first slice, joined to the ring, and layout/latchup.py measures every point of N+ Activ on every drawn cell (doc/layout.md, section 6).

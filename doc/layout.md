@@ -49,7 +49,7 @@ The NMOS load composites of the two sides are interdigitated in every slice. The
 
 Each PMOS row lies in one NWell rectangle that spans all four slices and the end dummies. The vdd well has two ntaps in every slice, and each input well one ntap in every slice and one beside each end dummy.
 
-Every substrate row ends in a ptap in every slice, and a ring of ptap strips surrounds rows 1 to 10 and their dummies. The ring joins each slice's vss spine at its top and bottom bars. The kit's latch-up rules LU.a and LU.b pass on the drawn cell.
+Every substrate row ends in a ptap in every slice. Rows 1 to 5 have no end dummies, so each of them also starts with a ptap left of the first slice, joined to the ring on Metal1, which keeps every point of the first slice's long devices (16.7 um in rows 3 to 5) within 20 um of a tie. In rows 6 to 10 the dummies' ptaps stand there. A ring of ptap strips surrounds rows 1 to 10 and their dummies, and joins each slice's vss spine at its top and bottom bars. The kit's latch-up rules LU.a and LU.b pass on the drawn cell, and so does the project's own LU.b script of section 6.
 
 ### 2.5 Ports
 
@@ -168,9 +168,22 @@ The wiring adds 77 fF, 0.2 %, to the differential capacitance. The schematic has
 
 ## 6. Kit rules
 
-The specification asks for LU.b and the wide-line spacing rules of Metal1 to Metal5 and TopMetal2 to be measured. The kit's deck runs all of them in the sign-off DRC. The front pass log (build/signoff/nelba_gm/drc/front.log) records `Executing rule LU.b`, and the metal pass log (build/signoff/nelba_gm/drc/back.log) records `Executing rule M1.e` to `Executing rule M5.e` and `Executing rule TM2.bR`, the TopMetal2 rule for lines wider than 5 um, with recommended rules on. All passed, so the project keeps no second check of them.
+The specification asks for LU.b and the wide-line spacing rules of Metal1 to Metal5 and TopMetal2 to be measured in a script of the project's own as well. The kit's deck runs all of them in the sign-off DRC. The front pass log (build/signoff/nelba_gm/drc/front.log) records `Executing rule LU.b`, and the metal pass log (build/signoff/nelba_gm/drc/back.log) records `Executing rule M1.e` to `Executing rule M5.e` and `Executing rule TM2.bR`, the TopMetal2 rule for lines wider than 5 um, with recommended rules on. All pass.
 
-Note that the kit's LU.b flags an N+ Activ shape only when no part of it comes within 20 um of a ptap. A KLayout region sizing of the drawn GDS, run once and not kept in the project, found every point of N+ Activ within 20 um of a ptap and every point of P+ Activ in a well within 20 um of an ntap.
+The kit's LU.b flags an N+ Activ shape only when no part of it comes within 20 um of a ptap, so a long device with its only tie at one end passes there. layout/latchup.py measures the rule as written. It grows every contacted P+ Activ outside the wells by 20 um, reports each part of N+ Activ outside the wells that is left over with the distance of its farthest point from the nearest tie, and exits with an error when there is one. `make latchup`, which `make test` runs before the sign-off, checks the drawn leaves, the logic's routed block and the whole macro. tests/measure/latchup_test.tcl gives the script known answers, and in it the planted fault tests/faults/gm_left_taps.patch, which removes the ptaps that start rows 1 to 5 of the transconductor (section 2.4), must leave a part of N+ Activ 20.26 um from its nearest tie.
+
+The following table gives the counts of `make latchup` in the clean-clone CI run of this release.
+
+| Cell | N+ Activ shapes outside wells | Substrate ties | Parts beyond 20 um |
+|---|---|---|---|
+| nelba_gm | 157 | 60 | 0 |
+| nelba_bias | 163 | 90 | 0 |
+| nelba_pwr | 21 | 8 | 0 |
+| nelba_cint | 0 | 4 | 0 |
+| nelba_ctrl | 905 | 8 | 0 |
+| nelba_top | 1724 | 357 | 0 |
+
+The wide-line spacing rules are measured by the kit's deck alone, and a script of the project's own for them stands open in signoff/pending.
 
 ## 7. Filter on the drawn leaves
 
