@@ -95,9 +95,9 @@ Each drawn block and the whole macro have their own configuration, which ends SI
 | signoff/nelba_cint.toml | integrating capacitor, 238.1 by 146.5 um | 8 devices, 3 ports | plate mismatch to vss, at most 2 % | 0 | 0 | 0 |
 | signoff/nelba_ch4.toml | fourth-order channel, from the drawn leaves | | rows of doc/datasheet.md, section 4.2 | | | |
 | signoff/nelba_ctrl.toml | logic's routed block, 100.0 by 100.0 um | 120 devices, 10 ports | clk rises from reset release to rdy, exactly 2 | 2 | 2 | 2 |
-| signoff/nelba_top.toml | whole macro, 551.0 by 775.0 um, with its abstract LEF | 1062 devices, 13 ports | f0 at one unit, 750 to 1250 Hz (locked) | 936.4 | 783.9 | 1191.9 |
+| signoff/nelba_top.toml | whole macro, 551.0 by 775.0 um, with its abstract LEF | 1058 devices, 13 ports | f0 at one unit, 750 to 1250 Hz (locked) | 936.4 | 783.9 | 1191.9 |
 
-Every rule that the specification names for a project check (LU.b, M1.e to M5.e and the TopMetal2 wide-line rule TM2.bR) runs in the kit's DRC deck, as doc/layout.md shows from the transconductor's logs. The kit's LU.b passes a shape of N+ Activ when any part of it is near a tie, so `make latchup` (layout/latchup.py, run by `make test`) measures every point of N+ Activ on every drawn cell and the whole macro, and found none beyond 20 um of a tie in this release's clean-clone run. The wide-line rules have no script of the project's own yet (signoff/pending).
+Every rule that the specification names for a project check (LU.b, M1.e to M5.e and the TopMetal2 wide-line rule TM2.bR) runs in the kit's DRC deck, as doc/layout.md shows from the transconductor's logs. The kit's LU.b passes a shape of N+ Activ when any part of it is near a tie, so `make latchup` (layout/latchup.py, run by `make test`) measures every point of N+ Activ on every drawn cell and the whole macro, and found none beyond 20 um of a tie in the third clean-clone run below. The wide-line rules have no script of the project's own yet (signoff/pending).
 
 The clean-clone run of this release took 2242 s on eight cores, 442 s over the 30 minute aim, where the previous release's took 2030 s. The following table gives each configuration's time. The whole circuit runs on eight jobs, and the others one after another on two jobs beside it.
 
@@ -113,7 +113,7 @@ The clean-clone run of this release took 2242 s on eight cores, 442 s over the 3
 | signoff/nelba_top.toml, whole macro | 534 s |
 | `.ci/run`, whole | 2242 s |
 
-A second clean-clone run of the same design, after changes to documents and to one comment of the bench include, gave the same figures and took 2609 s (whole circuit 2454 s, channel 1629 s, whole macro 713 s).
+A second clean-clone run of the same design, after changes to documents and to one comment of the bench include, gave the same figures and took 2609 s (whole circuit 2454 s, channel 1629 s, whole macro 713 s). A third, after the transconductor's substrate rows 1 to 5 gained a ptap left of the first slice (doc/layout.md, section 2.4), gave the same figures in the tables above and took 2291 s (whole circuit 2160 s, channel 1408 s, whole macro 601 s).
 
 The whole circuit grew from 1924 s with the three-unit block of the ac bench in each of its 63 runs, the three-unit wake-up at three corners and the three-unit common-mode margin. The channel's configuration, which the previous release did not have, holds its two jobs for 24 minutes, its longest run being the power-down transient of the whole channel at fast (8 minutes alone), so the whole macro's configuration now ends after the whole circuit's. Moving the channel's power-down run, or the channel's configuration, into the make targets would bring CI near the previous release's 34 minutes.
 

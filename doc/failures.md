@@ -140,7 +140,7 @@ The wake-up cases then stopped at ss with "timestep too small; initial timepoint
 
 ## 30. The whole macro's first LVS split bp, lp and pd
 
-The first LVS of nelba_top found outp and outn without the hold switches and clamps, lp split in two and pd cut between the power switch and the bias block. The floorplan script drew a Via3 where every rise met its strap in the top band, but none where the channel's Metal4 lines, which reach the band from below, met theirs, so the switches' straps ended over the lines without touching them. Each channel line now gets its Via3 at its band strap, and LVS matches 1062 devices and 13 ports.
+The first LVS of nelba_top found outp and outn without the hold switches and clamps, lp split in two and pd cut between the power switch and the bias block. The floorplan script drew a Via3 where every rise met its strap in the top band, but none where the channel's Metal4 lines, which reach the band from below, met theirs, so the switches' straps ended over the lines without touching them. Each channel line now gets its Via3 at its band strap, and LVS then matched 1062 devices and 13 ports.
 
 ## 31. The whole macro's ac run found the synchroniser in reset state
 

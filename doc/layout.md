@@ -172,7 +172,7 @@ The specification asks for LU.b and the wide-line spacing rules of Metal1 to Met
 
 The kit's LU.b flags an N+ Activ shape only when no part of it comes within 20 um of a ptap, so a long device with its only tie at one end passes there. layout/latchup.py measures the rule as written. It grows every contacted P+ Activ outside the wells by 20 um, reports each part of N+ Activ outside the wells that is left over with the distance of its farthest point from the nearest tie, and exits with an error when there is one. `make latchup`, which `make test` runs before the sign-off, checks the drawn leaves, the logic's routed block and the whole macro. tests/measure/latchup_test.tcl gives the script known answers, and in it the planted fault tests/faults/gm_left_taps.patch, which removes the ptaps that start rows 1 to 5 of the transconductor (section 2.4), must leave a part of N+ Activ 20.26 um from its nearest tie.
 
-The following table gives the counts of `make latchup` in the clean-clone CI run of this release.
+The following table gives the counts of `make latchup` in the clean-clone CI run of 2291 s (README, section 2), the first after those ptaps were drawn.
 
 | Cell | N+ Activ shapes outside wells | Substrate ties | Parts beyond 20 um |
 |---|---|---|---|
@@ -256,7 +256,7 @@ Every pin is a Metal3 rectangle on the left edge, 1 um deep, with its label on M
 
 The macro measures 551.0 um by 775.0 um, or 0.427 mm2, of which the leaves take 0.23 mm2. The left column below the bp capacitor and between the lp capacitor and the logic is empty; it keeps the capacitors beside the transconductors that they load.
 
-`signoff run signoff/nelba_top.toml` runs the kit's DRC deck on the whole macro with no violation (density and antenna rules are not run), matches 1062 devices and 13 ports in netgen, extracts 13,429 fF of wiring with Magic (capacitance only), and passes the abstract's check: every pin on its own net's metal, no metal under no pin or obstruction, and the size of the layout. The routed logic block has its own configuration, signoff/nelba_ctrl.toml, whose DRC runs on the block alone before it is placed (doc/flow.md, section 6).
+`signoff run signoff/nelba_top.toml` runs the kit's DRC deck on the whole macro with no violation (density and antenna rules are not run), matches 1058 devices and 13 ports in netgen, extracts 13,428 fF of wiring with Magic (capacitance only), and passes the abstract's check: every pin on its own net's metal, no metal under no pin or obstruction, and the size of the layout. The routed logic block has its own configuration, signoff/nelba_ctrl.toml, whose DRC runs on the block alone before it is placed (doc/flow.md, section 6).
 
 The planted fault tests/faults/top_vgb_strap.patch leaves out the strap from the vgb line to the top transconductor, and the whole macro's LVS catches it.
 
