@@ -21,18 +21,9 @@ set metals  {8 Metal1 10 Metal2 30 Metal3 50 Metal4 67 Metal5 126 TopMetal1 134 
 # Running and reading
 # ------------------------------------------------------------------------------
 
-# Exit code and output (stdout and stderr) of one run; -1 if it never ran
 proc abstract {gds spice lef} {
-    set status [catch {exec $::python $::script [file join $::folder $gds] abstract_case \
-        [file join $::folder $lef] --schematic [file join $::folder $spice] 2>@1} output options]
-    if {$status == 0} {
-        return [list 0 $output]
-    }
-    set code [dict get $options -errorcode]
-    if {[lindex $code 0] eq "CHILDSTATUS"} {
-        return [list [lindex $code 2] $output]
-    }
-    return [list -1 $output]
+    return [run_program $::python $::script [file join $::folder $gds] abstract_case \
+        [file join $::folder $lef] --schematic [file join $::folder $spice]]
 }
 
 proc read_text {path} {

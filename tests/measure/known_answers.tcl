@@ -1,8 +1,8 @@
 # ==============================================================================
 # known_answers.tcl : counting for the known-answer tests of Tcl procedures
 # ==============================================================================
-# Shared by the tests of the model fit and of the noise ranking. Each case
-# passes or prints one FAIL line; summary prints the counts and sets the exit.
+# Shared by the known-answer tests. Each case passes or prints one FAIL line;
+# summary prints the counts and sets the exit.
 
 set passed 0
 set failed 0
@@ -27,6 +27,19 @@ proc refuses {name words body} {
     } else {
         incr ::passed
     }
+}
+
+# Exit code and output (stdout and stderr) of one program run; -1 if it never ran
+proc run_program {args} {
+    set status [catch {exec {*}$args 2>@1} output options]
+    if {$status == 0} {
+        return [list 0 $output]
+    }
+    set code [dict get $options -errorcode]
+    if {[lindex $code 0] eq "CHILDSTATUS"} {
+        return [list [lindex $code 2] $output]
+    }
+    return [list -1 $output]
 }
 
 proc near {value expected tolerance} {

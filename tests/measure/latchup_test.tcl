@@ -13,31 +13,20 @@ file delete -force $folder
 file mkdir $folder
 exec $python [file join $root tests cases latchup_cases.py] $folder
 
-# Exit code and output (stdout and stderr) of one run; -1 if it never ran
 proc latchup {args} {
-    set status [catch {exec $::python $::script {*}$args 2>@1} output options]
-    if {$status == 0} {
-        return [list 0 $output]
-    }
-    set code [dict get $options -errorcode]
-    if {[lindex $code 0] eq "CHILDSTATUS"} {
-        return [list [lindex $code 2] $output]
-    }
-    return [list -1 $output]
+    return [run_program $::python $::script {*}$args]
 }
 
 proc case {name} {
     return [file join $::folder latchup_$name.gds]
 }
 
-# Far parts as {x y distance}, distance "none" with no tie in reach
+# Far parts as {x y distance}, distance "no" with no tie in reach
 proc far_parts {output} {
     set parts {}
     foreach line [split $output \n] {
-        if {[regexp {part at \(([-0-9.]+), ([-0-9.]+)\).*farthest point ([0-9.]+) um} $line -> x y d]} {
+        if {[regexp {part at \(([-0-9.]+), ([-0-9.]+)\).*farthest point (no|[0-9.]+)} $line -> x y d]} {
             lappend parts [list $x $y $d]
-        } elseif {[regexp {part at \(([-0-9.]+), ([-0-9.]+)\).*no tie within} $line -> x y]} {
-            lappend parts [list $x $y none]
         }
     }
     return $parts
@@ -70,7 +59,7 @@ check "strip in a well is no N+ outside wells" {$code == 0 && [string first "0 N
 lassign [latchup [case no_tie] latchup_case] code output
 set parts [far_parts $output]
 check "no tie fails" {$code == 1 && [llength $parts] == 1}
-check "no tie says so" {[lindex $parts 0 2] eq "none"}
+check "no tie says so" {[lindex $parts 0 2] eq "no"}
 
 # Two cells in one run: a miss in either fails the run
 lassign [latchup [case ok] latchup_case [case one_tie] latchup_case] code output
